@@ -37,7 +37,7 @@ let lp_shift_v = v_lp - v_e
 * headroom of each current source above vsat
 let hr_tail_v = v(VDD) - v(xdut.xamp.tail) - vsat
 let hr_pair_v = v(xdut.xamp.tail) - v_amp - vsat
-let hr_load_v = v_amp - vsat
+let hr_load_v = v_amp - v(xdut.xamp.v_x) - vsat
 let hr_nl_sink_v = v_nl - vsat
 let hr_m1_v = v_lp - v_e - vsat
 let hr_m2_v = v(VDD) - v_lp - vsat
