@@ -29,7 +29,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	klayout -zz -rd output=$@ -r $<
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 # Run every configuration whole and fail when any of them fails.
 signoff: gds

@@ -23,7 +23,7 @@ op
 
 * supply, offset and levels
 let vsat = 0.15
-let idd_ua = -i(Vdd)*1e6 + 0.1
+let idd_ua = -i(Vdd)*1e6
 let offset_mv = (v(SENSE) - v(REF))*1e3
 let v_amp = v(xdut.v_amp)
 let v_nl = v(xdut.v_nl)
@@ -43,15 +43,8 @@ let hr_m1_v = v_lp - v_e - vsat
 let hr_m2_v = v(VDD) - v_lp - vsat
 let hr_out_n_v = v(FB) - vsat
 let hr_out_p_v = v(VDD) - v(FB) - vsat
-let sat_margin_v = min(vecmin(hr_tail_v), vecmin(hr_pair_v))
-let sat_margin_v = min(sat_margin_v, vecmin(hr_load_v))
-let sat_margin_v = min(sat_margin_v, vecmin(hr_nl_sink_v))
-let sat_margin_v = min(sat_margin_v, vecmin(hr_m1_v))
-let sat_margin_v = min(sat_margin_v, vecmin(hr_m2_v))
-let sat_margin_v = min(sat_margin_v, vecmin(hr_out_n_v))
-let sat_margin_v = min(sat_margin_v, vecmin(hr_out_p_v))
 print idd_ua offset_mv v_amp v_nl v_lp v_e v_s v_bal amp_balance_v lp_shift_v
-print hr_tail_v hr_pair_v hr_load_v hr_nl_sink_v hr_m1_v hr_m2_v hr_out_n_v hr_out_p_v sat_margin_v
+print hr_tail_v hr_pair_v hr_load_v hr_nl_sink_v hr_m1_v hr_m2_v hr_out_n_v hr_out_p_v
 
 * limiter probe: hold V_LP and E at the operating V_LP, so that M1 carries nothing
 let v_force = v_lp
@@ -62,6 +55,7 @@ op
 let i_lp_pa = i(Vflp)*1e12
 let i_limit_pa = -i(Vfe)*1e12
 let limit_ratio = i_limit_pa / i_lp_pa
-print i_lp_pa i_limit_pa limit_ratio
+let limit_ratio_ln = ln(limit_ratio)
+print i_lp_pa i_limit_pa limit_ratio limit_ratio_ln
 .endc
 .end

@@ -16,19 +16,14 @@ set num_threads=1
 
 * take the settled baseline from the operating point
 op
-let sense_op = v(SENSE)
-set sense_op_value = $&sense_op
+let sense_op_v = v(SENSE)
+print sense_op_v
 
-* start every node at zero
+* start every node at zero and hand the waveform to benches/settle.py
 tran 1u 3m 0 2u uic
-let band = 2e-3
-let err = abs(v(SENSE) - $sense_op_value)
-let err_end_mv = err[length(err) - 1]*1e3
-
-* take the last time outside the band, which is tstop when never settled
-let outside = err gt band
-let settle_ms = vecmax(outside*time)*1e3
-let idd_peak_ua = vecmax(-i(Vdd))*1e6 + 0.1
-print settle_ms idd_peak_ua err_end_mv
+let idd = -i(Vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(SENSE) idd
 .endc
 .end
