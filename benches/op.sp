@@ -22,7 +22,7 @@ set num_threads=1
 op
 
 * supply, offset and levels
-let vsat = 0.15
+let vsat = 0.2
 let idd_ua = -i(Vdd)*1e6
 let offset_mv = (v(SENSE) - v(REF))*1e3
 let v_amp = v(xdut.v_amp)

@@ -1,4 +1,4 @@
-* Baseline holder, hand-sized, IHP SG13G2 thick-oxide devices
+* Baseline holder, hand-written and hand-sized, IHP SG13G2 thick-oxide devices
 
 * Error amplifier
 * SENSE drives the output side of the pair, so a rise of SENSE lowers V_AMP.

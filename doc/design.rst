@@ -1,0 +1,457 @@
+BLH design notes
+================
+
+This note describes the hand-sized baseline holder in ``cells/blh.spice`` and
+the runs that check its operating point. The sizing engine will generate the
+netlist in a later step. Until then you edit the netlist by hand and rerun the
+commands given here.
+
+The block
+---------
+
+The BLH senses the shaper output SENSE, compares it with REF and returns a
+feedback current FB into the shaper input. Every level in the chain is
+referenced to VSS, as in "Stability of the Baseline Holder in Readout Circuits
+for Radiation Detectors", Section II.A and Fig. 9(b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Subcircuit
+     - Stage
+     - Function
+   * - ``erramp``
+     - error amplifier
+     - pMOS pair with an nMOS mirror load, gain about 120. SENSE drives the
+       output side, so a rise of SENSE lowers V_AMP.
+   * - ``nlstage``
+     - non-linear stage
+     - nMOS follower with a 50 nA sink into C1, so V_NL follows V_AMP upward
+       at once and falls at K = I_NL/C1.
+   * - ``lpstage``
+     - low-pass stage
+     - pMOS follower M1 in its own N-well, source M2 at I_LP, limiter M0 in
+       M1's drain at node E, source shift V_S, and C2.
+   * - ``outstage``
+     - output transconductor
+     - nMOS gated by V_LP against a matched 108 nA pMOS source.
+   * - ``startup``
+     - start-up
+     - power-on timer, pre-charge switch and boost sources.
+   * - ``bias``
+     - bias
+     - IBIAS diode and the mirrors for every stage.
+
+The loop is negative feedback. A rise of SENSE lowers V_AMP, V_NL and V_LP,
+so the output nMOS carries less and FB sources more current into the shaper
+input, which lowers SENSE.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - VDD
+     - supply
+     - 3.3 V (3.0 to 3.6 V)
+     - supply
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - SENSE
+     - input
+     - near REF
+     - shaper output
+   * - REF
+     - input
+     - 1.0 V
+     - baseline reference
+   * - FB
+     - output
+     - held at 1.2 V by the shaper input
+     - feedback current
+   * - IBIAS
+     - input
+     - 100 nA into the pin
+     - bias reference
+
+The inner nets V_NL, V_LP and E are nets of the top subcircuit, so benches
+probe them as ``xdut.v_nl``, ``xdut.v_lp`` and ``xdut.e``.
+
+Devices
+-------
+
+Every device is a kit device (sg13_hv_nmos, sg13_hv_pmos or cap_cmim), and
+no subcircuit instance carries m=. Currents are from the op bench at tt,
+read from the kit's PSP model at the first operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um), ng
+     - Current
+     - Reason
+   * - XMT
+     - pMOS
+     - 4 / 4, 2
+     - 216 nA
+     - tail, two bias units
+   * - XMP1, XMP2
+     - pMOS
+     - 12 / 1, 4
+     - 108 nA
+     - input pair, 12 um2 for the offset budget. L = 1 um holds the gain
+       near 120 and the amplifier pole high
+   * - XMN1, XMN2
+     - nMOS
+     - 32 / 1, 8
+     - 108 nA
+     - mirror load, 32 um2, since its mismatch counts fully in weak
+       inversion
+   * - XMX
+     - nMOS
+     - 40 / 1, 8
+     - 216 nA
+     - diode under the load that lifts the balanced output to about 1.1 V,
+       near V_AMP
+   * - XMF
+     - nMOS
+     - 1 / 4, 1
+     - 49.5 nA
+     - NL follower. Its gate-source voltage centres V_AMP on the balanced
+       output over the corners
+   * - XMI
+     - nMOS
+     - 2 / 4, 2
+     - 49.5 nA
+     - I_NL sink, half of the IBIAS diode
+   * - XC1
+     - cap_cmim
+     - 16.3 x 16.3
+     - 0.40 pF
+     - C1, so K = 0.123 V/us at tt
+   * - XM1
+     - pMOS
+     - 0.3 / 0.4, 1
+     - 17.1 pA
+     - LP follower, minimum width for a small C_E, bulk on its source
+   * - XM2A, XM2B
+     - pMOS
+     - 0.6 / 10, 2, in series
+     - 17.1 pA
+     - I_LP source, 12 um2 for the limiter's mismatch budget
+   * - XM2CA to XM2DB
+     - pMOS
+     - two stacks like M2
+     - 34.2 pA
+     - double copy of M2 into the M0 replica
+   * - XM0A to XM0C
+     - nMOS
+     - 0.6 / 10, 2, three in series
+     - 34.2 pA limit
+     - current limiter. Two fingers share one drain, so node E sees one
+       narrow drain. 18 um2 for the mismatch budget
+   * - XMRA to XMRC
+     - nMOS
+     - as M0, diode-connected
+     - 34.2 pA
+     - M0 replica, source on V_S like M0
+   * - XMS
+     - nMOS
+     - 24 / 1, 8
+     - 1.40 nA
+     - source-shift diode. It runs at a current density about 7,000 times
+       lower than the output device, so V_S is V_LP0 less a sub-threshold
+       step of about 0.3 V that tracks the corners
+   * - XC2A to XC2D
+     - cap_cmim
+     - 35.5 x 35.5, four units
+     - 7.58 pF
+     - C2, top plate on VSS
+   * - XMO
+     - nMOS
+     - 1 / 4, 1
+     - 108 nA
+     - output device, g0 = 1.56 uS at tt
+   * - XMOP
+     - pMOS
+     - 2 / 4, 1
+     - 108 nA
+     - matched output source
+   * - XMB0
+     - nMOS
+     - 4 / 4, 4
+     - 100 nA
+     - IBIAS diode
+   * - XMB1, XMP0
+     - nMOS, pMOS
+     - 4 / 4, 4 and 2 / 4, 1
+     - 107 nA
+     - pMOS bias master for the tail, the output source and the replica
+   * - XMB2, XMPL
+     - nMOS, pMOS
+     - 0.3 / 10, 1 and 6 / 1, 2
+     - 2.4 nA
+     - bias of M2, which divides it by about 140
+   * - XMB3, XMPS, XMPS2
+     - nMOS, pMOS, pMOS
+     - 0.3 / 10, 2 / 4 and 1 / 4
+     - 2.4 nA, 1.34 nA
+     - feed of the source-shift diode
+   * - XMRS, XMR
+     - pMOS, nMOS
+     - 2 / 4 and 1 / 4
+     - 108 nA
+     - replica of the output device for the pre-charge
+   * - XSW, XSWR
+     - nMOS
+     - 0.3 / 1
+     - off
+     - pre-charge switches on V_LP and on the M0 replica's gate N_R
+   * - XMTI, XCT
+     - pMOS, cap_cmim
+     - 3 / 1 and 13 x 13
+     - about 1 nA into 0.25 pF
+     - power-on timer
+   * - XINP, XINN
+     - pMOS, nMOS
+     - 0.6 / 10 and 0.3 / 10
+     - off
+     - timer inverter, long devices to hold its crossing current low
+   * - XSBL, XBL
+     - pMOS
+     - 0.3 / 10 and 0.6 / 2, 2
+     - about 220 pA when on
+     - I_LP boost
+   * - XSBR, XBRA to XBRD
+     - pMOS
+     - 0.6 / 10 and four of 0.6 / 2, 2
+     - about 880 pA when on
+     - boost of M0's limit
+
+Operating point
+---------------
+
+The op bench, ``benches/op.sp``, closes the loop through the behavioural
+shaper and prints the supply current, the offset, the levels and the drain
+headroom of each current source above 0.2 V. A second operating point holds
+V_LP and E at the operating V_LP, so that M1 carries nothing, and reads M0's
+saturated current against I_LP.
+
+These values come from ``signoff run signoff/blh.toml --only spec`` at
+schematic level. The corner cold_bcs is the ss_cold transistors and supply
+with the bcs passives, and gives the same DC levels as ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Budget
+   * - idd_ua (uA)
+     - 0.695
+     - 0.690
+     - 0.702
+     - at most 2
+   * - offset_mv (mV)
+     - -0.12
+     - 3.30
+     - -3.17
+     - systematic part under 5
+   * - v_amp (V)
+     - 1.120
+     - 1.046
+     - 1.176
+     -
+   * - v_bal (V)
+     - 1.107
+     - 1.381
+     - 0.828
+     -
+   * - amp_balance_v (V)
+     - 0.013
+     - -0.335
+     - 0.348
+     - within 0.5
+   * - v_nl (V)
+     - 0.406
+     - 0.267
+     - 0.531
+     -
+   * - v_lp (V)
+     - 0.647
+     - 0.748
+     - 0.545
+     -
+   * - v_e (V)
+     - 0.352
+     - 0.502
+     - 0.201
+     -
+   * - lp_shift_v (V)
+     - 0.295
+     - 0.246
+     - 0.344
+     - 0.2 to 0.4
+   * - least headroom (V)
+     - 0.095 (M1)
+     - 0.046 (M1)
+     - 0.144 (M1)
+     - at least 0
+   * - i_lp_pa (pA)
+     - 17.1
+     - 16.8
+     - 21.3
+     -
+   * - limit_ratio
+     - 2.00
+     - 2.00
+     - 2.20
+     - at least 1.5
+
+The 0.2 V allowance in the headroom figures was compared with the PSP
+model's own saturation voltage (vdss) at the first operating point of each
+corner. The largest vdss of any current source was 0.136 V at tt, 0.118 V at
+ss_cold and 0.157 V at ff_hot.
+
+At ff_hot, 4.0 pA of the 21.3 pA into V_LP is drain leakage of M2 and the
+boost source, not channel current. The M2 copies leak in the same way into
+N_R, so the limit ratio rises to 2.2 rather than falling. The plan's budget for
+LP-node leakage (10 % of I_LP) is not yet a row, and this figure stands on the
+pending list.
+
+Start-up
+--------
+
+At power-on C2, C1 and the timer capacitor start empty. The timer node V_TMR
+charges at about 1 nA into 0.25 pF. While it is below the inverter's threshold,
+PC closes XSW and XSWR, so V_LP follows the output replica V_REP and N_R gets
+a head start. While V_TMR is more than a threshold below VDD, XSBL and XSBR
+feed the boost sources, which raise I_LP about fourteenfold and M0's limit
+about twenty-sevenfold. The replica's error then clears at the boosted rate.
+The boost fades as V_TMR reaches VDD, and in normal operation every start-up
+path is off.
+
+The startup bench, ``benches/startup.sp``, ramps VDD, REF and IBIAS from zero
+in 10 us with uic, and ``benches/settle.py`` reports the last time at which
+SENSE lies more than 2 mV from its operating point. From
+``signoff run signoff/blh.toml --only spec`` at schematic level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_ms
+     - idd_peak_ua
+   * - tt
+     - 0.32
+     - 1.98
+   * - ss_cold
+     - 0.49
+     - 1.44
+   * - ff_hot
+     - 0.22
+     - 2.99
+   * - cold_bcs
+     - 0.40
+     - 1.44
+
+The project row startup holds settle_ms to 1 ms at every corner. A first
+version without the boost kept SENSE about 20 mV high at the end of a 3 ms
+run at tt, since the replica's 2 mV error then cleared at I_LP/C2 alone.
+
+Mismatch
+--------
+
+The offset and limiter rows run 40 mismatch samples at tt, ss_cold and
+ff_hot with the kit's mismatch models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - offset, mean minus 3 sigma (mV)
+     - -7.9
+     - -4.8
+     - -10.7
+     - -20
+   * - offset, mean plus 3 sigma (mV)
+     - 8.6
+     - 12.3
+     - 5.2
+     - 20
+   * - least limit_ratio of 40 samples
+     - 1.73
+     - 1.65
+     - 1.95
+     - 1.5
+   * - sigma of ln(limit_ratio)
+     - 0.088
+     - 0.115
+     - 0.066
+     - 0.173
+
+The hand Pelgrom sum agrees with the offset's sigma. The kit gives a
+threshold sigma of 4.5 mV um for hv pMOS and 7 mV um for hv nMOS per device.
+The pair gives 4.5 x 1.41 / 3.46 = 1.84 mV, and the load gives
+7 x 1.41 / 5.66 = 1.75 mV, referred to the input by gm_n/gm_p = 3.29/2.83,
+so 2.03 mV. The sum is 2.74 mV, and the 40 samples at tt give 2.74 mV.
+
+For the limiter, M0 against its replica gives 2.33 mV and M2 against its
+double copy 1.59 mV, 2.82 mV in all. With n V_T of about 26 mV at -40 C this
+is 0.108 in ln(limit_ratio), against 0.115 from the samples at ss_cold. The
+limit stays above I_LP while ln(limit_ratio) stays above 0, which is 6.0
+sigma at ss_cold.
+
+Review runs
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Run
+     - Result
+   * - 1, the chain's levels
+     - op bench at every corner
+     - V_AMP within 0.35 V of the balanced output, every current source
+       in saturation
+   * - 4, M0's limit
+     - op bench limiter probe, and 40 samples at three corners
+     - 2.00, 2.00 and 2.20 at tt, ss_cold and ff_hot, least sample 1.65
+   * - 5, the source shift
+     - op bench at every corner
+     - V_LP0 minus V_E0 of 0.246 to 0.344 V
+   * - 6, the shaper
+     - tests/test_shaper.py
+     - 3.162 MOhm, 19.96 mV for 4.7 fC, and a positive SENSE
+   * - second review, case 1
+     - startup bench at every corner
+     - settled in 0.49 ms at worst
+   * - second review, case 2
+     - limiter rows over 40 samples at three corners
+     - at least 6 sigma from a limit below I_LP
+
+What was not run
+----------------
+
+The figures above are at schematic level. The whole BLH has no layout yet,
+so no row is met after extraction. Only the LP stage is laid out, and it is
+checked by DRC, LVS and extraction alone. The leak, loop, pulse, pair, noise
+and rate benches are not built, so the leakage gain, phase margin and
+undershoot rows are not measured. The crossing study has not been run
+beyond the cold_bcs corner. Each of these stands in ``signoff/pending``.

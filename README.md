@@ -14,7 +14,7 @@ The BLH sits in the feedback path of the shaper. It senses the shaper output, co
 | Non-linear stage | Follows the amplifier output and drives the low-pass stage |
 | Low-pass stage | Sets the slow loop pole, with a current limiter and a source shift |
 | Output transconductor | Returns the correction current on FB |
-| Start-up | Pre-charges the low-pass node at power-up |
+| Start-up | Pre-charges the low-pass node at power-up and speeds up the loop until it has settled |
 | Bias | Derives the stage currents from IBIAS |
 
 The ports of the `blh` subcircuit are these.
@@ -39,7 +39,7 @@ make
 make test
 ```
 
-`make` builds every view of the default design. `make test` runs the Python tests, then the sign-off of every configuration, and then prints the open items in `signoff/pending`. A full sign-off takes many minutes.
+`make` builds every view of the default design. Until the whole block is drawn, that is the layout of the low-pass stage, `build/gds/lpstage.gds`. `make test` runs the Python tests, then the sign-off of every configuration, and then prints the open items in `signoff/pending`. A full sign-off takes many minutes.
 
 The other make targets are these.
 
@@ -99,13 +99,13 @@ Until the sizing engine arrives, the BLH netlist is sized by hand. The engine co
 | `specs/` | Specifications of the designs | Not yet |
 | `data/devices/` | Device data of the PDK for the sizing engine | Not yet |
 | `cells/` | Transistor-level netlists | Yes |
-| `layout/` | Layout scripts for KLayout | Not yet |
+| `layout/` | Layout scripts for KLayout, now the low-pass stage | Yes |
 | `benches/` | Testbenches, the behavioural shaper and the figure reader | Yes |
 | `signoff/` | Sign-off configurations, limits and the pending list | Yes |
 | `tests/` | Python tests | Yes |
 | `tests/cases/` | Test decks and inputs written for the tests | Yes |
 | `tests/fixtures/` | Test inputs taken from elsewhere | Not yet |
-| `doc/` | Design notes | Not yet |
+| `doc/` | Design notes and the review table | Yes |
 | `veriloga/` | Verilog-A models | Not yet |
 
 ## Bench figures
