@@ -253,6 +253,7 @@ def main(output):
     draw.via_stack(top, "Metal1", "Metal4", db.DBox(n_outer.right - RING, n_outer.top - 3.0, n_outer.right, n_outer.top))
 
     print(f"lpstage: writing {output}")
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     layout.write(output)
 
 
