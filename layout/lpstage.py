@@ -128,7 +128,7 @@ def main(output):
     ms = mos["MS"]
     ms.place(x_nmos_end + GAP, v_s_track + draw.Mos.GATE)
     ms.gate("bottom")
-    track(top, v_s_track, LEFT, ms.activ.right)
+    track(top, v_s_track, LEFT + TRACK / 2, ms.activ.right)
     pin_on_track(top, v_s_track, "V_S")
 
     # Surround the nMOS block with the VSS ring
@@ -165,7 +165,7 @@ def main(output):
     v_nl_track = island_well_top + 0.5
     x_m1_gate = m1.fingers[0].center().x
     draw.strap(top, "Metal2", (x_m1_gate, m1_gate), (x_m1_gate, v_nl_track), TRACK)
-    track(top, v_nl_track, LEFT, x_m1_gate)
+    track(top, v_nl_track, LEFT + TRACK / 2, x_m1_gate)
     pin_on_track(top, v_nl_track, "V_NL")
 
     # Place M2 beside its double copy
@@ -190,7 +190,7 @@ def main(output):
     for x in (X0 - RISER, x_pmos_end + RISER):
         draw.strap(top, "Metal2", (x, p_lower_gate), (x, p_upper_gate), TRACK)
     track(top, p_lower_gate, X0 - RISER, x_pmos_end + RISER)
-    track(top, p_upper_gate, LEFT, x_pmos_end + RISER)
+    track(top, p_upper_gate, LEFT + TRACK / 2, x_pmos_end + RISER)
     pin_on_track(top, p_upper_gate, "PB_LP")
 
     # Run N_R from the copies down to the replica on Metal3, one pitch aside from the drain vias
