@@ -411,9 +411,11 @@ The pair gives 4.5 x 1.41 / 3.46 = 1.84 mV, and the load gives
 7 x 1.41 / 5.66 = 1.75 mV, referred to the input by gm_n/gm_p = 3.29/2.83,
 so 2.03 mV. The sum is 2.74 mV, and the 40 samples at tt give 2.74 mV.
 
-For the limiter, M0 against its replica gives 2.33 mV and M2 against its
-double copy 1.59 mV, 2.82 mV in all. With n V_T of about 26 mV at -40 C this
-is 0.108 in ln(limit_ratio), against 0.115 from the samples at ss_cold. The
+For the limiter, M0 against its replica gives 7 x 1.41 / 4.24 = 2.33 mV, and
+M2 against its double copy gives 4.5 x (1/12 + 1/24)^0.5 = 1.59 mV, so
+2.82 mV in all. With n V_T of about 26 mV at -40 C this is 0.108 in
+ln(limit_ratio), against 0.115 from the samples at ss_cold. A version with two devices in
+M0's stack gave 0.146 at ss_cold, 4.7 sigma, so the stack has three. The
 limit stays above I_LP while ln(limit_ratio) stays above 0, which is 6.0
 sigma at ss_cold.
 
@@ -446,12 +448,54 @@ Review runs
      - limiter rows over 40 samples at three corners
      - at least 6 sigma from a limit below I_LP
 
+LP stage layout
+---------------
+
+``layout/lpstage.py`` draws the LP stage with the kit's SG13_dev PCells, and
+``layout/draw.py`` holds the guard ring, via stack, strap and pin helpers that
+the whole block will reuse. ``make gds`` writes ``build/gds/lpstage.gds``.
+
+The four C2 units sit in a 2 by 2 array at the top of the cell, on one
+Metal5 bottom plate (V_LP) under one TopMetal1 sheet (VSS). A Metal4 plate on
+VSS lies under the array. The kit allows no Metal4 wider than 30 um without
+slits (Slt.c.M4) and no slit under a MIM (Slt.e1_M4), so the shield has
+sixteen 3 by 10 um openings under the MIMs, where the bottom plate sees only
+the substrate. Keep every other net out of the area under the array.
+
+The M2 group sits below the array in one N-well with a VDD ring. M1 sits in
+its own N-well whose ring is tied to its source by metal, right above M0's
+drain, so node E is one short Metal2 wire. M0, its replica and the
+source-shift diode sit in a VSS ptap ring at the bottom, with M0 and its
+replica side by side in the same orientation. Every port of ``lpstage`` and
+the inner net E are labelled on metal in the top cell.
+
+From ``signoff run signoff/blh.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or figure
+     - Result
+   * - drc
+     - no violation (density and antenna rules not run)
+   * - lvs
+     - match
+   * - pex
+     - passes
+   * - lpstage.area_um2
+     - 7996
+   * - wiring on E
+     - 0.91 fF, against a budget of 2 fF
+   * - wiring on V_LP
+     - 389 fF, nearly all to VSS, so C2 is about 7.97 pF in all
+
 What was not run
 ----------------
 
-The figures above are at schematic level. The whole BLH has no layout yet,
-so no row is met after extraction. Only the LP stage is laid out, and it is
-checked by DRC, LVS and extraction alone. The leak, loop, pulse, pair, noise
+The rows above are met at schematic level only. The whole BLH has no layout
+yet, so no row is met after extraction. Only the LP stage is laid out, and it
+is checked by DRC, LVS and extraction alone. The extracted LP stage has not
+been simulated. The leak, loop, pulse, pair, noise
 and rate benches are not built, so the leakage gain, phase margin and
 undershoot rows are not measured. The crossing study has not been run
 beyond the cold_bcs corner. Each of these stands in ``signoff/pending``.

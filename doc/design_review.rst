@@ -144,9 +144,9 @@ case below was checked with the shortest run that shows it.
      - A threshold error of n V_T ln 2 at -40 C halves M0's limit, and 40
        samples rarely show the dead channel that follows.
      - high
-     - M0 and its replica are stacks of three 0.6/10 um devices, and M2
-       and its copies stacks of two. The limit stays above I_LP at more
-       than 4 sigma at -40 C.
+     - M0 and its replica are stacks of three 0.6/10 um devices with two
+       fingers (18 um2), and M2 and its copies stacks of two (12 um2). The
+       limit stays above I_LP at 6 sigma at -40 C.
      - project rows limit_ratio and limit_spread (sigma of ln(I_M0/I_LP) at
        most ln(2)/4) over 40 samples at three corners
      - yes

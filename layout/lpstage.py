@@ -19,8 +19,10 @@ SIZES = {
     "M2DB": ("pmosHV", "0.6u", "10u", "2"),
     "M0A": ("nmosHV", "0.6u", "10u", "2"),
     "M0B": ("nmosHV", "0.6u", "10u", "2"),
+    "M0C": ("nmosHV", "0.6u", "10u", "2"),
     "MRA": ("nmosHV", "0.6u", "10u", "2"),
     "MRB": ("nmosHV", "0.6u", "10u", "2"),
+    "MRC": ("nmosHV", "0.6u", "10u", "2"),
     "MS": ("nmosHV", "24u", "1u", "8"),
     "C2": ("cmim", "35.5u", "35.5u"),
 }
@@ -74,6 +76,28 @@ def column(cell, upper, lower, x, y, lower_stripes, upper_stripes):
     return lower_gate, upper_gate
 
 
+def stack(cell, devices, x, y):
+    """Place a series stack of nMOS rows, bottom first, with a gate bar on top of each.
+
+    The middle stripe of each row reaches across its gate bar to a track that
+    the outer stripes of the row above reach from below. Returns the heights
+    of the gate tracks, bottom first.
+    """
+    gates = []
+    for mos in devices:
+        mos.place(x, y)
+        y += mos.height + draw.Mos.GATE + PITCH + BELOW
+    for mos in devices:
+        gates.append(mos.gate())
+    for lower, upper, gate in zip(devices, devices[1:], gates):
+        middle = gate + PITCH
+        lower.stripe_to(1, middle)
+        for stripe in (0, 2):
+            upper.stripe_to(stripe, middle)
+        track(cell, middle, lower.x(0) - STRIPE_HALF, lower.x(-1) + STRIPE_HALF)
+    return gates
+
+
 def pin_on_track(cell, y, net):
     draw.pin(cell, "Metal2", db.DBox(LEFT, y - TRACK / 2, LEFT + 1.0, y + TRACK / 2), net)
 
@@ -105,22 +129,22 @@ def main(output):
     # Place M0 and its replica side by side
     print("lpstage: nMOS block")
     x_nmos_end = X0 + n_pitch + mos["MRA"].width
-    lower_gate, upper_gate = column(top, mos["M0A"], mos["M0B"], X0, 0.0, (1,), (0, 2))
-    column(top, mos["MRA"], mos["MRB"], X0 + n_pitch, 0.0, (1,), (0, 2))
-    upper_track = upper_gate + PITCH
+    gates = stack(top, [mos["M0C"], mos["M0B"], mos["M0A"]], X0, 0.0)
+    stack(top, [mos["MRC"], mos["MRB"], mos["MRA"]], X0 + n_pitch, 0.0)
+    upper_track = gates[-1] + PITCH
     v_s_track = -1.0
     x_n_r = x_nmos_end + RISER
 
     # Join the gates of M0 and its replica to N_R
-    track(top, lower_gate, mos["M0B"].fingers[0].center().x, x_n_r)
-    track(top, upper_gate, mos["M0A"].fingers[0].center().x, x_n_r)
-    draw.strap(top, "Metal2", (x_n_r, lower_gate), (x_n_r, upper_track), TRACK)
+    for name, gate in zip(("M0C", "M0B", "M0A"), gates):
+        track(top, gate, mos[name].fingers[0].center().x, x_n_r)
+    draw.strap(top, "Metal2", (x_n_r, gates[0]), (x_n_r, upper_track), TRACK)
     mos["MRA"].stripe_to(1, upper_track)
     track(top, upper_track, mos["MRA"].x(1), x_n_r)
     x_e = mos["M0A"].stripe_to(1, upper_track)
 
     # Take the lower sources to V_S
-    for name in ("M0B", "MRB"):
+    for name in ("M0C", "MRC"):
         for stripe in (0, 2):
             mos[name].stripe_to(stripe, v_s_track)
 
@@ -200,6 +224,8 @@ def main(output):
     draw.strap(top, "Metal3", (x_n_r_drop, out_track), (x_n_r_drop, upper_track), TRACK)
     for y in (out_track, upper_track):
         draw.via_stack(top, "Metal2", "Metal3", db.DBox(x_n_r_drop - TRACK / 2, y - TRACK / 2, x_n_r_drop + TRACK / 2, y + TRACK / 2))
+    y_n_r_pin = (out_track + upper_track) / 2
+    draw.pin(top, "Metal3", db.DBox(x_n_r_drop - TRACK / 2, y_n_r_pin - 0.3, x_n_r_drop + TRACK / 2, y_n_r_pin + 0.3), "N_R")
 
     # Tie the M1 well and source to V_LP
     x_v_lp_drop = m1_outer.right - RING / 2
