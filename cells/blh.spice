@@ -49,8 +49,8 @@ XMOP FB PB VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 * Start-up pre-charge and boost
 * The timer node V_TMR rises from VSS at power-on. While it is low, PC
 * ties V_LP to the output replica V_REP, and until it nears VDD the boost
-* sources raise I_LP and M0's limit about tenfold, so the loop removes the
-* replica's error quickly. Both paths are off in normal operation.
+* sources raise I_LP and M0's limit more than tenfold, so the loop removes
+* the replica's error quickly. Both paths are off in normal operation.
 .subckt startup VDD VSS V_LP N_R PB PB_LP
 XMRS V_REP PB VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 XMR V_REP V_REP VSS VSS sg13_hv_nmos w=1u l=4u ng=1

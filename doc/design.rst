@@ -246,7 +246,7 @@ headroom of each current source above 0.2 V. A second operating point holds
 V_LP and E at the operating V_LP, so that M1 carries nothing, and reads M0's
 saturated current against I_LP.
 
-These values come from ``signoff run signoff/blh.toml --only spec`` at
+These values come from ``signoff run signoff/blh.toml`` at
 schematic level. The corner cold_bcs is the ss_cold transistors and supply
 with the bcs passives, and gives the same DC levels as ss_cold.
 
@@ -345,7 +345,7 @@ path is off.
 The startup bench, ``benches/startup.sp``, ramps VDD, REF and IBIAS from zero
 in 10 us with uic, and ``benches/settle.py`` reports the last time at which
 SENSE lies more than 2 mV from its operating point. From
-``signoff run signoff/blh.toml --only spec`` at schematic level:
+``signoff run signoff/blh.toml`` at schematic level:
 
 .. list-table::
    :header-rows: 1
