@@ -22,8 +22,9 @@ for Radiation Detectors", Section II.A and Fig. 9(b).
      - Function
    * - ``erramp``
      - error amplifier
-     - pMOS pair with an nMOS mirror load, gain about 120. SENSE drives the
-       output side, so a rise of SENSE lowers V_AMP.
+     - pMOS pair with an nMOS mirror load. SENSE drives the output side,
+       so a rise of SENSE lowers V_AMP. The ratio of amp_balance_v to
+       offset_mv gives a gain of about 100 at ss_cold and 110 at ff_hot.
    * - ``nlstage``
      - non-linear stage
      - nMOS follower with a 50 nA sink into C1, so V_NL follows V_AMP upward
@@ -109,7 +110,7 @@ read from the kit's PSP model at the first operating point.
      - 12 / 1, 4
      - 108 nA
      - input pair, 12 um2 for the offset budget. L = 1 um holds the gain
-       near 120 and the amplifier pole high
+       near 100 and the amplifier pole high
    * - XMN1, XMN2
      - nMOS
      - 32 / 1, 8
