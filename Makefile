@@ -1,7 +1,6 @@
 # Kaolin build and test
 
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 CONFIGS := signoff/blh.toml signoff/oscillator.toml

@@ -56,32 +56,13 @@ def track(cell, y, x1, x2, name="Metal2"):
     return draw.strap(cell, name, (x1, y), (x2, y), TRACK)
 
 
-def column(cell, upper, lower, x, y, lower_stripes, upper_stripes):
-    """Place a series pair as two rows with a gate bar on top of each.
+def stack(cell, devices, x, y, lower_stripes=(1,), upper_stripes=(0, 2)):
+    """Place a series stack of rows, bottom first, with a gate bar on top of each.
 
-    The two devices meet on the middle track, which the given stripes of the
-    lower row reach across its gate bar and those of the upper row reach from
-    below. Returns the heights of the two gate tracks.
-    """
-    lower.place(x, y)
-    upper.place(x, y + lower.height + draw.Mos.GATE + PITCH + BELOW)
-    lower_gate = lower.gate()
-    upper_gate = upper.gate()
-    middle = lower_gate + PITCH
-    for stripe in lower_stripes:
-        lower.stripe_to(stripe, middle)
-    for stripe in upper_stripes:
-        upper.stripe_to(stripe, middle)
-    track(cell, middle, lower.x(0) - STRIPE_HALF, lower.x(-1) + STRIPE_HALF)
-    return lower_gate, upper_gate
-
-
-def stack(cell, devices, x, y):
-    """Place a series stack of nMOS rows, bottom first, with a gate bar on top of each.
-
-    The middle stripe of each row reaches across its gate bar to a track that
-    the outer stripes of the row above reach from below. Returns the heights
-    of the gate tracks, bottom first.
+    Each pair of rows meets on a track above the lower row's gate bar. The
+    given stripes of the lower row reach it across the bar, and those of the
+    upper row reach it from below. Returns the heights of the gate tracks,
+    bottom first.
     """
     gates = []
     for mos in devices:
@@ -91,8 +72,9 @@ def stack(cell, devices, x, y):
         gates.append(mos.gate())
     for lower, upper, gate in zip(devices, devices[1:], gates):
         middle = gate + PITCH
-        lower.stripe_to(1, middle)
-        for stripe in (0, 2):
+        for stripe in lower_stripes:
+            lower.stripe_to(stripe, middle)
+        for stripe in upper_stripes:
             upper.stripe_to(stripe, middle)
         track(cell, middle, lower.x(0) - STRIPE_HALF, lower.x(-1) + STRIPE_HALF)
     return gates
@@ -198,7 +180,7 @@ def main(output):
     y_a = p_well_bottom + draw.NWELL_OVER_NTAP + RING + TRACK_CLEAR + BELOW
     columns = [("M2A", "M2B"), ("M2CA", "M2CB"), ("M2DA", "M2DB")]
     for k, (lower, upper) in enumerate(columns):
-        p_lower_gate, p_upper_gate = column(top, mos[upper], mos[lower], X0 + k * p_pitch, y_a, (0, 2), (1,))
+        p_lower_gate, p_upper_gate = stack(top, [mos[lower], mos[upper]], X0 + k * p_pitch, y_a, (0, 2), (1,))
     x_pmos_end = X0 + 2 * p_pitch + mos["M2DA"].width
     out_track = y_a - BELOW
     for lower, upper in columns:
