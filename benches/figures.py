@@ -22,17 +22,17 @@ def read_figures(text, required=()):
         raise FigureError("the bench output is empty")
 
     figures = {}
-    for number, line in enumerate(text.splitlines(), start=1):
+    for line_number, line in enumerate(text.splitlines(), start=1):
         match = FIGURE_LINE.match(line)
         if not match:
             continue
         name, rest = match.groups()
         words = rest.split()
-        value = _number(words[0]) if words else None
+        value = number(words[0]) if words else None
         if value is None:
-            raise FigureError(f"line {number}: {name} is not a number: {line.strip()!r}")
+            raise FigureError(f"line {line_number}: {name} is not a number: {line.strip()!r}")
         if name in figures:
-            raise FigureError(f"line {number}: {name} is given twice")
+            raise FigureError(f"line {line_number}: {name} is given twice")
         figures[name] = value
 
     missing = [name for name in required if name not in figures]
@@ -49,7 +49,8 @@ def read_output(path, required=()):
     return read_figures(path.read_text(errors="replace"), required)
 
 
-def _number(word):
+def number(word):
+    """Return word as a finite float, or None."""
     try:
         value = float(word)
     except ValueError:

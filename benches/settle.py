@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from figures import FigureError, read_output  # noqa: E402
+from figures import FigureError, number, read_output  # noqa: E402
 
 BAND_V = 2e-3
 WAVE_FILE = "startup_wave.txt"
@@ -20,13 +20,13 @@ def read_wave(path):
         raise FigureError(f"no waveform at {path}")
 
     rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         words = line.split()
-        if not words or (number == 1 and not _is_number(words[0])):
+        if not words or (line_number == 1 and number(words[0]) is None):
             continue
-        if len(words) != COLUMNS or not all(_is_number(word) for word in words):
-            raise FigureError(f"{path.name} line {number} is not {COLUMNS} numbers: {line.strip()!r}")
-        rows.append([float(word) for word in words])
+        if len(words) != COLUMNS or any(number(word) is None for word in words):
+            raise FigureError(f"{path.name} line {line_number} is not {COLUMNS} numbers: {line.strip()!r}")
+        rows.append([number(word) for word in words])
 
     if len(rows) < 2:
         raise FigureError(f"{path.name} holds fewer than two samples")
@@ -55,14 +55,6 @@ def settling_figures(folder):
         "idd_peak_ua": max(supply) * 1e6,
         "err_end_mv": abs(sense[-1] - sense_op_v) * 1e3,
     }
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
 
 
 def main():
