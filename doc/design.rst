@@ -322,8 +322,12 @@ with the bcs passives, and gives the same DC levels as ss_cold.
 
 The 0.2 V allowance in the headroom figures was compared with the PSP
 model's own saturation voltage (vdss) at the first operating point of each
-corner. The largest vdss of any current source was 0.136 V at tt, 0.118 V at
-ss_cold and 0.157 V at ff_hot.
+corner. The largest vdss of any current source or output device was 0.138 V
+at tt, 0.118 V at ss_cold and 0.157 V at ff_hot, each in the output nMOS.
+These values come from copies of the tt, ss_cold and ff_hot op decks that
+``signoff run signoff/blh.toml`` wrote, run with ngspice after a line that
+prints each device's vdss. The copies are not committed, because the device
+names that they probe change once the block is extracted.
 
 At ff_hot, 4.0 pA of the 21.3 pA into V_LP is drain leakage of M2 and the
 boost source, not channel current. The M2 copies leak in the same way into
