@@ -93,10 +93,11 @@ def test_missing_operating_point_fails(tmp_path):
         settling_figures(folder)
 
 
-def test_garbled_waveform_line_fails(tmp_path):
+@pytest.mark.parametrize("garbled", ["1.0000O0000e+00", "nan"])
+def test_garbled_waveform_value_fails(tmp_path, garbled):
     folder = write_run(tmp_path / "run", [(0.0, 1.0, 1e-6), (1e-4, 1.0, 1e-6)])
     wave = folder / "startup_wave.txt"
-    wave.write_text(wave.read_text().replace("1.000000000e+00", "1.0000O0000e+00", 1))
+    wave.write_text(wave.read_text().replace("1.000000000e+00", garbled, 1))
     with pytest.raises(FigureError, match="not 3 numbers"):
         read_wave(wave)
 
@@ -139,11 +140,3 @@ def test_main_without_run_folder_fails(monkeypatch):
 def test_main_with_broken_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main() == 1
-
-
-def test_not_a_number_in_waveform_fails(tmp_path):
-    folder = write_run(tmp_path / "run", [(0.0, 1.0, 1e-6), (1e-4, 1.0, 1e-6)])
-    wave = folder / "startup_wave.txt"
-    wave.write_text(wave.read_text().replace("1.000000000e+00", "nan", 1))
-    with pytest.raises(FigureError, match="not 3 numbers"):
-        read_wave(wave)
