@@ -1,0 +1,1 @@
+"""Kaolin baseline holder sizing"""
