@@ -1,0 +1,249 @@
+"""Baseline holder equations"""
+
+import math
+import numbers
+
+import numpy as np
+from scipy import constants
+from scipy.optimize import brentq
+
+from kaolin.shaper import peak_time, response
+
+# Equation numbers follow "Stability of the Baseline Holder in Readout Circuits
+# for Radiation Detectors". Arguments and results are in SI units, with n_vt
+# the product n*V_T in volts and k the slew rate I_NL/C1 in V/s.
+
+ABSOLUTE_ZERO_C = -273.15
+BRACKET_STEPS = 200
+
+
+# Argument checks
+
+def check_positive(name, value):
+    """Return value as a float, or raise ValueError unless it is a positive finite number."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be positive and finite, got {value!r}")
+    return value
+
+
+def _times(t):
+    """Return t as a float array, or raise ValueError unless every time is finite and not negative."""
+    try:
+        times = np.asarray(t, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"time must be a number or an array of numbers, got {t!r}") from error
+    if not np.isfinite(times).all() or (times < 0).any():
+        raise ValueError(f"time must be finite and not negative, got {t!r}")
+    return times
+
+
+def _result(values):
+    """Return a float for a scalar result and the array otherwise."""
+    return float(values) if np.ndim(values) == 0 else values
+
+
+# Device physics
+
+def thermal_voltage(temperature_c):
+    """Thermal voltage V_T = k*T/q at a temperature in degrees C."""
+    if isinstance(temperature_c, bool) or not isinstance(temperature_c, numbers.Real):
+        raise ValueError(f"temperature must be a number, got {temperature_c!r}")
+    if not math.isfinite(temperature_c) or temperature_c <= ABSOLUTE_ZERO_C:
+        raise ValueError(f"temperature must lie above {ABSOLUTE_ZERO_C} C, got {temperature_c!r}")
+    return constants.k * (temperature_c - ABSOLUTE_ZERO_C) / constants.e
+
+
+def pole_nl(i_nl, c1, n_vt):
+    """Pole omega_NL = I_NL/(n*V_T*C1) of the NL stage in rad/s, (1)"""
+    return check_positive("i_nl", i_nl) / (check_positive("n_vt", n_vt) * check_positive("c1", c1))
+
+
+def pole_lp(i_lp, c2, n_vt):
+    """Pole omega_LP = I_LP/(n*V_T*C2) of the LP stage in rad/s, (1)"""
+    return check_positive("i_lp", i_lp) / (check_positive("n_vt", n_vt) * check_positive("c2", c2))
+
+
+def closed_loop_gain(a_amp, g0):
+    """Closed-loop leakage gain A_cl = 1/(A_AMP*g0) in ohm, (4)"""
+    return 1.0 / (check_positive("a_amp", a_amp) * check_positive("g0", g0))
+
+
+# Discharge of the LP stage
+
+def discharge_current(t, k, i_lp, c2, n_vt):
+    """Riccati discharge current I_C(t) of the LP stage, (10)"""
+    times = _times(t)
+    k = check_positive("k", k)
+    i_lp = check_positive("i_lp", i_lp)
+    c2 = check_positive("c2", c2)
+    n_vt = check_positive("n_vt", n_vt)
+
+    # Solve C2 dV_LP/dt = I_LP - I_d with I_C = I_d - I_LP, so that I_C rises
+    # towards K*C2. The printed (10) solves the opposite sign of (9), which
+    # agrees to first order but runs away near 2.3 us with the Table I values.
+    rise = k / n_vt
+    fall = i_lp / (c2 * n_vt)
+    ratio = i_lp / (c2 * k)
+    decay = np.exp(-(rise + fall) * times)
+    return _result(i_lp * (1.0 - decay) / (decay + ratio))
+
+
+def discharge_current_approx(t, k, i_lp, n_vt):
+    """Exponential discharge current I_C(t) = (e^(K t/nV_T) - 1)*I_LP for I_LP/C2 << K, (11)"""
+    times = _times(t)
+    k = check_positive("k", k)
+    i_lp = check_positive("i_lp", i_lp)
+    n_vt = check_positive("n_vt", n_vt)
+    return _result(i_lp * np.expm1(k * times / n_vt))
+
+
+def feedback_current_peak(g0, i_lp, c2, k, n_vt, t_dis):
+    """Peak feedback current I_fp = I_f(t_dis) above its rest value, (12)"""
+    g0 = check_positive("g0", g0)
+    i_lp = check_positive("i_lp", i_lp)
+    c2 = check_positive("c2", c2)
+    k = check_positive("k", k)
+    n_vt = check_positive("n_vt", n_vt)
+    t_dis = check_positive("t_dis", t_dis)
+    return g0 * (i_lp * n_vt / (c2 * k) * math.expm1(k * t_dis / n_vt) - i_lp * t_dis / c2)
+
+
+def undershoot(h0, g0, c2, k, n_vt, i_cmax):
+    """Height V_fp of the negative baseline pulse in volts, (14)"""
+    h0 = check_positive("h0", h0)
+    g0 = check_positive("g0", g0)
+    c2 = check_positive("c2", c2)
+    k = check_positive("k", k)
+    n_vt = check_positive("n_vt", n_vt)
+    i_cmax = check_positive("i_cmax", i_cmax)
+    return h0 * g0 * n_vt * i_cmax / (c2 * k)
+
+
+def discharge_time(a_amp, v_p, k, order, tau):
+    """Discharge time t_dis > t_p where A_AMP*V_P*h(t) meets K*t, (16)"""
+    a_amp = check_positive("a_amp", a_amp)
+    v_p = check_positive("v_p", v_p)
+    k = check_positive("k", k)
+    t_peak = peak_time(order, tau)
+    height = a_amp * v_p
+
+    def gap(t):
+        return height * response(t, order, tau) - k * t
+
+    # Reject a slope that already reaches the pulse at its peak
+    if gap(t_peak) <= 0:
+        raise ValueError(
+            f"no crossing after the peak: K*t_p = {k * t_peak:.6g} V is not below "
+            f"A_AMP*V_P = {height:.6g} V"
+        )
+
+    # Extend the bracket until the ramp passes the falling pulse
+    upper = 2.0 * t_peak
+    for _ in range(BRACKET_STEPS):
+        if gap(upper) < 0:
+            break
+        upper *= 2.0
+    else:
+        raise ValueError(f"no crossing found before {upper:.6g} s")
+
+    return brentq(gap, t_peak, upper, xtol=t_peak * 1e-14)
+
+
+# Current limiter
+
+def limit_time(k, i_lp, c_e, shift, n_vt):
+    """Time t_max at which the discharge fills C_E by V_LP0 - V_E0, (17) with (11)"""
+    k = check_positive("k", k)
+    i_lp = check_positive("i_lp", i_lp)
+    c_e = check_positive("c_e", c_e)
+    shift = check_positive("shift", shift)
+    n_vt = check_positive("n_vt", n_vt)
+
+    # Solve e^x - 1 - x = C_E*shift*K/(I_LP*n*V_T) for x = K*t/(n*V_T)
+    target = c_e * shift * k / (i_lp * n_vt)
+
+    def gap(x):
+        return math.expm1(x) - x - target
+
+    upper = 1.0
+    for _ in range(BRACKET_STEPS):
+        if gap(upper) > 0:
+            break
+        upper *= 2.0
+    else:
+        raise ValueError(f"no limit time found for a charge target of {target:.6g}")
+
+    x = brentq(gap, 0.0, upper, xtol=1e-15)
+    return x * n_vt / k
+
+
+def limited_current(c_e, shift, k, n_vt):
+    """Limited discharge current I_Cmax1 = C_E*(V_LP0 - V_E0)*K/(n*V_T), (18)"""
+    c_e = check_positive("c_e", c_e)
+    shift = check_positive("shift", shift)
+    k = check_positive("k", k)
+    n_vt = check_positive("n_vt", n_vt)
+    return c_e * shift * k / n_vt
+
+
+def limited_undershoot(h0, g0, c_e, c2, shift):
+    """Limited undershoot V_fp = H(0)*g0*(C_E/C2)*(V_LP0 - V_E0) in volts, (19)"""
+    h0 = check_positive("h0", h0)
+    g0 = check_positive("g0", g0)
+    c_e = check_positive("c_e", c_e)
+    c2 = check_positive("c2", c2)
+    shift = check_positive("shift", shift)
+    return h0 * g0 * c_e / c2 * shift
+
+
+# Design conditions
+
+def stability_factor(k, h0, a_amp, g0, i_lp, c2):
+    """Small-signal factor F = (I_NL/C1)/(H(0)*A_AMP*g0*I_LP/C2), (21)"""
+    k = check_positive("k", k)
+    h0 = check_positive("h0", h0)
+    a_amp = check_positive("a_amp", a_amp)
+    g0 = check_positive("g0", g0)
+    i_lp = check_positive("i_lp", i_lp)
+    c2 = check_positive("c2", c2)
+    return k / (h0 * a_amp * g0 * i_lp / c2)
+
+
+def conditions_20(h0, a_amp, g0, k, i_lp, c2, n_vt, tau, t_dis, v_p, lam, c_e, shift):
+    """Sides of the design conditions (20) at twice t_dis, without the rate shift of its second line"""
+    h0 = check_positive("h0", h0)
+    a_amp = check_positive("a_amp", a_amp)
+    g0 = check_positive("g0", g0)
+    k = check_positive("k", k)
+    i_lp = check_positive("i_lp", i_lp)
+    c2 = check_positive("c2", c2)
+    n_vt = check_positive("n_vt", n_vt)
+    tau = check_positive("tau", tau)
+    t_dis = check_positive("t_dis", t_dis)
+    v_p = check_positive("v_p", v_p)
+    lam = check_positive("lam", lam)
+    growth = math.expm1(2.0 * t_dis * k / n_vt)
+    return {
+        "leak_gain": 1.0 / (a_amp * g0),
+        "loop_slew": h0 * a_amp * g0 * i_lp / c2,
+        "nl_slew": k,
+        "nl_slew_limit": n_vt / tau,
+        "undershoot": lam * h0 * g0 * n_vt / k * growth * i_lp / c2,
+        "limited_undershoot": limited_undershoot(h0, g0, c_e, c2, shift),
+        "noise": v_p,
+    }
+
+
+def condition_22(t_dis, k, n_vt, v_p, a_amp, f, lam):
+    """Sides of the corrected (22), e^(2 t_dis K/nV_T) - 1 < V_P*A_AMP*F/(lambda*n*V_T)"""
+    t_dis = check_positive("t_dis", t_dis)
+    k = check_positive("k", k)
+    n_vt = check_positive("n_vt", n_vt)
+    v_p = check_positive("v_p", v_p)
+    a_amp = check_positive("a_amp", a_amp)
+    f = check_positive("f", f)
+    lam = check_positive("lam", lam)
+    return math.expm1(2.0 * t_dis * k / n_vt), v_p * a_amp * f / (lam * n_vt)
