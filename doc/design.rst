@@ -1,9 +1,10 @@
 BLH design notes
 ================
 
-This note describes the hand-sized baseline holder in ``cells/blh.spice`` and
-the runs that check its operating point. The sizing engine will generate the
-netlist in a later step. Until then you edit the netlist by hand and rerun the
+This note describes the hand-sized baseline holder in ``cells/blh.spice``, the
+runs that check its operating point, and what the sizing engine predicts for
+it beside the point that the engine chooses itself. The engine does not yet
+write the netlist. Until it does, you edit the netlist by hand and rerun the
 commands given here.
 
 The block
@@ -494,10 +495,269 @@ From ``signoff run signoff/blh.toml``:
    * - wiring on V_LP
      - 389 fF, nearly all to VSS, so C2 is about 7.97 pF in all
 
+Sizing engine
+-------------
+
+Kaolin evaluates Sections III and IV of "Stability of the Baseline Holder in
+Readout Circuits for Radiation Detectors" for one design point at every corner
+of ``specs/blh_sg13g2.yaml``. A point is I_NL, C1, I_LP, C2, A_AMP, g0 and the
+source shift V_LP0 - V_E0. The slope factor n of each corner comes from the
+probe in ``data/slope``, which you rerun with
+``.venv/bin/python data/slope/slope.py``. The optimiser chooses the point of
+least area, then least supply current, that meets every constraint below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Figure
+     - Bound
+   * - k_slew
+     - K = I_NL/C1
+     - at most 0.15 V/us and n V_T/tau_SH at the coldest corner
+   * - lag, phase_margin
+     - phase lag of the shaper, NL and amplifier poles at omega_u
+     - lag at most 25 deg, margin at least the phase_margin limit
+   * - amp_pole
+     - amplifier pole over omega_u
+     - at least 10
+   * - vfp19
+     - (19) with the C_E budget of 2.4 fF
+     - at most half of the vfp_single limit
+   * - vfp_single, vfp_large
+     - lambda times (14), with (18) where the limiter engages before t_dis
+       and (11) otherwise, lambda being 2
+     - the vfp_single and vfp_large limits
+   * - limiter_large
+     - t_max of (17) for the 1 V pulse
+     - below its t_dis, so that the limiter engages
+   * - recovery
+     - time from the peak until the undershoot has returned within 0.5 mV
+     - the recovery limit
+   * - leak_gain_loop, leak_gain
+     - 1/(A_AMP g0) through both followers
+     - 75 % of the leak_gain_loop limit, and the leak_gain limit
+   * - f21
+     - F of (21)
+     - at least 10
+   * - supply_current, area
+     - fixed parts of the block plus the sized currents and the MIM area
+     - 75 % of the supply_current limit, the area budget of 12,000 um2
+   * - leakage_ratio
+     - I_LP over the 0.1 pA LP-node leakage of the specification
+     - at least 10, at the hottest corner
+
+The model also shows, without using them as constraints, the undershoot with
+no limiter and both sides of (22) in its corrected form, with n V_T in the
+denominator. The limits of each row are read from ``signoff/blh.limits.toml``
+and the margins from the specification.
+
+The table below gives the engine's point for the default specification beside
+the hand-sized circuit. The engine's point comes from
+``.venv/bin/python -m kaolin design specs/blh_sg13g2.yaml``. The hand-sized
+circuit is ``specs/hand_point.yaml``, which holds the op bench figures at tt
+and the extracted C_E of the LP stage, and its figures come from
+``.venv/bin/python -m kaolin predict specs/hand_point.yaml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Engine
+     - Hand-sized
+   * - I_NL
+     - 10 nA
+     - 49.5 nA
+   * - C1
+     - 0.117 pF
+     - 0.40 pF
+   * - I_LP
+     - 17.1 pA
+     - 17.1 pA
+   * - C2
+     - 1.77 pF
+     - 7.97 pF
+   * - A_AMP
+     - 68.8
+     - 100
+   * - g0 at tt
+     - 1.84 uS
+     - 1.56 uS
+   * - V_LP0 - V_E0
+     - 0.25 V
+     - 0.295 V
+   * - C_E
+     - 2.4 fF, the budget
+     - 1.24 fF
+
+Each figure below is the one of least margin over the four corners, with the
+corner in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Engine
+     - Hand-sized
+     - Bound
+   * - k_v_per_us (V/us)
+     - 0.095 (ff_hot)
+     - 0.138 (ff_hot)
+     - 0.15
+   * - pm_deg (deg)
+     - 78.6 (cold_bcs)
+     - 86.4 (cold_bcs)
+     - 60
+   * - amp_pole_ratio
+     - 10.0 (cold_bcs)
+     - 25.0 (cold_bcs)
+     - 10
+   * - vfp19_mv (mV)
+     - 2.50 (cold_bcs)
+     - 0.29 (cold_bcs)
+     - 2.5
+   * - vfp_mv (mV)
+     - 3.99 (cold_bcs)
+     - 0.57 (cold_bcs)
+     - 5
+   * - vfp_large_mv (mV)
+     - 5.00 (cold_bcs)
+     - 0.57 (cold_bcs)
+     - 5
+   * - recovery_us (us)
+     - 50.0 (cold_bcs)
+     - 6.5 (cold_bcs)
+     - 50
+   * - leak_gain_uv_per_na (uV/nA)
+     - 15.0 (ff_hot)
+     - 12.2 (ff_hot)
+     - 15
+   * - f21
+     - 19.5 (ss_cold)
+     - 102 (ss_cold)
+     - 10
+   * - idd_ua (uA)
+     - 0.62
+     - 0.63
+     - 1.5
+   * - area_um2 (um2)
+     - 4,886
+     - 11,370
+     - 12,000
+   * - leakage_ratio
+     - 170 (ff_hot)
+     - 171 (ff_hot)
+     - 10
+
+The hand-sized circuit meets every constraint, and the engine reaches the
+same constraints with less than half of the area, mostly by a C2 of 1.77 pF
+in place of 7.97 pF. Its point sits on several bounds at once. The small C2
+makes (19) bind at cold_bcs, where C2 is 10 % low, and the slow recovery from
+the larger undershoot binds the recovery row. The engine's margins are the
+ones that the specification names, the factor lambda = 2 on (14), half of the
+vfp_single limit for (19), and 75 % of the leak_gain_loop and supply_current
+limits. No further margin is kept, so a point on a bound is only as good as
+the model at that bound.
+
+The model's supply current and area are estimates. At tt the model gives
+0.63 uA for the hand-sized circuit, and the op bench measures 0.695 uA, so the
+model is 9 % low. The model takes the output current from g0 as g0 n V_T,
+which gives 86 nA, where the op bench shows 108 nA in each of the two output
+branches. That accounts for 44 nA of the 64 nA gap.
+The area is 3,000 um2 for the fixed parts plus the MIM area of C1 and C2 with
+50 % for packing. The drawn LP stage alone takes 7,996 um2, so the area
+estimate stays untested until the whole block is drawn.
+
+The two optimisers
+------------------
+
+scipy runs SLSQP from eight seeded starts in the logarithm of each variable,
+each start first stepped towards feasibility. optuna runs its TPE sampler with
+the specification's seed and 2000 trials, with the worst margin of each
+constraint set on its trial. ``make bench`` runs both on the default
+specification in one run. One run gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Optimiser
+     - Wall time (s)
+     - Evaluations
+     - Objective
+   * - scipy
+     - 4.3
+     - 3543
+     - 4948.2
+   * - optuna
+     - 45.8
+     - 2001
+     - 5661.0
+
+The objective is the area in um2 plus 100 per uA of supply current. optuna
+ends 14.4 % above scipy, where the issue asks for 5 %. Both points meet every
+constraint. Three further runs of the optuna search, each with one setting
+changed, came no closer than 7.6 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Objective
+     - Above scipy
+   * - 4000 trials
+     - 5325.8
+     - 7.6 %
+   * - univariate TPE
+     - 5364.5
+     - 8.4 %
+   * - 100 expected-improvement candidates
+     - 5806.4
+     - 17.3 %
+   * - 100 start-up trials
+     - 7638.3
+     - 54.4 %
+
+TPE samples the space and does not follow a constraint's edge, while the
+least-area point lies where several constraints meet. The test that asks for
+5 % stays in ``tests/test_optimise.py`` as a listed miss, and the row
+kaolin:engine:optuna stands on the pending list. Use scipy, the default, for
+design work.
+
+Notes on the paper's equations
+------------------------------
+
+``.venv/bin/python -m kaolin paper`` recomputes Table I, and
+``tests/test_equations.py`` checks each figure. The engine follows the paper
+with these differences, each of which the tests show.
+
+- The printed (10) is the exact solution of the Riccati equation of (8) and
+  (9) with the opposite sign of the quadratic term. It agrees with a direct
+  solution within 0.3 % up to 1 us at the Table I values, but it diverges near
+  2.3 us and is 47 % high at 2 us. The design model therefore takes the
+  discharge current from (11), and (10) serves only for the Table I figure.
+- (16) at the Table I values gives t_dis = 1.168 us, not the 1 us of the
+  text. The paper's I_Cmax/I_LP of 130 is for t_dis = 1 us, and so is the
+  engine's icmax_ratio.
+- (18) gives I_Cmax1 = 10.5 nA at the Table I values, where the text states
+  5 nA. The engine prints both.
+- The conditions of (20) are evaluated without their last line, the shift of
+  the rate, which needs V_DD, R_t and K_a that the paper does not give.
+- (22) as printed lacks n in its denominator. The engine takes the corrected
+  form with n V_T, derived from (14) and (21) in the tests.
+
+The paper gives the shape factor lambda of Section IV.A as 1.6 from SPICE. The
+engine's own loop model of Fig. 2 gives 0.92 for a 20 mV pulse at the Table I
+values, because its discharge current peaks at 387 I_LP rather than at the
+641 I_LP that (11) gives at the t_dis of (16). The test that asks for lambda
+between 1 and 3 stays in ``tests/test_equations.py`` as a listed miss, and
+the engine sizes with lambda = 2 from the specification. The pulse bench, when
+it is built, will measure the real factor.
+
 What was not run
 ----------------
 
-The rows above are met at schematic level only. The whole BLH has no layout
+The rows above are met at schematic level only. The engine's design point
+is a prediction, and no netlist has been sized from it or simulated. The whole BLH has no layout
 yet, so no row is met after extraction. Only the LP stage is laid out, and it
 is checked by DRC, LVS and extraction alone. The extracted LP stage has not
 been simulated. The leak, loop, pulse, pair, noise

@@ -39,26 +39,25 @@ make
 make test
 ```
 
-`make` builds every view of the default design. Until the whole block is drawn, that is the layout of the low-pass stage, `build/gds/lpstage.gds`. `make test` runs the Python tests, then the sign-off of every configuration, and then prints the open items in `signoff/pending`. A full sign-off takes many minutes.
+`make` creates the Python environment in `.venv` when it is missing, with the pinned packages of `requirements.txt`, the `kaolin` package and its optuna extra. It then runs Kaolin on the default specification, `specs/blh_sg13g2.yaml`, and writes the design point to `build/design/blh.point.json`. Last it draws every layout. Until the whole block is drawn, that is the layout of the low-pass stage, `build/gds/lpstage.gds`. `make test` runs the Python tests, then the sign-off of every configuration, and then prints the open items in `signoff/pending`. A full sign-off takes many minutes.
+
+`make` rebuilds `.venv` whenever `requirements.txt` or `pyproject.toml` changes. It uses `/usr/bin/python3` where that exists, and you can name another Python 3.12 or later with `make BASE_PYTHON=...`.
 
 The other make targets are these.
 
 | Target | Action |
 | --- | --- |
+| `make venv` | Creates `.venv` with the pinned packages and the package |
+| `make design` | Runs Kaolin on the default specification |
 | `make gds` | Draws the layouts with KLayout and the SG13_dev PCells |
 | `make pytest` | Runs the Python tests |
 | `make signoff` | Runs the sign-off of every configuration |
 | `make pending` | Prints the open items |
+| `make bench` | Compares the scipy and optuna optimisers on the default specification |
 | `make clean` | Removes `build/` |
 | `make help` | Lists the targets |
 
-The tests run with the Python given by `PYTHON`. The continuous integration script `.ci/run` creates a virtual environment in `.venv`, installs `requirements.txt` into it and calls `make test` with that Python. You can do the same by hand.
-
-```
-python3 -m venv .venv
-.venv/bin/python -m pip install -r requirements.txt
-make pytest PYTHON=.venv/bin/python
-```
+The continuous integration script `.ci/run` installs the apt packages that `make` needs and calls `make test`.
 
 ## Tools
 
@@ -89,15 +88,60 @@ A row in `signoff/pending` names an item that is still run and printed but not y
 
 ## Sizing
 
-Until the sizing engine arrives, the BLH netlist is sized by hand. The engine comes in a later issue as the Python package `kaolin`. It is written in Python with scipy, can use optuna where it is installed, and writes from Jinja2 templates. PyPI serves all three, and pytest, which the tests use.
+Kaolin evaluates the large-signal analysis of "Stability of the Baseline Holder in Readout Circuits for Radiation Detectors" (Sections III and IV) and chooses the BLH's currents, capacitors and gains from a YAML specification. You run it as `python -m kaolin` from the environment that `make` creates.
+
+| Command | Action |
+| --- | --- |
+| `python -m kaolin paper` | Recomputes Table I of the paper |
+| `python -m kaolin design SPEC` | Chooses a design point for SPEC and writes it as JSON |
+| `python -m kaolin predict POINT` | Prints the predicted figures of a design point |
+
+`design` writes `build/design/blh.point.json` unless you give `--out FILE`. It uses scipy unless you give `--optimiser optuna`, which runs optuna's TPE sampler with the specification's fixed seed. Both `design` and `predict` print each predicted figure at each corner against its bound, with the margin. A point file is either the JSON that `design` writes or a YAML file of quantities with units, such as `specs/hand_point.yaml` for the hand-sized netlist.
+
+The specification holds the shaper, the supply, the search ranges, the fixed parts of the block, the margins that Kaolin sizes to, the corners and the seeds. The limits themselves are read from `signoff/blh.limits.toml`. A specification with a missing, unknown or garbled key, or a value without its unit, stops Kaolin with status 2. The message names the file and the key, and nothing is written. Where no point meets every constraint, Kaolin names each constraint that fails at the best point found and by how much, and also exits with status 2.
+
+This is the start of `python -m kaolin paper`.
+
+```
+icmax_ratio = 129.8
+t_dis_us = 1.168
+vfp19_mv_0v8 = 3.916
+vfp19_mv_0v3 = 1.469
+a_cl_kohm = 2.326
+f21 = 66.37
+```
+
+This is part of `python -m kaolin design specs/blh_sg13g2.yaml`.
+
+```
+Design point for specs/blh_sg13g2.yaml
+
+  i_nl             10 nA
+  c1           0.1167 pF
+  i_lp          17.05 pA
+  c2            1.769 pF
+  a_amp         68.78
+  g0            1.837 uS
+  shift          0.25 V
+  c_e      the spec's budget
+
+constraint       figure                 corner          value      bound     margin  margin %  unit   result
+------------------------------------------------------------------------------------------------------------
+k_slew           k_v_per_us             tt            0.08571       0.15    0.06429     42.9%  V/us   pass
+phase_margin     pm_deg                 tt              81.68         60      21.68     36.1%  deg    pass
+vfp19            vfp19_mv               tt               1.97        2.5     0.5299     21.2%  mV     pass
+```
+
+`doc/design.rst` explains the figures, the design point and the prediction for the hand-sized circuit. The design point does not yet reach the netlist. `cells/blh.spice` is still sized by hand.
 
 ## Repository layout
 
 | Folder | Contents | Present |
 | --- | --- | --- |
-| `kaolin/` | The sizing engine, a Python package | Not yet |
-| `specs/` | Specifications of the designs | Not yet |
-| `data/devices/` | Device data of the PDK for the sizing engine | Not yet |
+| `kaolin/` | The sizing engine, a Python package | Yes |
+| `specs/` | Specifications and design points | Yes |
+| `data/slope/` | Sub-threshold slope probe of the two thick-oxide devices | Yes |
+| `data/devices/` | Device tables of the PDK for the sizing engine | Not yet |
 | `cells/` | Transistor-level netlists | Yes |
 | `layout/` | Layout scripts for KLayout, now the low-pass stage | Yes |
 | `benches/` | Testbenches, the behavioural shaper and the figure reader | Yes |
