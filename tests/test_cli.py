@@ -4,11 +4,11 @@ import importlib.util
 import json
 import math
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from conftest import kaolin, replace_once
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_SPEC = "specs/blh_sg13g2.yaml"
@@ -17,18 +17,6 @@ DEFAULT_LIMITS = ROOT / "signoff" / "blh.limits.toml"
 TABLE_ONE = ("icmax_ratio", "t_dis_us", "vfp19_mv_0v8", "vfp19_mv_0v3", "a_cl_kohm", "f21")
 COMPARED_ONLY = ("icmax1_na_paper", "lambda_paper")
 VARIABLES = ("i_nl", "c1", "i_lp", "c2", "a_amp", "g0", "shift")
-
-
-def kaolin(*arguments):
-    """Run python -m kaolin from the repository root and return the finished process."""
-    print("kaolin " + " ".join(str(argument) for argument in arguments))
-    result = subprocess.run(
-        [sys.executable, "-m", "kaolin", *map(str, arguments)],
-        cwd=ROOT, capture_output=True, text=True, timeout=900,
-    )
-    print(result.stdout)
-    print(result.stderr)
-    return result
 
 
 @pytest.fixture
@@ -40,13 +28,6 @@ def project(tmp_path):
     shutil.copy(ROOT / DEFAULT_SPEC, spec)
     shutil.copy(DEFAULT_LIMITS, tmp_path / "signoff" / "blh.limits.toml")
     return spec
-
-
-def replace_once(path, old, new):
-    """Replace text that occurs exactly once in a file."""
-    text = path.read_text()
-    assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times in {path}"
-    path.write_text(text.replace(old, new))
 
 
 def figures(text):

@@ -4,8 +4,6 @@ import json
 import math
 import re
 import shutil
-import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -14,6 +12,8 @@ import pytest
 from kaolin import cli, model, optimise
 from kaolin.model import PointError, Point, Prediction, Row, load_point, predict, write_point
 from kaolin.spec import Corner, load_spec
+
+from conftest import kaolin, replace_once
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_SPEC = ROOT / "specs" / "blh_sg13g2.yaml"
@@ -53,25 +53,6 @@ JUST_INSIDE = 1.05
 def thermal_voltage(temperature_c):
     """Return k*T/q at a temperature in degrees C."""
     return BOLTZMANN * (temperature_c + ZERO_CELSIUS) / ELEMENTARY_CHARGE
-
-
-def kaolin(*arguments):
-    """Run python -m kaolin from the repository root and return the finished process."""
-    print("kaolin " + " ".join(str(argument) for argument in arguments))
-    result = subprocess.run(
-        [sys.executable, "-m", "kaolin", *map(str, arguments)],
-        cwd=ROOT, capture_output=True, text=True, timeout=300,
-    )
-    print(result.stdout)
-    print(result.stderr)
-    return result
-
-
-def replace_once(path, old, new):
-    """Replace text that occurs exactly once in a file."""
-    text = path.read_text()
-    assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times in {path}"
-    path.write_text(text.replace(old, new))
 
 
 def row(prediction, name, corner_name):
@@ -210,7 +191,7 @@ def test_leak_bound_just_inside_is_feasible(tmp_path):
 def test_cli_design_of_infeasible_spec_exits_2(tmp_path):
     spec_path, least, worst = leak_bracket(tmp_path, JUST_PAST)
     out = tmp_path / "out" / "blh.point.json"
-    result = kaolin("design", spec_path, "--out", out)
+    result = kaolin("design", spec_path, "--out", out, timeout=300)
     assert result.returncode == 2
     assert f"kaolin: error: no design point in the ranges of {spec_path} meets every constraint" in result.stderr
     assert result.stdout == ""
@@ -543,7 +524,7 @@ def test_garbled_point_fails_and_predict_exits_2(tmp_path, capsys, name, text, k
 def test_python_m_kaolin_predict_of_garbled_point_exits_2(tmp_path, name, text, key):
     path = tmp_path / name
     path.write_text(text)
-    result = kaolin("predict", path)
+    result = kaolin("predict", path, timeout=300)
     assert result.returncode == 2
     assert f"kaolin: error: {path}: {key}: " in result.stderr
     assert result.stdout == ""

@@ -10,6 +10,8 @@ import yaml
 from kaolin.spec import LIMIT_ROWS, SpecError, load_spec
 from kaolin.units import UnitError, parse_number, parse_quantity, split_unit
 
+from conftest import replace_once
+
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_SPEC = ROOT / "specs" / "blh_sg13g2.yaml"
 DEFAULT_LIMITS = ROOT / "signoff" / "blh.limits.toml"
@@ -46,13 +48,6 @@ def edit_spec(path, key, value=None, delete=False):
     else:
         node[last] = value
     path.write_text(yaml.safe_dump(data, sort_keys=False))
-
-
-def replace_once(path, old, new):
-    """Replace text that occurs exactly once in a file."""
-    text = path.read_text()
-    assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times in {path}"
-    path.write_text(text.replace(old, new))
 
 
 def drop_limit_row(path, name):
