@@ -23,7 +23,7 @@ TT = Corner("tt", "tt", 3.3, 27.0)
 NMOS = slope.DEVICES[0]
 PMOS = slope.DEVICES[1]
 
-# Figures of the good tt nMOS output, worked out by hand from its lines
+# Figures of the good tt nMOS output, copied from its id_op and gm_op lines
 OP_CURRENT = 5.000047398594e-08
 OP_GM = 9.078741296535e-07
 
