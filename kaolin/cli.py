@@ -5,10 +5,12 @@ import os
 import sys
 from pathlib import Path
 
-from kaolin import model, optimise, paper
+from kaolin import devices, model, optimise, paper, tables
 from kaolin.spec import SpecError, load_spec
 
 DEFAULT_OUT = Path("build/design/blh.point.json")
+DEFAULT_SIZES = Path("cells/blh.sizes.json")
+DEFAULT_TABLES = Path("data/devices")
 
 # Exit status of every refused input, the same as argparse's usage errors
 REFUSED = 2
@@ -41,6 +43,12 @@ def build_parser():
     predict_parser = commands.add_parser("predict", help="predict the figures of a design point")
     predict_parser.add_argument("point", metavar="POINT", help="design point, JSON from design or YAML by hand")
     predict_parser.set_defaults(run=run_predict)
+
+    size_parser = commands.add_parser("size", help="size every device of a design point from the device tables")
+    size_parser.add_argument("point", metavar="POINT", help="design point, JSON from design or YAML by hand")
+    size_parser.add_argument("--tables", type=Path, default=DEFAULT_TABLES, metavar="DIR", help=f"device tables (default {DEFAULT_TABLES})")
+    size_parser.add_argument("--out", type=Path, default=DEFAULT_SIZES, metavar="FILE", help=f"sizes file (default {DEFAULT_SIZES})")
+    size_parser.set_defaults(run=run_size)
     return parser
 
 
@@ -138,4 +146,32 @@ def run_predict(arguments):
 
     say("predicting at every corner")
     print(model.format_table(model.predict(spec, point)))
+    return 0
+
+
+def run_size(arguments):
+    """Size the devices of a design point, check its levels at every corner and write the sizes file."""
+    say(f"reading {arguments.point}")
+    try:
+        spec_path, point = model.load_point(arguments.point)
+        spec = load_spec(spec_path)
+    except (model.PointError, SpecError) as error:
+        return refuse(error)
+
+    say(f"reading the device tables in {arguments.tables}")
+    try:
+        data = tables.load(arguments.tables)
+    except tables.TableError as error:
+        return refuse(error)
+
+    say("sizing at the reference corner and predicting every corner")
+    try:
+        sizing = devices.size(spec, point, data)
+        devices.check_levels(sizing.predicted)
+    except (devices.SizingError, tables.TableError) as error:
+        return refuse(f"the design point cannot be realised: {error}")
+
+    say(f"writing {arguments.out}")
+    devices.write_sizes(arguments.out, sizing)
+    print(devices.format_sizing(sizing))
     return 0

@@ -33,7 +33,7 @@ ZERO_CELSIUS = 273.15
 # Sections and their keys
 TOP_KEYS = (
     "kit", "limits", "shaper", "supply", "ranges", "amplifier", "followers",
-    "bias", "c_e", "lp_leakage", "area", "margins", "corners", "seeds",
+    "bias", "c_e", "lp_leakage", "area", "margins", "sizing", "corners", "seeds",
 )
 SHAPER_KEYS = ("h0", "tau", "order", "noise")
 RANGE_UNITS = {
@@ -58,6 +58,11 @@ MARGIN_UNITS = {
     "leak_fraction": None,
     "supply_fraction": None,
     "leakage_ratio": None,
+}
+SIZING_UNITS = {
+    "offset_sigma": "V",
+    "limit_sigmas": None,
+    "v_lp": "V",
 }
 FRACTIONS = ("vfp_fraction", "leak_fraction", "supply_fraction")
 CORNER_KEYS = ("name", "process", "supply", "temperature", "mim", "n_nmos", "n_pmos")
@@ -145,6 +150,7 @@ class Spec:
     mim_density: float
     mim_packing: float
     margins: dict
+    sizing: dict
     corners: tuple
     seed: int
     mismatch_seeds: tuple
@@ -215,6 +221,16 @@ def load_spec(path):
         else:
             margins[name] = reader.quantity(margins_data[name], key, unit)
 
+    # Read the device sizing targets
+    sizing_data = reader.section(top["sizing"], "sizing", SIZING_UNITS)
+    sizing = {}
+    for name, unit in SIZING_UNITS.items():
+        key = f"sizing.{name}"
+        if unit is None:
+            sizing[name] = reader.number(sizing_data[name], key)
+        else:
+            sizing[name] = reader.quantity(sizing_data[name], key, unit)
+
     # Read the corners and check them against the limits file
     corners = reader.corners(top["corners"])
     for index, corner in enumerate(corners):
@@ -240,6 +256,7 @@ def load_spec(path):
         ranges=ranges,
         **fixed,
         margins=margins,
+        sizing=sizing,
         corners=corners,
         seed=seed,
         mismatch_seeds=mismatch,

@@ -87,7 +87,10 @@ def test_default_spec_loads_in_si():
     assert spec.ranges["g0"].high == pytest.approx(10e-6)
     assert spec.ranges["a_amp"].low == 40
     assert spec.ranges["c2"].high == pytest.approx(20e-12)
-    assert spec.ranges["shift"].low == pytest.approx(0.25)
+    assert spec.ranges["shift"].low == pytest.approx(0.28)
+    assert spec.sizing["offset_sigma"] == pytest.approx(3e-3)
+    assert spec.sizing["limit_sigmas"] == 5
+    assert spec.sizing["v_lp"] == pytest.approx(0.7)
     assert spec.amp_tail == pytest.approx(200e-9)
     assert spec.amp_load == pytest.approx(50e-15)
     assert spec.c_e == pytest.approx(2.4e-15)
@@ -193,6 +196,10 @@ def test_repeated_yaml_key_fails(project):
     "area.mim_density",
     "margins.lambda",
     "margins.leakage_ratio",
+    "sizing",
+    "sizing.offset_sigma",
+    "sizing.limit_sigmas",
+    "sizing.v_lp",
     "corners",
     "corners[0].name",
     "corners[2].mim",
@@ -212,6 +219,7 @@ def test_missing_key_fails(project, key):
     ("amplifier.gain", 100),
     ("area.spacing", "1 um2"),
     ("margins.beta", 2),
+    ("sizing.gain", 100),
     ("corners[0].voltage", "3.3 V"),
     ("corners[3].res", "wcs"),
     ("seeds.noise", 3),
@@ -250,6 +258,8 @@ def test_section_that_is_no_mapping_fails(project, key, value):
     ("ranges.a_amp", [40, "lots"]),
     ("margins.lambda", ".nan"),
     ("margins.lambda", True),
+    ("sizing.limit_sigmas", "five"),
+    ("sizing.v_lp", "-0.7 V"),
     ("followers.nl_gain", [0.85]),
     ("corners[0].n_nmos", "1.4.0"),
 ])
@@ -274,6 +284,7 @@ def test_yaml_nan_fails(project):
     ("amplifier.tail", 2e-7),
     ("area.budget", 12000),
     ("margins.k_max", 0.15),
+    ("sizing.offset_sigma", 0.003),
     ("corners[0].temperature", 27),
     ("corners[0].mim", 0),
 ])
@@ -292,6 +303,7 @@ def test_missing_unit_fails(project, key, value):
     ("area.mim_density", "1.5 fF/um"),
     ("margins.k_max", "0.15 V/uA"),
     ("margins.lag_max", "25 C"),
+    ("sizing.v_lp", "0.7 A"),
     ("corners[1].temperature", "-40 K"),
     ("corners[1].mim", "0.1"),
 ])

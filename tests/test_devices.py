@@ -1,0 +1,298 @@
+"""Device sizing tests"""
+
+import json
+import math
+import re
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from conftest import kaolin
+from kaolin import devices, tables
+from kaolin.model import load_point
+from kaolin.spec import load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "blh_sg13g2.yaml"
+TABLES = ROOT / "data" / "devices"
+POINT = ROOT / "tests" / "cases" / "devices" / "default.point.yaml"
+CORNERS = ("tt", "ss_cold", "ff_hot", "cold_bcs")
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(SPEC)
+
+
+@pytest.fixture(scope="module")
+def data():
+    return tables.load(TABLES)
+
+
+@pytest.fixture(scope="module")
+def point():
+    return load_point(POINT)[1]
+
+
+@pytest.fixture(scope="module")
+def sizing(spec, point, data):
+    print("sizing the default point")
+    return devices.size(spec, point, data)
+
+
+def inside_levels():
+    """Return levels at two corners that lie inside every bound."""
+    levels = {name: (least if least is not None else 0.0) + 0.05 for name, (least, most) in devices.LEVEL_BOUNDS.items()}
+    levels["amp_balance_v"] = 0.0
+    return {"tt": dict(levels), "ss_cold": dict(levels)}
+
+
+# Level rules against the configuration
+
+def test_level_bounds_follow_the_project_rows():
+    config = tomllib.loads((ROOT / "signoff" / "blh.toml").read_text())
+    rows = {row["figure"].split(".", 1)[1]: row for row in config["spec"] if row["figure"].startswith("op.")}
+    for name, (least, most) in devices.LEVEL_BOUNDS.items():
+        print(f"checking {name} against signoff/blh.toml")
+        assert rows[name].get("min") == least
+        assert rows[name].get("max") == most
+
+
+def test_saturation_allowance_follows_the_op_bench():
+    deck = (ROOT / "benches" / "op.sp").read_text()
+    assert re.search(r"let vsat = ([0-9.]+)", deck).group(1) == str(devices.SATURATION)
+
+
+# Level check
+
+def test_levels_inside_pass():
+    devices.check_levels(inside_levels())
+
+
+@pytest.mark.parametrize(
+    ("name", "value", "words"),
+    [
+        ("lp_shift_v", 0.1999, "below its least of 0.2"),
+        ("lp_shift_v", 0.4001, "above its most of 0.4"),
+        ("amp_balance_v", 0.5001, "above its most of 0.5"),
+        ("amp_balance_v", -0.5001, "below its least of -0.5"),
+        ("hr_pair_v", -0.001, "below its least of 0"),
+        ("hr_load_v", -0.001, "below its least of 0"),
+        ("hr_nl_sink_v", -0.001, "below its least of 0"),
+    ],
+)
+def test_level_just_outside_is_rejected(name, value, words):
+    levels = inside_levels()
+    levels["ss_cold"][name] = value
+    with pytest.raises(devices.SizingError, match=words) as caught:
+        devices.check_levels(levels)
+    assert caught.value.what == name
+    assert caught.value.corner == "ss_cold"
+
+
+def test_amplifier_range_edges_pass():
+    levels = inside_levels()
+    levels["tt"]["hr_pair_v"] = 0.0
+    levels["tt"]["amp_balance_v"] = 0.5
+    levels["ss_cold"]["amp_balance_v"] = -0.5
+    devices.check_levels(levels)
+
+
+def test_missing_level_is_rejected():
+    levels = inside_levels()
+    del levels["tt"]["hr_m2_v"]
+    with pytest.raises(devices.SizingError, match="not predicted"):
+        devices.check_levels(levels)
+
+
+def test_nan_level_is_rejected():
+    levels = inside_levels()
+    levels["tt"]["lp_shift_v"] = math.nan
+    with pytest.raises(devices.SizingError, match="could not be predicted"):
+        devices.check_levels(levels)
+
+
+# Drawing rules
+
+def test_widths_snap_to_the_grid_and_the_least_width():
+    assert devices.snap_width(0.1) == pytest.approx(0.3)
+    assert devices.snap_width(1.23) == pytest.approx(1.25)
+    assert devices.finger_count(4.0) == 1
+    assert devices.finger_count(4.01) == 2
+    assert devices.finger_count(4.01 * 2, even=True) == 4
+    assert devices.finger_count(3.0, even=True) == 2
+
+
+def test_capacitor_units_hand_calculation():
+    per_area, per_perimeter = 1.5e-15, 0.0
+    c2 = devices.square_units(7.5e-12, per_area, per_perimeter, "c2")
+    assert c2.units == 4
+    assert c2.w == pytest.approx(math.sqrt(7.5e-12 / 4 / 1.5e-15), abs=0.06)
+    c1 = devices.square_units(0.1167e-12, per_area, per_perimeter, "c1")
+    assert c1.units == 1
+    assert c1.w == pytest.approx(8.8, abs=0.06)
+
+
+def test_capacitor_below_the_least_unit_is_rejected():
+    with pytest.raises(devices.SizingError, match="below the 5.0 um"):
+        devices.square_units(20e-15, 1.5e-15, 0.0, "c1")
+
+
+# Sizing the default point
+
+def test_default_point_levels_pass_at_every_corner(sizing):
+    assert tuple(sizing.predicted) == CORNERS
+    devices.check_levels(sizing.predicted)
+
+
+def test_every_role_is_sized_from_the_drawing_grid(sizing):
+    assert tuple(sizing.devices) == devices.DEVICE_ROLES
+    for role, device in sizing.devices.items():
+        print(f"checking {role}")
+        assert device.finger >= devices.MIN_WIDTH - 1e-9
+        assert abs(device.finger / devices.WIDTH_STEP - round(device.finger / devices.WIDTH_STEP)) < 1e-6
+    for capacitor in sizing.capacitors.values():
+        assert capacitor.w >= devices.MIN_CAP_EDGE
+
+
+def test_slew_rate_hand_calculation(sizing, point):
+    # K = I_NL / C1 with C1 from the drawn edge at 1.5 fF/um2, within 10 %
+    edge = sizing.capacitors["c1"].w
+    hand = point.i_nl / (1.5e-15 * edge * edge) * 1e-6
+    assert sizing.predicted["tt"]["k_v_per_us"] == pytest.approx(hand, rel=0.10)
+
+
+def test_supply_current_hand_calculation(sizing, spec, point, data):
+    # IBIAS, its copy, the tail, I_NL, the output branch and its replica, and 5 nA of small branches
+    gm_id = data.point("nmos", "tt", w=sizing.devices["output_nmos"].finger, l=4.0, vds=1.0, vgs=0.7).gm_id
+    print(f"gm/I_D of the output device at 0.7 V: {gm_id:.2f} /V")
+    i_out = point.g0 / gm_id
+    hand = 2 * spec.ibias + spec.amp_tail + point.i_nl + 2 * i_out + 5e-9
+    assert sizing.predicted["tt"]["idd_ua"] == pytest.approx(hand * 1e6, rel=0.10)
+
+
+def test_shift_at_the_reference_corner_is_the_point(sizing, point):
+    assert sizing.predicted["tt"]["lp_shift_v"] == pytest.approx(point.shift, abs=0.01)
+
+
+def test_limit_ratio_is_twice(sizing):
+    for corner in ("tt", "ss_cold"):
+        assert sizing.predicted[corner]["limit_ratio"] == pytest.approx(2.0, rel=0.15)
+
+
+def test_offset_sigma_hand_calculation(sizing, data):
+    # Pelgrom sum of the pair and the load, the load referred to the input by gm_n/gm_p
+    pair = sizing.devices["input_pair"]
+    load = sizing.devices["mirror_load"]
+    gm_id_pair = data.point("pmos", "tt", w=pair.finger, l=pair.l, vsb=1.0, vds=1.0, id_per_w=100e-9 / pair.w).gm_id
+    gm_id_load = data.point("nmos", "tt", w=load.finger, l=load.l, vsb=0.5, vds=0.5, id_per_w=100e-9 / load.w).gm_id
+    print(f"gm/I_D of the pair {gm_id_pair:.1f} /V and of the load {gm_id_load:.1f} /V")
+    a_p = data.mismatch("pmos").a_vt
+    a_n = data.mismatch("nmos").a_vt * gm_id_load / gm_id_pair
+    hand = math.sqrt(2 * a_p**2 / pair.area + 2 * a_n**2 / load.area) * 1e3
+    assert sizing.predicted["tt"]["offset_sigma_mv"] == pytest.approx(hand, rel=0.10)
+
+
+def test_offset_sigma_meets_its_target(sizing, spec):
+    assert sizing.predicted["tt"]["offset_sigma_mv"] <= spec.sizing["offset_sigma"] * 1e3 * 1.05
+
+
+def test_limiter_spread_meets_its_target_at_the_coldest_corner(sizing, spec):
+    assert sizing.predicted["ss_cold"]["limit_ratio_ln_sigma"] <= math.log(2) / spec.sizing["limit_sigmas"] * 1.05
+
+
+def test_limit_spread_hand_calculation(sizing, data):
+    # M0 against its replica and M2 against its double copy, each term (A_VT gm/I_D)^2 / WL at ss_cold
+    levels = sizing.predicted["ss_cold"]
+    limiter = sizing.devices["limiter"]
+    source = sizing.devices["lp_source"]
+    i_lp = levels["i_lp_pa"] * 1e-12
+    gm_id_limiter = data.point("nmos", "ss_cold", w=limiter.finger, l=10.0, stack=3, vsb=levels["v_s"], vds=0.3, id_per_w=2 * i_lp / limiter.w).gm_id
+    gm_id_source = data.point("pmos", "ss_cold", w=source.finger, l=10.0, stack=2, vds=1.0, id_per_w=i_lp / source.w).gm_id
+    print(f"gm/I_D of M0 {gm_id_limiter:.1f} /V and of M2 {gm_id_source:.1f} /V")
+    a_n = data.mismatch("nmos").a_vt * gm_id_limiter
+    a_p = data.mismatch("pmos").a_vt * gm_id_source
+    hand = math.sqrt(a_n**2 * 2 / limiter.area + a_p**2 * (1 / source.area + 1 / (2 * source.area)))
+    assert levels["limit_ratio_ln_sigma"] == pytest.approx(hand, rel=0.10)
+
+
+def test_levels_hand_calculation(sizing, spec):
+    # V_LP is the sizing's target, and each headroom is its two levels less 0.2 V
+    levels = sizing.predicted["tt"]
+    assert levels["v_lp"] == pytest.approx(spec.sizing["v_lp"], abs=0.005)
+    assert levels["hr_m2_v"] == pytest.approx(3.3 - 0.7 - 0.2, abs=0.005)
+    assert levels["hr_out_p_v"] == pytest.approx(3.3 - 1.2 - 0.2)
+    assert levels["hr_m1_v"] == pytest.approx(levels["v_lp"] - levels["v_e"] - 0.2)
+    assert levels["hr_nl_sink_v"] == pytest.approx(levels["v_nl"] - 0.2)
+    assert levels["amp_balance_v"] == pytest.approx(levels["v_amp"] - levels["v_bal"])
+    assert levels["v_nl"] < levels["v_lp"] < levels["v_amp"]
+
+
+def test_balance_is_centred_over_the_corners(sizing):
+    balances = [levels["amp_balance_v"] for levels in sizing.predicted.values()]
+    assert abs(max(balances) + min(balances)) < 0.02
+
+
+@pytest.mark.parametrize("a_amp", [40.0, 200.0])
+def test_amplifier_lengths_give_the_nearest_gain(spec, point, data, a_amp):
+    sizing = devices.size(spec, replace(point, a_amp=a_amp), data)
+    circuit = devices.Circuit(data, next(c for c in spec.corners if c.name == "tt"), dict(sizing.devices))
+    gains = []
+    for pair_length in devices.AMPLIFIER_LENGTHS:
+        for load_length in devices.AMPLIFIER_LENGTHS:
+            gains.append(devices.least_offset_area(circuit, spec, data, pair_length, load_length)[2])
+    chosen = sizing.devices["input_pair"].l, sizing.devices["mirror_load"].l
+    circuit.devices.update(sizing.devices)
+    _, _, gain = devices.least_offset_area(circuit, spec, data, *chosen)
+    print(f"a_amp {a_amp:g}: chosen gain {gain:.1f} of {', '.join(f'{value:.1f}' for value in sorted(gains))}")
+    nearest = min(gains, key=lambda value: abs(math.log(value / a_amp)))
+    assert abs(math.log(gain / a_amp)) <= abs(math.log(nearest / a_amp)) + 0.002
+
+
+# Rejected points
+
+def test_shift_too_small_is_rejected_at_the_cold_corner(spec, point, data):
+    small = replace(point, shift=0.22)
+    sizing = devices.size(spec, small, data)
+    with pytest.raises(devices.SizingError, match="lp_shift_v") as caught:
+        devices.check_levels(sizing.predicted)
+    assert "below its least of 0.2" in str(caught.value)
+
+
+def test_current_below_the_tables_is_an_error(spec, point, data):
+    with pytest.raises(devices.SizingError, match="outside the device tables"):
+        devices.size(spec, replace(point, i_lp=1e-18), data)
+
+
+# Sizes file
+
+def test_sizes_file_says_it_was_generated(sizing, tmp_path):
+    path = tmp_path / "blh.sizes.json"
+    devices.write_sizes(path, sizing)
+    text = path.read_text()
+    first = text.splitlines()[0]
+    assert first.startswith('{"generated": "Generated by Kaolin')
+    assert "specs/blh_sg13g2.yaml" in first or str(SPEC) in first
+    document = json.loads(text)
+    assert set(document) == {"generated", "spec", "point", "devices", "capacitors", "predicted"}
+    devices.write_sizes(tmp_path / "again.json", sizing)
+    assert (tmp_path / "again.json").read_text() == text
+
+
+# Command line
+
+def test_size_command_writes_the_sizes_file(tmp_path):
+    out = tmp_path / "blh.sizes.json"
+    result = kaolin("size", str(POINT), "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert "lp_shift_v" in result.stdout
+    assert json.loads(out.read_text())["devices"]["limiter"]["stack"] == devices.LIMITER_STACK
+
+
+def test_size_command_refuses_missing_tables(tmp_path):
+    result = kaolin("size", str(POINT), "--tables", str(tmp_path / "none"), "--out", str(tmp_path / "out.json"))
+    assert result.returncode == 2
+    assert "error" in result.stderr
+    assert not (tmp_path / "out.json").exists()
