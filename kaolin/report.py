@@ -1,0 +1,782 @@
+"""Prediction report"""
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import statistics
+import sys
+import textwrap
+from dataclasses import dataclass
+from pathlib import Path
+
+from kaolin import model
+from kaolin.units import split_unit
+
+DEFAULT_REPORT = Path("build/signoff/blh/report.json")
+DEFAULT_SIZES = Path("cells/blh.sizes.json")
+DEFAULT_NETLIST = Path("cells/blh.spice")
+DEFAULT_OUT = Path("doc/report.rst")
+
+# The signoff configuration whose runs the report reads
+CONFIGURATION = "blh"
+
+# The netlist of the sized block, as the report's inputs section names it
+NETLIST_INPUT = "cells/blh.spice"
+
+# Exit status of every refused input, as in kaolin.cli
+REFUSED = 2
+
+# How a bench measures a predicted figure
+NOMINAL = "nominal"
+SIGMA = "sigma"
+LEAST = "least"
+PULSE = "pulse"
+
+# How a measurement is set against its prediction
+RATIO = "ratio"
+DIFFERENCE = "difference"
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+# Agreement of a report figure with the value recomputed from the logs
+RELATIVE_TOLERANCE = 1e-6
+ABSOLUTE_TOLERANCE = 1e-9
+
+
+class ReportError(Exception):
+    """An input of the report that is missing, garbled or from another run."""
+
+    def __init__(self, path, reason):
+        super().__init__(f"{path}: {reason}")
+        self.path = str(path)
+        self.reason = reason
+
+
+@dataclass(frozen=True)
+class Figure:
+    """One predicted figure and the bench figure that measures it."""
+
+    predicted: str
+    measured: str
+    method: str
+    unit: str
+    decimals: int
+    compare: str
+    measured_label: str = ""
+    compare_label: str = ""
+
+    @property
+    def difference_scale(self):
+        """Return the factor that takes the figure's unit to mV."""
+        return split_unit(self.unit)[1] / 1e-3
+
+
+@dataclass(frozen=True)
+class Group:
+    """One table of the report."""
+
+    title: str
+    caption: str
+    text: str
+    figures: tuple
+
+
+@dataclass(frozen=True)
+class Cell:
+    """A number, or the reason why there is none."""
+
+    value: float | None
+    reason: str = ""
+
+
+GROUPS = (
+    Group(
+        "Supply current",
+        "Supply current, measured over predicted",
+        "The op bench's ``idd_ua`` is the current from VDD plus the 100 nA into IBIAS.",
+        (Figure("idd_ua", "idd_ua", NOMINAL, "uA", 3, RATIO),),
+    ),
+    Group(
+        "Offset",
+        "Offset, measured minus predicted for the systematic offset and measured over predicted for its sigma",
+        "Kaolin predicts the systematic offset at the operating point and its sigma over mismatch. "
+        "The measured sigma is the sample standard deviation of ``op.offset_mv`` over the mismatch samples "
+        "of each corner, as signoff's sigma statistic takes it.",
+        (
+            Figure("offset_mv", "offset_mv", NOMINAL, "mV", 2, DIFFERENCE),
+            Figure("offset_sigma_mv", "offset_mv", SIGMA, "mV", 2, RATIO,
+                   measured_label="sigma of op.offset_mv over the samples"),
+        ),
+    ),
+    Group(
+        "Limiter",
+        "Limiter and source shift, measured over predicted",
+        "``limit_ratio`` is the saturated current of M0 over I_LP. Kaolin predicts its nominal value, "
+        "so the least sample is set against that nominal prediction and shows how far mismatch "
+        "lowers the limit.",
+        (
+            Figure("limit_ratio", "limit_ratio", NOMINAL, "", 2, RATIO),
+            Figure("limit_ratio", "limit_ratio", LEAST, "", 2, RATIO,
+                   measured_label="least sample of limit_ratio", compare_label="least sample / predicted"),
+            Figure("limit_ratio_ln_sigma", "limit_ratio_ln", SIGMA, "", 3, RATIO,
+                   measured_label="sigma of op.limit_ratio_ln over the samples"),
+            Figure("i_lp_pa", "i_lp_pa", NOMINAL, "pA", 1, RATIO),
+            Figure("lp_shift_v", "lp_shift_v", NOMINAL, "V", 3, RATIO),
+        ),
+    ),
+    Group(
+        "Levels",
+        "Levels, measured minus predicted in mV",
+        "The levels are the DC voltages of the operating point. ``amp_balance_v`` lies near zero, "
+        "so every level is compared by its difference.",
+        tuple(
+            Figure(name, name, NOMINAL, "V", 3, DIFFERENCE)
+            for name in ("v_amp", "v_bal", "amp_balance_v", "v_nl", "v_lp", "v_e", "v_s")
+        ),
+    ),
+    Group(
+        "Headroom",
+        "Headroom, measured minus predicted in mV",
+        "Each headroom is the drain voltage of a current source above its 0.2 V allowance, "
+        "so it may lie near zero.",
+        tuple(
+            Figure(name, name, NOMINAL, "V", 3, DIFFERENCE)
+            for name in ("hr_tail_v", "hr_pair_v", "hr_load_v", "hr_nl_sink_v",
+                         "hr_m1_v", "hr_m2_v", "hr_out_n_v", "hr_out_p_v")
+        ),
+    ),
+    Group(
+        "Slew rate",
+        "Slew rate, measured over predicted",
+        "K is I_NL/C1, the rate at which V_NL falls during a pulse. "
+        "The pulse bench measures it as ``pulse.nl_slew_v_per_us``.",
+        (Figure("k_v_per_us", "nl_slew_v_per_us", PULSE, "V/us", 3, RATIO,
+                measured_label="pulse.nl_slew_v_per_us"),),
+    ),
+)
+
+FIGURES = tuple(figure for group in GROUPS for figure in group.figures)
+PREDICTED_NAMES = frozenset(figure.predicted for figure in FIGURES)
+NOMINAL_NAMES = tuple(dict.fromkeys(figure.measured for figure in FIGURES if figure.method == NOMINAL))
+SAMPLE_NAMES = ("offset_mv", "limit_ratio", "limit_ratio_ln")
+
+# Rows of the report's figures section, each checked against the logs it was judged from
+CHECKED_ROWS = {
+    "supply_current": ("idd_ua", "corner"),
+    "offset_3sigma": ("offset_mv", "3sigma"),
+    "lp_shift": ("lp_shift_v", "corner"),
+    "amp_balance": ("amp_balance_v", "corner"),
+    "headroom_tail": ("hr_tail_v", "corner"),
+    "headroom_pair": ("hr_pair_v", "corner"),
+    "headroom_load": ("hr_load_v", "corner"),
+    "headroom_nl_sink": ("hr_nl_sink_v", "corner"),
+    "headroom_m1": ("hr_m1_v", "corner"),
+    "headroom_m2": ("hr_m2_v", "corner"),
+    "headroom_out_n": ("hr_out_n_v", "corner"),
+    "headroom_out_p": ("hr_out_p_v", "corner"),
+    "limit_ratio": ("limit_ratio", "least"),
+    "limit_spread": ("limit_ratio_ln", "sigma"),
+}
+
+POINT_NAMES = {
+    "i_nl": "I_NL",
+    "c1": "C1",
+    "i_lp": "I_LP",
+    "c2": "C2",
+    "a_amp": "A_AMP",
+    "g0": "g0",
+    "shift": "V_LP0 - V_E0",
+    "c_e": "C_E",
+}
+
+
+@dataclass
+class Report:
+    """The parts of a signoff report that the prediction report uses."""
+
+    path: Path
+    version: str
+    verdict: str
+    figures: dict
+    corners: list
+    items: list
+    inputs: dict
+
+
+@dataclass
+class Measurements:
+    """The op bench figures of every corner and sample, and the pulse bench's if it ran."""
+
+    nominal: dict
+    samples: dict
+    pulse: dict | None
+    pulse_reason: str
+
+
+@dataclass
+class Sizes:
+    """The design point and the predicted figures of a sizes file."""
+
+    path: Path
+    spec: str
+    point: model.Point
+    predicted: dict
+
+
+# Signoff report
+
+def read_json(path, what):
+    """Return the parsed JSON of a file, or raise ReportError."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ReportError(path, f"no {what} here") from None
+    except OSError as error:
+        raise ReportError(path, f"cannot read the {what}: {error.strerror}") from None
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ReportError(path, f"the {what} does not parse as JSON: {error}") from None
+
+
+def load_report(path):
+    """Return the verdict, figures and corners of a signoff report of the BLH."""
+    path = Path(path)
+    data = read_json(path, "signoff report")
+    if not isinstance(data, dict):
+        raise ReportError(path, "the signoff report is not a JSON object")
+    for key in ("version", "name", "verdict", "figures", "checks", "inputs"):
+        if key not in data:
+            raise ReportError(path, f"the signoff report has no {key} section")
+    if data["name"] != CONFIGURATION:
+        raise ReportError(path, f"is the report of configuration {data['name']!r}, not {CONFIGURATION}")
+    for key in ("version", "verdict"):
+        if not isinstance(data[key], str) or not data[key]:
+            raise ReportError(path, f"{key} {data[key]!r} is not a word")
+
+    # Take every figure as a finite number
+    figures = data["figures"]
+    if not isinstance(figures, dict):
+        raise ReportError(path, "the figures section is not a mapping")
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReportError(path, f"figure {name} is {value!r}, not a number")
+
+    # Read the corners from the spec check's corners item
+    spec = data["checks"].get("spec") if isinstance(data["checks"], dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise ReportError(path, "the report has no items of the spec check")
+    items = spec["items"]
+    if not all(isinstance(item, dict) and isinstance(item.get("name"), str) for item in items):
+        raise ReportError(path, "an item of the spec check is not a named object")
+    texts = [item.get("text") for item in items if item["name"] == "corners"]
+    if len(texts) != 1 or not isinstance(texts[0], str):
+        raise ReportError(path, "the spec check has no corners item")
+    corners = [name.strip() for name in texts[0].split(",")]
+    if not all(re.fullmatch(r"\w+", name) for name in corners):
+        raise ReportError(path, f"the corners item {texts[0]!r} is not a list of corner names")
+    if not isinstance(data["inputs"], dict):
+        raise ReportError(path, "the inputs section is not a mapping")
+    return Report(path, data["version"], data["verdict"], figures, corners, items, data["inputs"])
+
+
+def check_netlist(report, netlist):
+    """Raise ReportError unless the signoff run measured this netlist, byte for byte."""
+    recorded = report.inputs.get(NETLIST_INPUT)
+    if not isinstance(recorded, str):
+        raise ReportError(report.path, f"the inputs section names no {NETLIST_INPUT}")
+    try:
+        digest = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+    except FileNotFoundError:
+        raise ReportError(netlist, "no netlist here") from None
+    except OSError as error:
+        raise ReportError(netlist, f"cannot read the netlist: {error.strerror}") from None
+    if digest != recorded:
+        raise ReportError(
+            report.path,
+            f"the signoff run measured a {NETLIST_INPUT} of sha256 {recorded[:12]}, "
+            f"but {netlist} has {digest[:12]}; rerun signoff on the sized netlist",
+        )
+
+
+def report_figure(report, row):
+    """Return the report's figure of one spec row, at schematic level or after extraction."""
+    for key in (f"spec.{row}.schematic", f"spec.{row}"):
+        if key in report.figures:
+            return key, report.figures[key]
+    raise ReportError(report.path, f"the figures section lacks spec.{row}.schematic, which the report needs")
+
+
+# Bench logs
+
+def read_log(path, required):
+    """Return the name = number figures of one bench log, with every required name."""
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise ReportError(path, "no bench log here") from None
+    except OSError as error:
+        raise ReportError(path, f"cannot read the bench log: {error.strerror}") from None
+
+    figures = {}
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise ReportError(path, f"line {line_number}: {name} is not a number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ReportError(path, f"line {line_number}: {name} is {word}")
+        if name in figures:
+            raise ReportError(path, f"line {line_number}: {name} is given twice")
+        figures[name] = value
+
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise ReportError(path, "the bench log lacks " + ", ".join(missing))
+    return figures
+
+
+def load_measurements(report):
+    """Return the op bench figures of every corner and sample, and the pulse bench's."""
+    spec_folder = report.path.parent / "spec"
+    op_folder = spec_folder / "op"
+    if not op_folder.is_dir():
+        raise ReportError(op_folder, "no op bench runs beside the signoff report")
+
+    # Read the nominal run and the mismatch samples of each corner
+    nominal = {}
+    samples = {}
+    for corner in report.corners:
+        nominal[corner] = read_log(op_folder / corner / "run.log", NOMINAL_NAMES)
+        numbers = sorted(sample_number(folder, corner) for folder in op_folder.glob(f"{corner}_sample_*"))
+        if numbers != list(range(1, len(numbers) + 1)):
+            raise ReportError(op_folder, f"the samples of {corner} are not numbered 1 to {len(numbers)}")
+        samples[corner] = [
+            read_log(op_folder / f"{corner}_sample_{number}" / "run.log", SAMPLE_NAMES) for number in numbers
+        ]
+
+    # Read the pulse bench where it ran
+    pulse_folder = spec_folder / "pulse"
+    if not pulse_folder.is_dir():
+        unbuilt = any("no [[bench]] named pulse" in str(item.get("text", "")) for item in report.items)
+        reason = "no pulse bench yet" if unbuilt else "no pulse run in this report"
+        return Measurements(nominal, samples, None, reason)
+    pulse = {}
+    for corner in report.corners:
+        folder = pulse_folder / corner
+        if not folder.is_dir():
+            continue
+        figures = read_log(folder / "run.log", ())
+        if (folder / "post.log").is_file():
+            figures.update(read_log(folder / "post.log", ()))
+        if "nl_slew_v_per_us" not in figures:
+            raise ReportError(folder, "the pulse bench's logs lack nl_slew_v_per_us")
+        pulse[corner] = figures
+    return Measurements(nominal, samples, pulse, "")
+
+
+def sample_number(folder, corner):
+    """Return the number of a sample run's folder."""
+    suffix = folder.name[len(f"{corner}_sample_"):]
+    if not suffix.isdigit():
+        raise ReportError(folder, "is not a sample run's folder")
+    return int(suffix)
+
+
+def sample_values(measurements, corner, name):
+    """Return one figure over the mismatch samples of a corner."""
+    return [figures[name] for figures in measurements.samples[corner]]
+
+
+def check_figures(report, measurements):
+    """Raise ReportError unless every checked figure of the report agrees with the logs."""
+    for row, (name, kind) in CHECKED_ROWS.items():
+        key, value = report_figure(report, row)
+        candidates = recomputed(measurements, report.corners, name, kind)
+        if not any(math.isclose(value, candidate, rel_tol=RELATIVE_TOLERANCE, abs_tol=ABSOLUTE_TOLERANCE)
+                   for candidate in candidates):
+            shown = ", ".join(f"{candidate:.6g}" for candidate in candidates) or "nothing"
+            raise ReportError(
+                report.path,
+                f"{key} is {value:.6g}, but the op bench logs beside it give {shown}; rerun signoff",
+            )
+
+
+def recomputed(measurements, corners, name, kind):
+    """Return the values that a report figure of one kind may take, from the logs."""
+    if kind == "corner":
+        return [measurements.nominal[corner][name] for corner in corners]
+    sampled = [corner for corner in corners if len(measurements.samples[corner]) > 1]
+    if kind == "least":
+        values = [value for corner in sampled for value in sample_values(measurements, corner, name)]
+        return [min(values)] if values else []
+    if kind == "sigma":
+        return [statistics.stdev(sample_values(measurements, corner, name)) for corner in sampled]
+    spreads = []
+    for corner in sampled:
+        values = sample_values(measurements, corner, name)
+        mean, sigma = statistics.fmean(values), statistics.stdev(values)
+        spreads.extend((mean - 3 * sigma, mean + 3 * sigma))
+    return spreads
+
+
+# Sizes file
+
+def load_sizes(path, corners):
+    """Return the design point and predictions of a sizes file."""
+    path = Path(path)
+    data = read_json(path, "sizes file")
+    if not isinstance(data, dict):
+        raise ReportError(path, "the sizes file is not a JSON object")
+    for key in ("spec", "point", "predicted"):
+        if key not in data:
+            raise ReportError(path, f"the sizes file has no {key} section")
+    if not isinstance(data["spec"], str) or not data["spec"]:
+        raise ReportError(path, f"spec {data['spec']!r} is not a file path")
+    point = read_point(path, data["point"])
+
+    # Check each corner's predicted figures
+    predicted = data["predicted"]
+    if not isinstance(predicted, dict):
+        raise ReportError(path, "the predicted section is not a mapping of corners")
+    if not any(isinstance(values, dict) and values for values in predicted.values()):
+        raise ReportError(path, "the predicted section holds no figure at any corner")
+    for corner, values in predicted.items():
+        if corner not in corners:
+            raise ReportError(path, f"predicted corner {corner} is not a corner of the signoff run")
+        if not isinstance(values, dict):
+            raise ReportError(path, f"predicted.{corner} is not a mapping of figures")
+        for name, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ReportError(path, f"predicted.{corner}.{name} is {value!r}, not a number")
+    return Sizes(path, data["spec"], point, predicted)
+
+
+def read_point(path, values):
+    """Return the design point of a sizes file's point section."""
+    try:
+        model.check_keys(path, values, "point", model.VARIABLES + ("c_e",), model.VARIABLES)
+    except model.PointError as error:
+        raise ReportError(path, f"{error.key}: {error.reason}") from None
+    numbers = {}
+    for name, value in values.items():
+        if name == "c_e" and value is None:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ReportError(path, f"point.{name} is {value!r}, not a positive number in SI units")
+        numbers[name] = float(value)
+    return model.Point(**numbers)
+
+
+# Comparison
+
+def predicted_cell(sizes, figure, corner):
+    """Return the prediction of one figure at one corner."""
+    value = sizes.predicted.get(corner, {}).get(figure.predicted)
+    if value is None:
+        return Cell(None, f"not predicted at {corner}")
+    return Cell(float(value))
+
+
+def measured_cell(measurements, figure, corner):
+    """Return the measurement of one figure at one corner."""
+    if figure.method == NOMINAL:
+        return Cell(measurements.nominal[corner][figure.measured])
+    if figure.method == PULSE:
+        if measurements.pulse is None:
+            return Cell(None, f"not measured: {measurements.pulse_reason}")
+        if corner not in measurements.pulse:
+            return Cell(None, f"not measured: no pulse run at {corner}")
+        return Cell(measurements.pulse[corner][figure.measured])
+
+    # Take the sigma or the least over the mismatch samples
+    values = sample_values(measurements, corner, figure.measured)
+    if not values:
+        return Cell(None, f"not measured: no mismatch samples at {corner}")
+    if figure.method == LEAST:
+        return Cell(min(values))
+    if len(values) < 2:
+        return Cell(None, f"not measured: one mismatch sample at {corner}")
+    return Cell(statistics.stdev(values))
+
+
+def compare(figure, measured, predicted):
+    """Return measured over predicted, or measured minus predicted in mV, by the figure's kind."""
+    word = "ratio" if figure.compare == RATIO else "difference"
+    if predicted.value is None:
+        return Cell(None, f"no {word}, not predicted")
+    if measured.value is None:
+        return Cell(None, f"no {word}, not measured")
+    if figure.compare == DIFFERENCE:
+        return Cell((measured.value - predicted.value) * figure.difference_scale)
+    if predicted.value <= 0:
+        return Cell(None, "no ratio, the prediction is not above zero")
+    return Cell(measured.value / predicted.value)
+
+
+# Document
+
+def format_number(value, decimals, sign=False):
+    """Return a number with a fixed count of decimals, never as -0."""
+    text = f"{value:+.{decimals}f}" if sign else f"{value:.{decimals}f}"
+    if float(text) == 0:
+        text = f"{0:.{decimals}f}"
+    return text
+
+
+def figure_rows(figure, sizes, measurements, corners):
+    """Return the prediction, measurement and comparison rows of one figure."""
+    unit = f" ({figure.unit})" if figure.unit else ""
+    predicted = [predicted_cell(sizes, figure, corner) for corner in corners]
+    measured = [measured_cell(measurements, figure, corner) for corner in corners]
+    compared = [compare(figure, m, p) for m, p in zip(measured, predicted)]
+
+    # Label each row and format its cells
+    measured_label = figure.measured_label or figure.measured
+    if figure.compare == RATIO:
+        compare_label = figure.compare_label or "measured / predicted"
+        compare_text = [format_number(cell.value, 2) if cell.value is not None else cell.reason for cell in compared]
+    else:
+        compare_label = "measured minus predicted (mV)"
+        decimals = figure.decimals if figure.difference_scale == 1 else 1
+        compare_text = [
+            format_number(cell.value, decimals, sign=True) if cell.value is not None else cell.reason
+            for cell in compared
+        ]
+    return [
+        [f"predicted {figure.predicted}{unit}"] + [cell_text(cell, figure.decimals) for cell in predicted],
+        [f"measured {measured_label}{unit}"] + [cell_text(cell, figure.decimals) for cell in measured],
+        [compare_label] + compare_text,
+    ]
+
+
+def cell_text(cell, decimals):
+    """Return a cell's number or its reason."""
+    return format_number(cell.value, decimals) if cell.value is not None else cell.reason
+
+
+def list_table(caption, rows):
+    """Return an RST list-table with a header row."""
+    lines = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return lines
+
+
+def heading(text, underline):
+    """Return an RST heading."""
+    return [text, underline * len(text), ""]
+
+
+def point_rows(point):
+    """Return the design point as table rows in display units."""
+    rows = [["Variable", "Value"]]
+    for name, label in POINT_NAMES.items():
+        value = getattr(point, name)
+        unit = model.VARIABLE_DISPLAY[name]
+        if value is None:
+            rows.append([label, "the specification's budget"])
+            continue
+        scale = split_unit(unit)[1] if unit else 1.0
+        rows.append([label, f"{value / scale:.3g} {unit}".rstrip()])
+    return rows
+
+
+def sample_sentence(measurements, corners):
+    """Return a sentence that says how many mismatch samples ran at which corners."""
+    counts = {corner: len(measurements.samples[corner]) for corner in corners}
+    sampled = [corner for corner in corners if counts[corner]]
+    if not sampled:
+        return "The op bench ran no mismatch samples."
+    numbers = sorted(set(counts[corner] for corner in sampled))
+    if len(numbers) == 1:
+        text = f"The op bench ran {numbers[0]} mismatch samples at {join_words(sampled)}"
+    else:
+        text = "The op bench ran " + join_words([f"{counts[corner]} mismatch samples at {corner}" for corner in sampled])
+    unsampled = [corner for corner in corners if not counts[corner]]
+    if unsampled:
+        text += f", and none at {join_words(unsampled)}"
+    return text + "."
+
+
+def join_words(words):
+    """Return words as an English list."""
+    words = list(words)
+    if len(words) < 2:
+        return "".join(words)
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def paragraph(text):
+    """Return a paragraph wrapped for the document, and a blank line."""
+    return textwrap.wrap(text, width=79, break_on_hyphens=False) + [""]
+
+
+def other_names(sizes):
+    """Return the predicted figures that no table compares, in the order of the sizes file."""
+    names = {}
+    for values in sizes.predicted.values():
+        names.update(dict.fromkeys(name for name in values if name not in PREDICTED_NAMES))
+    return list(names)
+
+
+def render(report, sizes, measurements, netlist, out_path):
+    """Return the report as RST text."""
+    corners = report.corners
+    report_path = report.path.as_posix()
+    sizes_path = sizes.path.as_posix()
+    netlist = Path(netlist).as_posix()
+    level = "at schematic level" if report_figure(report, "supply_current")[0].endswith(".schematic") else "after extraction"
+    lines = [
+        f".. Generated by kaolin/report.py from {report_path}, the op bench logs beside it, {sizes_path} "
+        f"and {netlist}. Do not edit.",
+        f".. It read a signoff report with the verdict line SIGNOFF {report.verdict}, from signoff {report.version}.",
+        "",
+    ]
+    lines += heading("BLH predictions and measurements", "=")
+    lines += paragraph(
+        "This report sets the figures that Kaolin predicts for the BLH beside the figures that the "
+        "signoff benches measure, at every corner of the signoff run. Use it to see how far the sizing "
+        "model lies from the simulated circuit, figure by figure."
+    )
+    lines += paragraph(
+        f"The predictions are those of ``{sizes_path}``, which Kaolin made for ``{sizes.spec}`` at the "
+        f"design point below. The measurements come from a run of "
+        f"``signoff run signoff/{CONFIGURATION}.toml`` {level} on ``{netlist}``, with the verdict "
+        f"SIGNOFF {report.verdict}, under signoff {report.version}."
+    )
+    lines += list_table("Design point", point_rows(sizes.point))
+    lines += [""]
+
+    # Explain the tables and the command
+    lines += heading("Reading the tables", "-")
+    lines += paragraph(
+        "Each figure takes three rows, its prediction, its measurement and the two compared, with a "
+        "column for each corner. Currents, sigmas, ratios, the source shift and K are compared as "
+        "measured over predicted. Levels, headrooms and the systematic offset may lie near zero, where "
+        "a ratio means little, so their rows give measured minus predicted in mV. A cell without a "
+        "number says why. \"not predicted\" means that Kaolin gives no figure at that corner, and "
+        "\"not measured\" means that no bench or no mismatch sample measures it there."
+    )
+    lines += paragraph(sample_sentence(measurements, corners))
+    lines += heading("Regenerating the report", "-")
+    lines += paragraph("Run signoff first, then ``make report``, which runs")
+    lines += [
+        ".. code-block:: console",
+        "",
+        f"   $ .venv/bin/python -m kaolin.report --report {report_path} --sizes {sizes_path} "
+        f"--netlist {netlist} --out {Path(out_path).as_posix()}",
+        "",
+    ]
+    lines += paragraph(
+        "The generator reads the op bench logs under ``spec/op`` beside the signoff report, and checks "
+        "them against the report's own figures. It stops with exit status 2 and leaves the old report "
+        "in place when a file is missing or garbled, when the signoff report is of another "
+        "configuration or lacks a figure, when a log disagrees with it, or when the signoff run "
+        "measured another netlist than the one given."
+    )
+
+    # Write one table for each group
+    for group in GROUPS:
+        lines += heading(group.title, "-")
+        lines += paragraph(group.text)
+        rows = [["Figure"] + corners]
+        for figure in group.figures:
+            rows += figure_rows(figure, sizes, measurements, corners)
+        lines += list_table(group.caption, rows)
+        lines += [""]
+
+    # List the predictions that no bench measures
+    others = other_names(sizes)
+    if others:
+        lines += heading("Other predictions", "-")
+        lines += paragraph(
+            "Kaolin also predicts these figures, which no bench measures, so they stand here without a comparison."
+        )
+        rows = [["Figure"] + corners]
+        for name in others:
+            rows.append([name] + [
+                f"{sizes.predicted[corner][name]:.4g}" if name in sizes.predicted.get(corner, {})
+                else f"not predicted at {corner}"
+                for corner in corners
+            ])
+        lines += list_table("Predictions without a measurement", rows)
+        lines += [""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# Command line
+
+def say(text):
+    """Print one progress line."""
+    print(f"report: {text}", file=sys.stderr, flush=True)
+
+
+def refuse(text):
+    """Print an error line and return the exit status of a refused input."""
+    print(f"report: error: {text}", file=sys.stderr, flush=True)
+    return REFUSED
+
+
+def write_whole(path, text):
+    """Write a file whole or not at all."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # Write a hidden sibling first, so that a failed write leaves the old report
+    partial = path.with_name(f".{path.name}")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def build_parser():
+    """Return the parser of the report command."""
+    parser = argparse.ArgumentParser(
+        prog="python -m kaolin.report",
+        description="Set Kaolin's predictions beside the figures of a signoff run of the BLH.",
+    )
+    parser.add_argument("--report", type=Path, default=DEFAULT_REPORT, metavar="FILE",
+                        help=f"signoff report (default {DEFAULT_REPORT})")
+    parser.add_argument("--sizes", type=Path, default=DEFAULT_SIZES, metavar="FILE",
+                        help=f"sizes file with the predictions (default {DEFAULT_SIZES})")
+    parser.add_argument("--netlist", type=Path, default=DEFAULT_NETLIST, metavar="FILE",
+                        help=f"netlist that the signoff run must have measured (default {DEFAULT_NETLIST})")
+    parser.add_argument("--out", type=Path, default=DEFAULT_OUT, metavar="FILE",
+                        help=f"RST report to write (default {DEFAULT_OUT})")
+    return parser
+
+
+def main(argv=None):
+    """Write the prediction report and return the exit status."""
+    arguments = build_parser().parse_args(argv)
+    try:
+        say(f"reading {arguments.report}")
+        report = load_report(arguments.report)
+        check_netlist(report, arguments.netlist)
+        say(f"reading the op bench logs beside {arguments.report}")
+        measurements = load_measurements(report)
+        check_figures(report, measurements)
+        say(f"reading {arguments.sizes}")
+        sizes = load_sizes(arguments.sizes, report.corners)
+    except ReportError as error:
+        return refuse(error)
+
+    say(f"writing {arguments.out}")
+    write_whole(arguments.out, render(report, sizes, measurements, arguments.netlist, arguments.out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
