@@ -39,7 +39,7 @@ make
 make test
 ```
 
-`make` creates the Python environment in `.venv` when it is missing, with the pinned packages of `requirements.txt`, the `kaolin` package and its optuna extra. It then runs Kaolin on the default specification, `specs/blh_sg13g2.yaml`, and writes the design point to `build/design/blh.point.json`. Last it draws every layout. Until the whole block is drawn, that is the layout of the low-pass stage, `build/gds/lpstage.gds`. `make test` runs the Python tests, then the sign-off of every configuration, and then prints the open items in `signoff/pending`. A full sign-off takes many minutes.
+`make` creates the Python environment in `.venv` when it is missing, with the pinned packages of `requirements.txt`, the `kaolin` package and its optuna extra. It then runs Kaolin on the default specification, `specs/blh_sg13g2.yaml`, and writes the design point to `build/design/blh.point.json`. It sizes every device of that point from the device tables into `build/design/blh.sizes.json` and renders the netlist `build/netlist/blh.spice` from it. Last it draws every layout from the committed sizes file `cells/blh.sizes.json`. Until the whole block is drawn, that is the layout of the low-pass stage, `build/gds/lpstage.gds`. `make test` runs the Python tests, then the sign-off of every configuration, and then prints the open items in `signoff/pending`. A full sign-off takes a few minutes.
 
 `make` rebuilds `.venv` whenever `requirements.txt` or `pyproject.toml` changes. It uses `/usr/bin/python3` where that exists, and you can name another Python 3.12 or later with `make BASE_PYTHON=...`.
 
@@ -49,11 +49,16 @@ The other make targets are these.
 | --- | --- |
 | `make venv` | Creates `.venv` with the pinned packages and the package |
 | `make design` | Runs Kaolin on the default specification |
-| `make gds` | Draws the layouts with KLayout and the SG13_dev PCells |
+| `make sizes` | Sizes every device of the design point from the device tables |
+| `make netlist` | Renders the netlist from the built sizes file |
+| `make views` | Copies the built sizes file and netlist over `cells/blh.sizes.json` and `cells/blh.spice` |
+| `make tables` | Reruns the device characterisation into `data/devices`, `JOBS` ngspice runs at a time |
+| `make gds` | Draws the layouts from `cells/blh.sizes.json` with KLayout and the SG13_dev PCells |
 | `make pytest` | Runs the Python tests |
 | `make signoff` | Runs the sign-off of every configuration |
 | `make pending` | Prints the open items |
-| `make bench` | Compares the scipy and optuna optimisers on the default specification |
+| `make report` | Writes `doc/report.rst` from the last sign-off run of `signoff/blh.toml` |
+| `make bench` | Compares the two optimisers, and times the flow to a netlist beside one op bench run |
 | `make clean` | Removes `build/` |
 | `make help` | Lists the targets |
 
@@ -118,11 +123,11 @@ Design point for specs/blh_sg13g2.yaml
 
   i_nl             10 nA
   c1           0.1167 pF
-  i_lp          17.05 pA
-  c2            1.769 pF
+  i_lp           19.1 pA
+  c2            1.982 pF
   a_amp         68.78
   g0            1.837 uS
-  shift          0.25 V
+  shift          0.28 V
   c_e      the spec's budget
 
 constraint       figure                 corner          value      bound     margin  margin %  unit   result
@@ -132,7 +137,34 @@ phase_margin     pm_deg                 tt              81.68         60      21
 vfp19            vfp19_mv               tt               1.97        2.5     0.5299     21.2%  mV     pass
 ```
 
-`doc/design.rst` explains the figures, the design point and the prediction for the hand-sized circuit. The design point does not yet reach the netlist. `cells/blh.spice` is still sized by hand.
+`doc/design.rst` explains the figures, the design point and the prediction for the hand-sized circuit that came before it.
+
+## Device sizing and the netlist
+
+Kaolin turns the design point into a transistor netlist in two more steps, and `make` runs both.
+
+```
+.venv/bin/python -m kaolin size build/design/blh.point.json --out build/design/blh.sizes.json
+.venv/bin/python -m kaolin.netlist build/design/blh.sizes.json --out build/netlist/blh.spice
+```
+
+`kaolin size` reads the characterisation tables in `data/devices` and gives every device of the block its W, L, fingers and series stack, and C1 and C2 their cap_cmim units. It then predicts the levels, currents and mismatch of the sized block at every corner of the specification, and writes them into the sizes file beside the sizes. `kaolin.netlist` renders the netlist from `kaolin/templates/blh.spice.j2`. The netlist keeps the subcircuits, ports and labelled nets of the block, and holds kit devices only.
+
+| Stage | Sizing rule |
+| --- | --- |
+| Error amplifier | Pair and load lengths that give the gain nearest A_AMP, and the least total area whose Pelgrom sum meets the offset sigma of the specification. The load diode centres V_AMP on the balanced output over the corners |
+| NL stage | I_NL mirrored from the IBIAS diode, C1 as one square unit |
+| LP stage | M2 and M0 as series stacks of 10 um devices, wide enough that the limit stays above I_LP at `limit_sigmas` at the coldest corner. The source-shift diode sets V_LP0 minus V_E0 to the point's shift at tt |
+| Output | The output nMOS carries the current that gives g0 at the V_LP of the specification, and its pMOS source and the start-up replica copy it |
+| Bias and start-up | Mirrors from IBIAS with the ratios that the currents need, the timer at half the I_LP bias current |
+
+Kaolin refuses a point that the devices cannot realise, with status 2 and nothing written. It names the level, the corner and the amount, for example `lp_shift_v at ss_cold: 0.189 V is 0.011 V below its least of 0.2 V` for a point whose shift is 0.22 V at tt. The levels are those of the op bench, the amplifier's balance and output range, the source shift and the headroom of each current source. A current density outside the tables is refused too, since Kaolin never extrapolates a table.
+
+The committed `cells/blh.sizes.json` and `cells/blh.spice` are what sign-off simulates and what the layout draws. Sign-off's rebuilt check compares them with the files that `make` builds, so a change of the specification, the tables or the template that is not committed fails CI. After such a change, run `make views` and commit both files.
+
+The tables come from `data/devices/characterise.py`, which `make tables` reruns in under a minute. They hold I_D/W, gm/I_D, gds/I_D, n and the gate and drain capacitance per width of both thick-oxide devices at every corner, over finger width, length, series stack, V_SB, V_DS and V_GS, as well as the cap_cmim capacitance per area and perimeter and the Pelgrom coefficients from a mismatch run of the kit's models.
+
+After `make signoff`, `make report` writes `doc/report.rst`, which sets each figure that Kaolin predicts beside the figure that a bench measured, at every corner.
 
 ## Repository layout
 
@@ -141,8 +173,8 @@ vfp19            vfp19_mv               tt               1.97        2.5     0.5
 | `kaolin/` | The sizing engine, a Python package | Yes |
 | `specs/` | Specifications and design points | Yes |
 | `data/slope/` | Sub-threshold slope probe of the two thick-oxide devices | Yes |
-| `data/devices/` | Device tables of the PDK for the sizing engine | Not yet |
-| `cells/` | Transistor-level netlists | Yes |
+| `data/devices/` | Device tables of the PDK and the script that writes them | Yes |
+| `cells/` | The generated sizes file and netlist of the block | Yes |
 | `layout/` | Layout scripts for KLayout, now the low-pass stage | Yes |
 | `benches/` | Testbenches, the behavioural shaper and the figure reader | Yes |
 | `signoff/` | Sign-off configurations, limits and the pending list | Yes |
