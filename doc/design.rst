@@ -1,11 +1,12 @@
 BLH design notes
 ================
 
-This note describes the hand-sized baseline holder in ``cells/blh.spice``, the
-runs that check its operating point, and what the sizing engine predicts for
-it beside the point that the engine chooses itself. The engine does not yet
-write the netlist. Until it does, you edit the netlist by hand and rerun the
-commands given here.
+This note describes the baseline holder that Kaolin generates into
+``cells/blh.spice`` from ``specs/blh_sg13g2.yaml``, how its devices are sized,
+and the runs that check it. It also sets the block beside the hand-sized
+circuit that came before it. To change the block, you change the
+specification, the device tables or the template, run ``make views`` and
+commit ``cells/blh.sizes.json`` and ``cells/blh.spice``.
 
 The block
 ---------
@@ -25,10 +26,10 @@ for Radiation Detectors", Section II.A and Fig. 9(b).
      - error amplifier
      - pMOS pair with an nMOS mirror load. SENSE drives the output side,
        so a rise of SENSE lowers V_AMP. The ratio of amp_balance_v to
-       offset_mv gives a gain of about 100 at ss_cold and 110 at ff_hot.
+       offset_mv gives a gain of about 76 at ss_cold and 94 at ff_hot.
    * - ``nlstage``
      - non-linear stage
-     - nMOS follower with a 50 nA sink into C1, so V_NL follows V_AMP upward
+     - nMOS follower with a 9 nA sink into C1, so V_NL follows V_AMP upward
        at once and falls at K = I_NL/C1.
    * - ``lpstage``
      - low-pass stage
@@ -36,7 +37,7 @@ for Radiation Detectors", Section II.A and Fig. 9(b).
        M1's drain at node E, source shift V_S, and C2.
    * - ``outstage``
      - output transconductor
-     - nMOS gated by V_LP against a matched 108 nA pMOS source.
+     - nMOS gated by V_LP against a matched 164 nA pMOS source.
    * - ``startup``
      - start-up
      - power-on timer, pre-charge switch and boost sources.
@@ -89,9 +90,13 @@ probe them as ``xdut.v_nl``, ``xdut.v_lp`` and ``xdut.e``.
 Devices
 -------
 
-Every device is a kit device (sg13_hv_nmos, sg13_hv_pmos or cap_cmim), and
-no subcircuit instance carries m=. Currents are from the op bench at tt,
-read from the kit's PSP model at the first operating point.
+Kaolin sizes every device from the characterisation tables in
+``data/devices`` at tt, following the rules below, and writes the sizes to
+``cells/blh.sizes.json``. Every device is a kit device (sg13_hv_nmos,
+sg13_hv_pmos or cap_cmim), and no subcircuit instance carries m=. The sizes are
+those of the default specification. The currents come from the op bench at tt
+in the run of ``.ci/run`` on a clean clone at commit d5de759, read from the
+kit's PSP model at the first operating point.
 
 .. list-table::
    :header-rows: 1
@@ -100,144 +105,194 @@ read from the kit's PSP model at the first operating point.
      - Type
      - W / L (um), ng
      - Current
-     - Reason
+     - Sizing rule
    * - XMT
      - pMOS
-     - 4 / 4, 2
-     - 216 nA
-     - tail, two bias units
+     - 4 / 4, 1
+     - 210 nA
+     - tail, mirrored from the pMOS bias master at L = 4 um
    * - XMP1, XMP2
      - pMOS
-     - 12 / 1, 4
-     - 108 nA
-     - input pair, 12 um2 for the offset budget. L = 1 um holds the gain
-       near 100 and the amplifier pole high
+     - 5.5 / 4, 2
+     - 105 nA
+     - input pair. Of the lengths 1, 2 and 4 um for the pair and the load,
+       4 and 1 um give the gain nearest A_AMP (83 at tt for 68.8). The pair
+       and load areas are the least whose Pelgrom sum meets the 3 mV offset
+       sigma of the specification
    * - XMN1, XMN2
      - nMOS
-     - 32 / 1, 8
-     - 108 nA
-     - mirror load, 32 um2, since its mismatch counts fully in weak
-       inversion
+     - 38 / 1, 10
+     - 105 nA
+     - mirror load, 38 um2 from the same Pelgrom sum, since its mismatch
+       counts fully in weak inversion
    * - XMX
      - nMOS
-     - 40 / 1, 8
-     - 216 nA
-     - diode under the load that lifts the balanced output to about 1.1 V,
-       near V_AMP
+     - 28 / 1, 8
+     - 210 nA
+     - diode under the load, as wide as centres V_AMP minus the balanced
+       output over the corners
    * - XMF
      - nMOS
      - 1 / 4, 1
-     - 49.5 nA
-     - NL follower. Its gate-source voltage centres V_AMP on the balanced
-       output over the corners
+     - 9.0 nA
+     - NL follower, drawn size kept
    * - XMI
      - nMOS
-     - 2 / 4, 2
-     - 49.5 nA
-     - I_NL sink, half of the IBIAS diode
+     - 0.35 / 4, 1
+     - 9.0 nA
+     - I_NL sink, mirrored from the IBIAS diode
    * - XC1
      - cap_cmim
-     - 16.3 x 16.3
-     - 0.40 pF
-     - C1, so K = 0.123 V/us at tt
+     - 8.8 x 8.8
+     - 0.118 pF
+     - C1 as one square unit
    * - XM1
      - pMOS
      - 0.3 / 0.4, 1
-     - 17.1 pA
-     - LP follower, minimum width for a small C_E, bulk on its source
+     - 20.6 pA
+     - LP follower, least width and length for a small C_E, bulk on its
+       source
    * - XM2A, XM2B
      - pMOS
      - 0.6 / 10, 2, in series
-     - 17.1 pA
-     - I_LP source, 12 um2 for the limiter's mismatch budget
+     - 20.6 pA
+     - I_LP source. The least width already keeps the limit above I_LP at
+       5 sigma at the coldest corner
    * - XM2CA to XM2DB
      - pMOS
      - two stacks like M2
-     - 34.2 pA
+     - 41.1 pA
      - double copy of M2 into the M0 replica
    * - XM0A to XM0C
      - nMOS
      - 0.6 / 10, 2, three in series
-     - 34.2 pA limit
-     - current limiter. Two fingers share one drain, so node E sees one
-       narrow drain. 18 um2 for the mismatch budget
+     - 41 pA limit
+     - current limiter, least width as for M2
    * - XMRA to XMRC
      - nMOS
      - as M0, diode-connected
-     - 34.2 pA
+     - 41.1 pA
      - M0 replica, source on V_S like M0
    * - XMS
      - nMOS
-     - 24 / 1, 8
-     - 1.40 nA
-     - source-shift diode. It runs at a current density about 7,000 times
-       lower than the output device, so V_S is V_LP0 less a sub-threshold
-       step of about 0.3 V that tracks the corners
-   * - XC2A to XC2D
+     - 2.9 / 1, 1
+     - 1.41 nA
+     - source-shift diode, as wide as sets V_LP0 minus V_E0 to the point's
+       0.28 V at tt
+   * - XC2A, XC2B
      - cap_cmim
-     - 35.5 x 35.5, four units
-     - 7.58 pF
-     - C2, top plate on VSS
+     - 25.6 x 25.6, two units
+     - 1.97 pF
+     - C2 as the fewest equal units of at most 36 um on a side
    * - XMO
      - nMOS
-     - 1 / 4, 1
-     - 108 nA
-     - output device, g0 = 1.56 uS at tt
+     - 0.7 / 4, 1
+     - 164 nA
+     - output device, whose gm is the point's g0 at a V_LP of 0.7 V
    * - XMOP
      - pMOS
-     - 2 / 4, 1
-     - 108 nA
-     - matched output source
-   * - XMB0
-     - nMOS
-     - 4 / 4, 4
-     - 100 nA
-     - IBIAS diode
-   * - XMB1, XMP0
-     - nMOS, pMOS
-     - 4 / 4, 4 and 2 / 4, 1
-     - 107 nA
-     - pMOS bias master for the tail, the output source and the replica
+     - 3.1 / 4, 1
+     - 164 nA
+     - matched output source, mirrored from the pMOS bias master
+   * - XMB0, XMB1, XMP0
+     - nMOS, nMOS, pMOS
+     - 4 / 4, 4 and 4 / 4, 4 and 2 / 4, 1
+     - 100 nA, 107 nA
+     - IBIAS diode and pMOS bias master, drawn sizes kept
    * - XMB2, XMPL
      - nMOS, pMOS
-     - 0.3 / 10, 1 and 6 / 1, 2
+     - 0.3 / 10, 1 and 4.9 / 1, 2
      - 2.4 nA
-     - bias of M2, which divides it by about 140
+     - bias of M2. The diode is as wide as makes M2 carry I_LP
    * - XMB3, XMPS, XMPS2
      - nMOS, pMOS, pMOS
      - 0.3 / 10, 2 / 4 and 1 / 4
      - 2.4 nA, 1.34 nA
-     - feed of the source-shift diode
+     - feed of the source-shift diode, drawn sizes kept
    * - XMRS, XMR
      - pMOS, nMOS
-     - 2 / 4 and 1 / 4
-     - 108 nA
-     - replica of the output device for the pre-charge
-   * - XSW, XSWR
-     - nMOS
-     - 0.3 / 1
-     - off
-     - pre-charge switches on V_LP and on the M0 replica's gate N_R
+     - 3.1 / 4 and 0.7 / 4
+     - 164 nA
+     - replica of the output pair for the pre-charge
    * - XMTI, XCT
      - pMOS, cap_cmim
-     - 3 / 1 and 13 x 13
-     - about 1 nA into 0.25 pF
-     - power-on timer
-   * - XINP, XINN
-     - pMOS, nMOS
-     - 0.6 / 10 and 0.3 / 10
-     - off
-     - timer inverter, long devices to hold its crossing current low
-   * - XSBL, XBL
+     - 2.45 / 1 and 13 x 13
+     - about 1.2 nA into 0.25 pF
+     - power-on timer, half of XMPL so that it carries half of its current
+   * - XSW, XSWR, XINP, XINN, XSBL, XBL, XSBR, XBRA to XBRD
+     - as in ``cells/blh.spice``
+     - drawn sizes kept
+     - off in normal operation
+     - pre-charge switches, timer inverter and boost sources
+
+Kaolin then predicts every level, current and mismatch sigma of the sized block
+at each corner from the same tables, and refuses the point when a level leaves
+its bound at any corner. The bounds are those of the op bench and of the
+project rows in ``signoff/blh.toml``. The amplifier's output must keep 0.2 V
+of headroom to the pair and to the load and stay within 0.5 V of the balanced
+output, V_LP0 minus V_E0 must lie between 0.2 and 0.4 V, and every current
+source must keep 0.2 V of drain headroom. A point whose shift is 0.22 V at tt
+is refused with ``lp_shift_v at ss_cold: 0.189 V is 0.011 V below its least of
+0.2 V``. The first version of the default specification allowed a shift of
+0.25 V, which left a predicted 0.019 V of headroom on M1 at ss_cold, so the
+range now starts at 0.28 V.
+
+``doc/report.rst`` sets each predicted figure beside its measurement at every
+corner. In the run named above the supply current, levels and headroom lie
+within 2 % or 11 mV of the predictions, and the offset sigma and the limiter's
+spread are 5 to 14 % above them.
+
+Device tables
+-------------
+
+``data/devices/characterise.py`` runs ngspice sweeps of sg13_hv_nmos and
+sg13_hv_pmos at every corner of the specification and writes one CSV file for
+each device and corner, together with ``cmim.csv`` and ``mismatch.csv``.
+``make tables`` reruns it in about 25 s with four ngspice runs at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Values
+   * - finger width
+     - 0.3, 1 and 4 um
+   * - length
+     - the least (0.45 um nMOS, 0.4 um pMOS), 1, 2, 4 and 10 um, and series
+       stacks of two and three 10 um devices
+   * - V_SB
+     - 0 to 2.4 V in steps of 0.4 V
+   * - V_DS
+     - 0.3, 1.0 and 2.5 V
+   * - V_GS
+     - 0 to 2 V, swept at 10 mV and kept at 50 mV
+
+Each point holds I_D/W, gm/I_D, gds/I_D, n and the gate and drain capacitance
+per width. The reader interpolates V_GS by monotone cubics in ln(I_D) and the
+other axes linearly, and it refuses any request outside the grid. A saturated
+device beyond the swept V_DS is read at the nearest swept V_DS. Between grid
+points of V_SB and width the current is up to 9 % off a direct operating point,
+which stays a listed miss in ``tests/test_tables.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coefficient
+     - nMOS
      - pMOS
-     - 0.3 / 10 and 0.6 / 2, 2
-     - about 220 pA when on
-     - I_LP boost
-   * - XSBR, XBRA to XBRD
-     - pMOS
-     - 0.6 / 10 and four of 0.6 / 2, 2
-     - about 880 pA when on
-     - boost of M0's limit
+   * - A_VT (mV um)
+     - 6.84
+     - 4.43
+   * - A_beta (% um)
+     - 0.66
+     - 0.58
+   * - fitted exponent of the area
+     - -0.499
+     - -0.500
+
+The coefficients come from 200 mismatch samples at each of two areas, 1 x 1 and
+5 x 5 um, at tt. cap_cmim gives 1.500, 1.650 and 1.350 fF/um2 at the typical,
+wcs and bcs corners, and 40 aF/um of perimeter at each.
 
 Operating point
 ---------------
@@ -248,9 +303,10 @@ headroom of each current source above 0.2 V. A second operating point holds
 V_LP and E at the operating V_LP, so that M1 carries nothing, and reads M0's
 saturated current against I_LP.
 
-These values come from ``signoff run signoff/blh.toml`` at
-schematic level. The corner cold_bcs is the ss_cold transistors and supply
-with the bcs passives, and gives the same DC levels as ss_cold.
+These values come from ``signoff run signoff/blh.toml`` at schematic level,
+in the run of ``.ci/run`` named above. The corner cold_bcs is the ss_cold
+transistors and supply with the bcs passives, and gives the same DC levels as
+ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -261,97 +317,96 @@ with the bcs passives, and gives the same DC levels as ss_cold.
      - ff_hot
      - Budget
    * - idd_ua (uA)
-     - 0.695
-     - 0.690
-     - 0.702
+     - 0.762
+     - 0.752
+     - 0.773
      - at most 2
    * - offset_mv (mV)
-     - -0.12
-     - 3.30
-     - -3.17
+     - 0.00
+     - 4.52
+     - -3.57
      - systematic part under 5
    * - v_amp (V)
-     - 1.120
-     - 1.046
-     - 1.176
+     - 1.114
+     - 1.043
+     - 1.171
      -
    * - v_bal (V)
-     - 1.107
-     - 1.381
-     - 0.828
+     - 1.114
+     - 1.385
+     - 0.837
      -
    * - amp_balance_v (V)
-     - 0.013
-     - -0.335
-     - 0.348
+     - 0.000
+     - -0.342
+     - 0.334
      - within 0.5
    * - v_nl (V)
-     - 0.406
-     - 0.267
-     - 0.531
+     - 0.459
+     - 0.316
+     - 0.592
      -
    * - v_lp (V)
-     - 0.647
-     - 0.748
-     - 0.545
+     - 0.708
+     - 0.802
+     - 0.613
      -
    * - v_e (V)
-     - 0.352
-     - 0.502
-     - 0.201
+     - 0.426
+     - 0.557
+     - 0.292
      -
    * - lp_shift_v (V)
-     - 0.295
-     - 0.246
-     - 0.344
+     - 0.282
+     - 0.244
+     - 0.321
      - 0.2 to 0.4
    * - least headroom (V)
-     - 0.095 (M1)
-     - 0.046 (M1)
-     - 0.144 (M1)
+     - 0.082 (M1)
+     - 0.044 (M1)
+     - 0.121 (M1)
      - at least 0
    * - i_lp_pa (pA)
-     - 17.1
-     - 16.8
-     - 21.3
+     - 20.6
+     - 20.3
+     - 24.2
      -
    * - limit_ratio
      - 2.00
-     - 2.00
-     - 2.20
+     - 1.99
+     - 2.11
      - at least 1.5
 
 The 0.2 V allowance in the headroom figures was compared with the PSP
 model's own saturation voltage (vdss) at the first operating point of each
-corner. The largest vdss of any current source or output device was 0.138 V
-at tt, 0.118 V at ss_cold and 0.157 V at ff_hot, each in the output nMOS.
-These values come from copies of the tt, ss_cold and ff_hot op decks that
-``signoff run signoff/blh.toml`` wrote, run with ngspice after a line that
-prints each device's vdss. The copies are not committed, because the device
-names that they probe change once the block is extracted.
+corner. The largest vdss of any current source or output device was 0.163 V
+at tt, 0.142 V at ss_cold and 0.183 V at ff_hot, each in the output nMOS.
+These values come from copies of the tt, ss_cold and ff_hot op decks of the run
+named above, run with ngspice after a ``show all`` line. The copies are not
+committed, because the device names that they probe change once the block is
+extracted.
 
-At ff_hot, 4.0 pA of the 21.3 pA into V_LP is drain leakage of M2 and the
-boost source, not channel current. The M2 copies leak in the same way into
-N_R, so the limit ratio rises to 2.2 rather than falling. The plan's budget for
-LP-node leakage (10 % of I_LP) is not yet a row, and this figure stands on the
-pending list.
+At ff_hot the op bench measures 24.2 pA into V_LP, where the tables predict
+19.7 pA of channel current in M2. The rest is drain leakage of M2 and the boost
+source, which the tables do not hold. The M2 copies leak in the same way into
+N_R, so the limit ratio rises to 2.11 rather than falling. The plan's budget
+for LP-node leakage (10 % of I_LP) is not yet a row, and this figure stands on
+the pending list.
 
 Start-up
 --------
 
 At power-on C2, C1 and the timer capacitor start empty. The timer node V_TMR
-charges at about 1 nA into 0.25 pF. While it is below the inverter's threshold,
-PC closes XSW and XSWR, so V_LP follows the output replica V_REP and N_R gets
-a head start. While V_TMR is more than a threshold below VDD, XSBL and XSBR
-feed the boost sources, which raise I_LP about fourteenfold and M0's limit
-about twenty-sevenfold. The replica's error then clears at the boosted rate.
-The boost fades as V_TMR reaches VDD, and in normal operation every start-up
-path is off.
+charges at about 1.2 nA into 0.25 pF. While it is below the inverter's
+threshold, PC closes XSW and XSWR, so V_LP follows the output replica V_REP and
+N_R gets a head start. While V_TMR is more than a threshold below VDD, XSBL and
+XSBR feed the boost sources, which raise I_LP and M0's limit. The replica's
+error then clears at the boosted rate. The boost fades as V_TMR reaches VDD,
+and in normal operation every start-up path is off.
 
 The startup bench, ``benches/startup.sp``, ramps VDD, REF and IBIAS from zero
 in 10 us with uic, and ``benches/settle.py`` reports the last time at which
-SENSE lies more than 2 mV from its operating point. From
-``signoff run signoff/blh.toml`` at schematic level:
+SENSE lies more than 2 mV from its operating point. From the run named above:
 
 .. list-table::
    :header-rows: 1
@@ -360,27 +415,31 @@ SENSE lies more than 2 mV from its operating point. From
      - settle_ms
      - idd_peak_ua
    * - tt
-     - 0.32
-     - 1.98
+     - 0.55
+     - 8.4
    * - ss_cold
      - 0.49
-     - 1.44
+     - 6.0
    * - ff_hot
-     - 0.22
-     - 2.99
+     - 0.49
+     - 10.9
    * - cold_bcs
-     - 0.40
-     - 1.44
+     - 0.63
+     - 6.0
 
-The project row startup holds settle_ms to 1 ms at every corner. A first
-version without the boost kept SENSE about 20 mV high at the end of a 3 ms
-run at tt, since the replica's 2 mV error then cleared at I_LP/C2 alone.
+The project row startup holds settle_ms to 1 ms at every corner. A copy of the
+tt deck that also wrote the inner nodes shows the sequence. The pre-charge holds
+V_LP at the replica's 0.711 V until V_TMR crosses the inverter's threshold at
+about 0.25 ms, 2.9 mV above the operating V_LP of 0.708 V, and SENSE then
+comes within 2 mV at 0.55 ms. The supply current peaks at 1.3 us, while VDD is
+still near 0.4 V and the bench already holds FB at 1.2 V. The cause of that
+peak within the block was not traced further.
 
 Mismatch
 --------
 
 The offset and limiter rows run 40 mismatch samples at tt, ss_cold and
-ff_hot with the kit's mismatch models.
+ff_hot with the kit's mismatch models. From the run named above:
 
 .. list-table::
    :header-rows: 1
@@ -391,39 +450,34 @@ ff_hot with the kit's mismatch models.
      - ff_hot
      - Limit
    * - offset, mean minus 3 sigma (mV)
-     - -7.9
-     - -4.8
-     - -10.7
+     - -9.1
+     - -5.4
+     - -12.1
      - -20
    * - offset, mean plus 3 sigma (mV)
-     - 8.6
-     - 12.3
-     - 5.2
+     - 10.5
+     - 15.9
+     - 6.3
      - 20
    * - least limit_ratio of 40 samples
      - 1.73
      - 1.65
-     - 1.95
+     - 1.87
      - 1.5
    * - sigma of ln(limit_ratio)
      - 0.088
      - 0.115
-     - 0.066
+     - 0.068
      - 0.173
 
-The hand Pelgrom sum agrees with the offset's sigma. The kit gives a
-threshold sigma of 4.5 mV um for hv pMOS and 7 mV um for hv nMOS per device.
-The pair gives 4.5 x 1.41 / 3.46 = 1.84 mV, and the load gives
-7 x 1.41 / 5.66 = 1.75 mV, referred to the input by gm_n/gm_p = 3.29/2.83,
-so 2.03 mV. The sum is 2.74 mV, and the 40 samples at tt give 2.74 mV.
-
-For the limiter, M0 against its replica gives 7 x 1.41 / 4.24 = 2.33 mV, and
-M2 against its double copy gives 4.5 x (1/12 + 1/24)^0.5 = 1.59 mV, so
-2.82 mV in all. With n V_T of about 26 mV at -40 C this is 0.108 in
-ln(limit_ratio), against 0.115 from the samples at ss_cold. A version with two devices in
-M0's stack gave 0.146 at ss_cold, 4.7 sigma, so the stack has three. The
-limit stays above I_LP while ln(limit_ratio) stays above 0, which is 6.0
-sigma at ss_cold.
+Kaolin's Pelgrom sum gives an offset sigma of 3.00 mV at tt from the
+coefficients above, with the load's mismatch referred to the input by the
+ratio of its gm/I_D to the pair's, and the 40 samples give 3.26 mV. For the
+limiter, M0 against its replica and M2 against its double copy give a sigma of
+ln(limit_ratio) of 0.101 at ss_cold, and the samples give 0.115. Each of
+these predictions is compared with a hand calculation in
+``tests/test_devices.py``. The limit stays above I_LP while ln(limit_ratio)
+stays above 0, which is 6.0 sigma of the samples at ss_cold.
 
 Review runs
 -----------
@@ -435,38 +489,143 @@ Review runs
      - Run
      - Result
    * - 1, the chain's levels
-     - op bench at every corner
+     - op bench at every corner, and Kaolin's level check
      - V_AMP within 0.35 V of the balanced output, every current source
        in saturation
    * - 4, M0's limit
      - op bench limiter probe, and 40 samples at three corners
-     - 2.00, 2.00 and 2.20 at tt, ss_cold and ff_hot, least sample 1.65
+     - 2.00, 1.99 and 2.11 at tt, ss_cold and ff_hot, least sample 1.65
    * - 5, the source shift
      - op bench at every corner
-     - V_LP0 minus V_E0 of 0.246 to 0.344 V
+     - V_LP0 minus V_E0 of 0.244 to 0.321 V
    * - 6, the shaper
      - tests/test_shaper.py
      - 3.162 MOhm, 19.96 mV for 4.7 fC, and a positive SENSE
+   * - 7, the offset budget
+     - 40 samples at three corners against Kaolin's Pelgrom sum
+     - sigma 3.26 mV at tt against 3.00 mV predicted
    * - second review, case 1
      - startup bench at every corner
-     - settled in 0.49 ms at worst
+     - settled in 0.63 ms at worst
    * - second review, case 2
      - limiter rows over 40 samples at three corners
      - at least 6 sigma from a limit below I_LP
 
+Against the hand-sized circuit
+------------------------------
+
+The hand-sized netlist that came before the generated one is kept as
+``tests/cases/hand_blh.spice``. Its figures come from
+``signoff run signoff/blh.toml`` at commit e4f80d6, the generated block's from
+the run named above. Both are at schematic level, and each figure is the worst
+over the corners, as signoff reports it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Hand-sized
+     - Generated
+     - Limit
+   * - supply_current (uA)
+     - 0.702
+     - 0.773
+     - 2
+   * - offset_3sigma (mV)
+     - 12.3
+     - 15.9
+     - 20
+   * - lp_shift (V)
+     - 0.246
+     - 0.244
+     - 0.2 to 0.4
+   * - amp_balance (V)
+     - 0.348
+     - -0.342
+     - within 0.5
+   * - headroom_tail (V)
+     - 0.713
+     - 0.639
+     - at least 0
+   * - headroom_pair (V)
+     - 0.650
+     - 0.756
+     - at least 0
+   * - headroom_load (V)
+     - 0.230
+     - 0.220
+     - at least 0
+   * - headroom_nl_sink (V)
+     - 0.067
+     - 0.116
+     - at least 0
+   * - headroom_m1 (V)
+     - 0.0458
+     - 0.0443
+     - at least 0
+   * - headroom_m2 (V)
+     - 2.052
+     - 1.998
+     - at least 0
+   * - limit_ratio
+     - 1.649
+     - 1.649
+     - at least 1.5
+   * - limit_spread
+     - 0.1147
+     - 0.1148
+     - at most 0.173
+   * - startup (ms)
+     - 0.49
+     - 0.63
+     - at most 1
+   * - lpstage.area_um2
+     - 7996
+     - 4071
+     -
+
+The generated block meets every row that the hand-sized one meets. These
+figures are worse, and this is why.
+
+- The supply current is 0.071 uA higher. The engine's g0 is 1.84 uS against
+  1.56 uS, and the output nMOS at a V_LP of 0.7 V works in moderate inversion
+  with a gm/I_D of 11.6 per volt, so each of the two output branches carries
+  164 nA against 108 nA.
+- The offset's 3-sigma bound is 3.6 mV wider. The pair and the load are sized
+  to a 3 mV sigma, with 22 and 38 um2 against the hand-sized 12 and 32 um2, and
+  the gain nearest the point's A_AMP is 76 at ss_cold against about 100, so
+  the same balance gives 4.5 mV of systematic offset against 3.3 mV.
+- The tail's headroom is 74 mV lower at ss_cold. The pair runs at L = 4 um,
+  for the gain, and needs a larger gate-source voltage, which lifts the tail.
+- The headroom of M1 is 1.5 mV lower and that of the load 10 mV lower. The
+  engine takes the least source shift that its range allows, 0.28 V at tt
+  against the hand-sized 0.295 V, since (19) grows with the shift.
+- The headroom of M2 is 54 mV lower, since V_LP is set to 0.7 V at tt
+  against the hand-sized 0.647 V, which keeps 0.116 V on the NL sink at
+  ss_cold against 0.067 V.
+- The start-up settles 0.14 ms later at cold_bcs. The 2.9 mV by which the
+  pre-charge misses the operating V_LP takes until 0.55 to 0.63 ms to clear
+  from SENSE.
+
+The limiter's spread is the same to four digits, because Kaolin keeps M0 and M2
+at the least width, which are the hand-sized devices.
+
 LP stage layout
 ---------------
 
-``layout/lpstage.py`` draws the LP stage with the kit's SG13_dev PCells, and
-``layout/draw.py`` holds the guard ring, via stack, strap and pin helpers that
-the whole block will reuse. ``make gds`` writes ``build/gds/lpstage.gds``.
+``layout/lpstage.py`` draws the LP stage with the kit's SG13_dev PCells from
+the sizes in ``cells/blh.sizes.json``, and ``layout/draw.py`` holds the guard
+ring, via stack, strap and pin helpers that the whole block will reuse.
+``make gds`` writes ``build/gds/lpstage.gds``. The script draws any count of
+series devices in M2, its copies, M0 and the replica, and any count of C2
+units, and it refuses sizes that it cannot draw, such as a stacked M1.
 
-The four C2 units sit in a 2 by 2 array at the top of the cell, on one
-Metal5 bottom plate (V_LP) under one TopMetal1 sheet (VSS). A Metal4 plate on
-VSS lies under the array. The kit allows no Metal4 wider than 30 um without
-slits (Slt.c.M4) and no slit under a MIM (Slt.e1_M4), so the shield has
-sixteen 3 by 10 um openings under the MIMs, where the bottom plate sees only
-the substrate. Keep every other net out of the area under the array.
+The C2 units sit in an array, as square as their count allows, at the top of
+the cell, on one Metal5 bottom plate (V_LP) under one TopMetal1 sheet (VSS). A
+Metal4 plate on VSS lies under the array. The kit allows no Metal4 wider than
+30 um without slits (Slt.c.M4) and no slit under a MIM (Slt.e1_M4), so the
+shield has openings under the MIMs, where the bottom plate sees only the
+substrate. Keep every other net out of the area under the array.
 
 The M2 group sits below the array in one N-well with a VDD ring. M1 sits in
 its own N-well whose ring is tied to its source by metal, right above M0's
@@ -475,7 +634,8 @@ source-shift diode sit in a VSS ptap ring at the bottom, with M0 and its
 replica side by side in the same orientation. Every port of ``lpstage`` and
 the inner net E are labelled on metal in the top cell.
 
-From ``signoff run signoff/blh.toml``:
+From ``signoff run signoff/blh.toml`` in the run named above, with the two
+C2 units of the default specification:
 
 .. list-table::
    :header-rows: 1
@@ -489,11 +649,16 @@ From ``signoff run signoff/blh.toml``:
    * - pex
      - passes
    * - lpstage.area_um2
-     - 7996
+     - 4071
    * - wiring on E
      - 0.91 fF, against a budget of 2 fF
    * - wiring on V_LP
-     - 389 fF, nearly all to VSS, so C2 is about 7.97 pF in all
+     - 115 fF, so C2 is about 2.09 pF in all
+
+The layout was also drawn and passed DRC, LVS and extraction from the
+hand-sized netlist's sizes and from a test case with one 34 um C2 unit, a
+stack of three in M2, a stack of two in M0 and a 1 um wide M1, each in a copy
+of the tree with the netlist rendered from the same sizes.
 
 Sizing engine
 -------------
@@ -572,10 +737,10 @@ and the extracted C_E of the LP stage, and its figures come from
      - 0.117 pF
      - 0.40 pF
    * - I_LP
-     - 17.1 pA
+     - 19.1 pA
      - 17.1 pA
    * - C2
-     - 1.77 pF
+     - 1.98 pF
      - 7.97 pF
    * - A_AMP
      - 68.8
@@ -584,7 +749,7 @@ and the extracted C_E of the LP stage, and its figures come from
      - 1.84 uS
      - 1.56 uS
    * - V_LP0 - V_E0
-     - 0.25 V
+     - 0.28 V
      - 0.295 V
    * - C_E
      - 2.4 fF, the budget
@@ -641,16 +806,16 @@ corner in brackets.
      - 0.63
      - 1.5
    * - area_um2 (um2)
-     - 4,886
+     - 5,098
      - 11,370
      - 12,000
    * - leakage_ratio
-     - 170 (ff_hot)
+     - 191 (ff_hot)
      - 171 (ff_hot)
      - 10
 
 The hand-sized circuit meets every constraint, and the engine reaches the
-same constraints with less than half of the area, mostly by a C2 of 1.77 pF
+same constraints with less than half of the area, mostly by a C2 of 1.98 pF
 in place of 7.97 pF. Its point sits on several bounds at once. The small C2
 makes (19) bind at cold_bcs, where C2 is 10 % low, and the slow recovery from
 the larger undershoot binds the recovery row. The engine's margins are the
@@ -661,12 +826,18 @@ the model at that bound.
 
 The model's supply current and area are estimates. At tt the model gives
 0.63 uA for the hand-sized circuit, and the op bench measures 0.695 uA, so the
-model is 9 % low. The model takes the output current from g0 as g0 n V_T,
-which gives 86 nA, where the op bench shows 108 nA in each of the two output
-branches. That accounts for 44 nA of the 64 nA gap.
+model is 9 % low. For the engine's own point it gives 0.62 uA, where the op
+bench measures 0.762 uA on the generated block, 18 % more. The model takes the
+output current from g0 as g0 n V_T, which gives 101 nA at the engine's g0,
+where the output device at 0.7 V works in moderate inversion and carries
+164 nA in each of the two output branches. That accounts for 126 nA of the
+140 nA gap. The device sizing predicts 0.756 uA from the tables, and the
+engine's supply row keeps 25 % of the limit in hand, so neither gap threatens
+the row.
 The area is 3,000 um2 for the fixed parts plus the MIM area of C1 and C2 with
-50 % for packing. The drawn LP stage alone takes 7,996 um2, so the area
-estimate stays untested until the whole block is drawn.
+50 % for packing. The drawn LP stage of the generated block takes 4,071 um2 of
+the 5,098 um2 that the model gives for the whole block, so the area estimate
+stays untested until the whole block is drawn.
 
 The two optimisers
 ------------------
@@ -685,18 +856,20 @@ specification in one run. One run gave these figures.
      - Evaluations
      - Objective
    * - scipy
-     - 4.3
-     - 3543
-     - 4948.2
+     - 4.6
+     - 3632
+     - 5160.5
    * - optuna
-     - 45.8
+     - 53.1
      - 2001
-     - 5661.0
+     - 5885.8
 
 The objective is the area in um2 plus 100 per uA of supply current. optuna
-ends 14.4 % above scipy, where the issue asks for 5 %. Both points meet every
-constraint. Three further runs of the optuna search, each with one setting
-changed, came no closer than 7.6 %.
+ends 14.1 % above scipy, where ``tests/test_optimise.py`` asks for 5 %. Both
+points meet every constraint. Three further runs of the optuna search, each
+with one setting changed, came no closer than 7.6 %. They were run on the
+specification before its shift range moved from 0.25 to 0.28 V, when scipy's
+objective was 4948.2.
 
 .. list-table::
    :header-rows: 1
@@ -722,6 +895,23 @@ least-area point lies where several constraints meet. The test that asks for
 5 % stays in ``tests/test_optimise.py`` as a listed miss, and the row
 kaolin:engine:optuna stands on the pending list. Use scipy, the default, for
 design work.
+
+The same run of ``make bench`` then timed the whole flow from the
+specification to a netlist, that is designing with scipy, sizing from the
+tables and rendering, beside one op bench run at tt through
+``signoff sim signoff/blh.toml op --corner tt --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time (s)
+   * - design, size and render
+     - 13.9
+   * - op bench at tt, one run
+     - 4.1
+
+The flow takes 3.4 times as long as one op bench run.
 
 Notes on the paper's equations
 ------------------------------
@@ -756,11 +946,13 @@ it is built, will measure the real factor.
 What was not run
 ----------------
 
-The rows above are met at schematic level only. The engine's design point
-is a prediction, and no netlist has been sized from it or simulated. The whole BLH has no layout
+The rows above are met at schematic level only. The whole BLH has no layout
 yet, so no row is met after extraction. Only the LP stage is laid out, and it
 is checked by DRC, LVS and extraction alone. The extracted LP stage has not
-been simulated. The leak, loop, pulse, pair, noise
-and rate benches are not built, so the leakage gain, phase margin and
-undershoot rows are not measured. The crossing study has not been run
-beyond the cold_bcs corner. Each of these stands in ``signoff/pending``.
+been simulated. The leak, loop, pulse, pair, noise and rate benches are not
+built, so the leakage gain, phase margin, undershoot and slew-rate rows are not
+measured, and the engine's predictions of them stand unchecked for the
+generated block. The crossing study has not been run beyond the cold_bcs
+corner. The device tables were compared with a direct operating point at one
+grid point and one point between grid points only. Each of these stands in
+``signoff/pending``.

@@ -26,11 +26,12 @@ First review
        offset rows fail.
      - high
      - The chain is referenced to VSS. The output device is an nMOS gated
-       by V_LP near 0.65 V with a matched pMOS source, and M1 sits in its
-       own N-well tied to its source.
+       by V_LP near 0.7 V with a matched pMOS source, and M1 sits in its
+       own N-well tied to its source. Kaolin refuses a point whose levels
+       leave their bounds at any corner.
      - op bench levels at every corner; the project row amp_balance; a
        Kaolin case just outside the amplifier's range must be rejected
-     - op bench yes, Kaolin case no
+     - yes, the Kaolin cases in tests/test_devices.py
    * - 2
      - The leakage gain is 2.3 kOhm, so 2.3 uV/nA, and the specification's
        5 mV/nA is met by an open or saturated loop.
@@ -79,9 +80,11 @@ First review
      - The offset budget counted the input pair only, and the load's
        mismatch counts fully in weak inversion.
      - medium
-     - Input pair 12 um2 and load 32 um2 per device.
-     - offset_3sigma over 40 samples at three corners, against the hand
-       Pelgrom sum in the design notes
+     - Kaolin sizes the pair and the load together by the Pelgrom sum of
+       both, to a 3 mV sigma.
+     - offset_3sigma over 40 samples at three corners, against Kaolin's
+       Pelgrom sum in the prediction report and a hand calculation in
+       tests/test_devices.py
      - yes
    * - 8
      - Equation (22) is misprinted, and the printed form drives C2 to about
