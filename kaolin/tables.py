@@ -100,14 +100,15 @@ class DeviceTable:
 
     def corners_of(self, w, length_index, vsb, vds):
         """Return the neighbouring curves' indices and their weights."""
-        w0, w1, tw = self.bracket("w", self.widths, w, scale="log")
-        s0, s1, ts = self.bracket("vsb", self.vsb, vsb)
-        d0, d1, td = self.bracket("vds", self.vds, vds)
+        width_low, width_high, width_weight = self.bracket("w", self.widths, w, scale="log")
+        source_low, source_high, source_weight = self.bracket("vsb", self.vsb, vsb)
+        drain_low, drain_high, drain_weight = self.bracket("vds", self.vds, vds)
         neighbours = []
-        for wi, ww in ((w0, 1 - tw), (w1, tw)):
-            for si, ws in ((s0, 1 - ts), (s1, ts)):
-                for di, wd in ((d0, 1 - td), (d1, td)):
-                    neighbours.append(((wi, length_index, si, di), ww * ws * wd))
+        for width_index, width_share in ((width_low, 1 - width_weight), (width_high, width_weight)):
+            for source_index, source_share in ((source_low, 1 - source_weight), (source_high, source_weight)):
+                for drain_index, drain_share in ((drain_low, 1 - drain_weight), (drain_high, drain_weight)):
+                    index = (width_index, length_index, source_index, drain_index)
+                    neighbours.append((index, width_share * source_share * drain_share))
         return neighbours
 
     def blend(self, neighbours, vgs):

@@ -85,8 +85,8 @@ def test_point_matches_direct_operating_point(data, tmp_path):
     assert point.gm_id * point.id_per_w * 1.0 == pytest.approx(gm, rel=0.05, abs=0)
 
 
-@pytest.mark.xfail(strict=True, reason="between grid widths and V_SB values the weak-inversion current is off by about 9 %, "
-                                       "mostly from the 0.4 V step of V_SB")
+@pytest.mark.xfail(strict=True, reason="between grid widths and V_SB values the weak-inversion current is off by about 11 %, "
+                                       "about 5 % from the width step and 5 % from the 0.4 V step of V_SB")
 def test_interpolated_point_matches_direct_operating_point(data, tmp_path):
     point = data.point("pmos", "ss_cold", w=2.0, l=10.0, stack=2, vsb=0.3, vds=0.7, vgs=0.63)
     current, _ = operating_point(tmp_path, "pmos", "ss_cold", 2.0, 10.0, 2, 0.3, 0.7, 0.63)
@@ -182,8 +182,8 @@ def test_current_below_least_fails(data):
     ("w", 0.3, 0.299),
     ("vsb", 2.4, 2.41),
     ("vsb", 0.0, -0.01),
-    ("vds", 2.5, 2.51),
-    ("vds", 0.3, 0.29),
+    ("vds", 3.6, 3.61),
+    ("vds", 0.1, 0.09),
 ])
 def test_bias_just_outside_grid_fails(data, name, inside, outside):
     bias = {"w": 1.0, "vsb": 0.0, "vds": 1.0}

@@ -45,7 +45,7 @@ LENGTHS = {
     "pmos": ((0.4, 1), (1.0, 1), (2.0, 1), (4.0, 1), (10.0, 1), (10.0, 2), (10.0, 3)),
 }
 SOURCE_BULK = (0.0, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4)
-DRAIN = (0.3, 1.0, 2.5)
+DRAIN = (0.1, 0.3, 1.0, 3.6)
 
 # Gate sweep
 # Sweep at 10 mV and keep every fifth point, which holds the tables to a few
