@@ -9,7 +9,7 @@ from kaolin import devices, model, optimise, paper, tables
 from kaolin.spec import SpecError, load_spec
 
 DEFAULT_OUT = Path("build/design/blh.point.json")
-DEFAULT_SIZES = Path("cells/blh.sizes.json")
+DEFAULT_SIZES = Path("build/design/blh.sizes.json")
 DEFAULT_TABLES = Path("data/devices")
 
 # Exit status of every refused input, the same as argparse's usage errors

@@ -6,20 +6,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kaolin.model import coldest_corner, reference_corner
+from kaolin.netlist import CAPACITOR_ROLES, GENERATED
+from kaolin.netlist import DEVICE_ROLES as ROLE_TYPES
 from kaolin.tables import TableError
 
-# Roles of the sizes file, in the order of the netlist
-DEVICE_ROLES = (
-    "tail", "input_pair", "mirror_load", "load_diode",
-    "nl_follower", "nl_sink",
-    "lp_follower", "lp_source", "lp_source_copy", "limiter", "limiter_replica", "shift_diode",
-    "output_nmos", "output_pmos",
-    "replica_pmos", "replica_nmos", "precharge_switch", "replica_switch", "timer_source",
-    "timer_inverter_p", "timer_inverter_n", "boost_lp_switch", "boost_lp", "boost_limit_switch", "boost_limit",
-    "bias_diode", "bias_master_n", "bias_master_p", "lp_bias_n", "lp_bias_p", "shift_feed_n", "shift_feed_p",
-    "shift_source",
-)
-CAPACITOR_ROLES = ("c1", "c2", "timer")
+DEVICE_ROLES = tuple(ROLE_TYPES)
 
 # Level rules of the op bench and the project rows of signoff/blh.toml
 SATURATION = 0.2
@@ -39,21 +30,24 @@ LEVEL_BOUNDS = {
 }
 
 # Drawing grid and finger rules
-WIDTH_STEP = 0.05
+WIDTH_STEP = 0.01
 MIN_WIDTH = 0.3
 MAX_FINGER = 4.0
 CAP_STEP = 0.1
 MIN_CAP_EDGE = 5.0
 MAX_CAP_EDGE = 36.0
 
-# Fixed lengths of the plan's stages, in um
-MIRROR_LENGTH = 4.0
-MIRROR_LENGTHS = (MIRROR_LENGTH, 10.0)
+# Lengths of the plan's stages, in um
+MIRROR_LENGTHS = (4.0, 10.0)
 AMPLIFIER_LENGTHS = (1.0, 2.0, 4.0)
 LP_LENGTH = 10.0
 LP_SOURCE_STACK = 2
 LIMITER_STACK = 3
 LP_FINGERS = 2
+LP_SOURCE_COPIES = 2
+SHIFT_DIODE_LENGTH = 1.0
+LOAD_DIODE_LENGTH = 1.0
+LP_BIAS_LENGTH = 1.0
 
 # Devices whose drawn size the sizing keeps, as type, W, L, ng
 FIXED = {
@@ -76,17 +70,15 @@ FIXED = {
 }
 BOOST_LIMIT_COPIES = 4
 TIMER_EDGE = 13.0
-SHIFT_DIODE_LENGTH = 1.0
-LOAD_DIODE_LENGTH = 1.0
-MAX_LOAD_DIODE = 400.0
-LP_BIAS_LENGTH = 1.0
 
 # Shares of the offset variance given to the input pair
 SPLIT_SHARES = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 
-# Bisection steps of the balance search
-BALANCE_STEPS = 40
+# Iterations of the sizing and the level solution
+SIZING_PASSES = 3
 LEVEL_PASSES = 4
+BALANCE_STEPS = 20
+LOAD_DIODE_WIDEST = 400.0
 
 # Significant digits of the predicted figures in the sizes file
 FIGURE_DIGITS = 4
@@ -125,6 +117,10 @@ class Device:
     def area(self):
         """Return the gate area of one stack, in um2."""
         return self.w * self.l * self.stack
+
+    def copy(self):
+        """Return an independent copy of the device."""
+        return Device(**self.as_dict())
 
     def as_dict(self):
         """Return the device as the sizes file writes it."""
@@ -166,7 +162,7 @@ def thermal_voltage(corner):
 
 def snap_width(width):
     """Return a finger width on the drawing step, at least the kit's least width."""
-    return max(MIN_WIDTH, round(width / WIDTH_STEP) * WIDTH_STEP)
+    return max(MIN_WIDTH, round(round(width / WIDTH_STEP) * WIDTH_STEP, 4))
 
 
 def finger_count(width, even=False):
@@ -175,6 +171,12 @@ def finger_count(width, even=False):
     if even and count % 2:
         count += 1
     return count
+
+
+def set_width(device, width, even=False):
+    """Give a device a total width, split into fingers on the drawing step."""
+    device.ng = finger_count(width, even)
+    device.w = round(snap_width(width / device.ng) * device.ng, 4)
 
 
 class Circuit:
@@ -188,166 +190,182 @@ class Circuit:
     def lookup(self, role, **bias):
         """Return the table point of a role's device, naming the role on a table error."""
         device = self.devices[role]
-        bias = dict(bias)
-        bias["vds"] = swept_drain(self.data, device.type, self.corner.name, bias.get("vds", 1.0))
         try:
             return self.data.point(device.type, self.corner.name, w=device.finger, l=device.l, stack=device.stack, **bias)
         except TableError as error:
             raise SizingError(role, self.corner.name, f"outside the device tables ({error})") from None
 
-    def current(self, role, vgs, vsb=0.0, vds=1.0):
+    def current(self, role, vgs, vds, vsb=0.0):
         """Return the drain current of all copies of a role at a gate voltage."""
         device = self.devices[role]
         return self.lookup(role, vgs=vgs, vsb=vsb, vds=vds).id_per_w * device.w * device.copies
 
-    def bias(self, role, current, vsb=0.0, vds=None):
-        """Return the table point of a role carrying a current, a diode when vds is None."""
+    def bias(self, role, current, vds, vsb=0.0):
+        """Return the table point of a role carrying a current."""
         device = self.devices[role]
-        density = current / (device.w * device.copies)
-        if vds is not None:
-            return self.lookup(role, id_per_w=density, vsb=vsb, vds=vds)
+        return self.lookup(role, id_per_w=current / (device.w * device.copies), vsb=vsb, vds=vds)
 
-        # Settle a diode's drain voltage on its own gate voltage
+    def diode(self, role, current, vsb=0.0):
+        """Return the table point of a diode-connected role, its drain settled on its own gate."""
         vgs = 1.0
         for _ in range(LEVEL_PASSES):
-            point = self.lookup(role, id_per_w=density, vsb=vsb, vds=vgs)
+            point = self.bias(role, current, vds=vgs, vsb=vsb)
             vgs = point.vgs
         return point
 
 
-def swept_drain(data, kind, corner, vds):
-    """Return V_DS within the tables' sweep.
+# Sizing
 
-    A saturated device beyond the sweep is read at its nearest swept V_DS,
-    since its current then changes only through gds.
-    """
-    swept = data.table(kind, corner).vds
-    return min(max(vds, float(swept[0])), float(swept[-1]))
+def starting_nodes(spec, point, corner):
+    """Return guesses of the node voltages, which the first sizing pass uses."""
+    v_lp = spec.sizing["v_lp"]
+    v_s = v_lp - point.shift - 0.02
+    return {
+        "vdd": corner.supply,
+        "v_sg_pb": 0.8,
+        "v_sg_lp": 0.45,
+        "v_sg_shift": 0.5,
+        "v_tail": REFERENCE + 0.8,
+        "v_amp": 1.1,
+        "v_x": 0.5,
+        "v_nl": v_lp - 0.25,
+        "v_lp": v_lp,
+        "v_s": v_s,
+        "v_nr": v_s + 0.5,
+        "v_rep": v_lp,
+        "limit_ratio": 2.0,
+    }
 
 
 def size(spec, point, data):
-    """Return the device sizes of a design point at the reference corner, with predictions at every corner."""
+    """Return the device sizes of a design point at the reference corner, with predictions at every corner.
+
+    Each pass sizes the devices at the node voltages that the previous pass
+    predicts, so that every device is read at its own drain and bulk voltage.
+    """
     reference = reference_corner(spec.corners)
-    devices = {role: Device(*values[:3], ng=values[3]) for role, values in FIXED.items()}
-    devices["boost_limit"].copies = BOOST_LIMIT_COPIES
-    circuit = Circuit(data, reference, devices)
-
-    # Read the bias references
-    v_bias = circuit.bias("bias_diode", spec.ibias).vgs
-    i_master = circuit.current("bias_master_n", v_bias, vds=spec.supply / 2)
-    v_pb = circuit.bias("bias_master_p", i_master).vgs
-
-    # Size the mirrored sources
-    devices["nl_sink"] = mirror(circuit, "nl_sink", "nmos", v_bias, point.i_nl)
-    devices["tail"] = mirror(circuit, "tail", "pmos", v_pb, spec.amp_tail)
-
-    # Size the output device for g0 at V_LP
-    devices["output_nmos"], i_out = output_device(circuit, spec, point)
-    devices["output_pmos"] = mirror(circuit, "output_pmos", "pmos", v_pb, i_out, vds=spec.supply - FEEDBACK)
-    devices["replica_pmos"] = Device(**devices["output_pmos"].as_dict())
-    devices["replica_nmos"] = Device(**devices["output_nmos"].as_dict())
-
-    # Size the pair and the load for gain and offset
-    size_amplifier(circuit, spec, point, data)
-
-    # Size the LP stage for the limiter budget
-    size_limiter(circuit, spec, point, data)
-    size_lp_bias(circuit, point, v_bias)
-    size_shift(circuit, spec, point, v_bias)
-
-    # Centre the balanced output on V_AMP over the corners
-    devices["load_diode"] = Device("nmos", MIN_WIDTH, LOAD_DIODE_LENGTH)
-    centre_balance(spec, data, devices, point)
+    coldest = coldest_corner(spec.corners)
+    nodes = starting_nodes(spec, point, reference)
+    cold_nodes = starting_nodes(spec, point, coldest)
+    load_diode = Device("nmos", 8.0, LOAD_DIODE_LENGTH, ng=2)
+    for _ in range(SIZING_PASSES):
+        devices = size_devices(spec, point, data, reference, nodes, coldest, cold_nodes, load_diode)
+        sizing = Sizing(spec.path, point, devices, {})
+        load_diode = centre_balance(spec, data, sizing)
+        nodes = predict_levels(spec, data, sizing, reference)[1]
+        cold_nodes = predict_levels(spec, data, sizing, coldest)[1]
 
     # Draw the capacitors
     per_area, per_perimeter = data.cmim(reference.name)
-    capacitors = {
+    sizing.capacitors = {
         "c1": square_units(point.c1, per_area, per_perimeter, "c1"),
         "c2": square_units(point.c2, per_area, per_perimeter, "c2"),
         "timer": Capacitor(TIMER_EDGE, TIMER_EDGE),
     }
-
-    sizing = Sizing(spec.path, point, {role: devices[role] for role in DEVICE_ROLES}, capacitors)
     sizing.predicted = {corner.name: predict_corner(spec, data, sizing, corner) for corner in spec.corners}
-    add_mismatch(spec, data, sizing)
     return sizing
 
 
-def mirror(circuit, role, kind, vgs, current, vds=1.0):
-    """Return the device of a role that carries a current at a gate voltage, lengthened until it is wide enough."""
+def size_devices(spec, point, data, corner, nodes, coldest, cold_nodes, load_diode):
+    """Return every device sized at one corner's node voltages, with the load diode of the last pass."""
+    devices = {role: Device(*values[:3], ng=values[3]) for role, values in FIXED.items()}
+    devices["boost_limit"].copies = BOOST_LIMIT_COPIES
+    devices["load_diode"] = load_diode.copy()
+    circuit = Circuit(data, corner, devices)
+    vdd = nodes["vdd"]
+
+    # Read the bias references
+    v_bias = circuit.diode("bias_diode", spec.ibias).vgs
+    i_master = circuit.current("bias_master_n", v_bias, vds=vdd - nodes["v_sg_pb"])
+    v_sg_pb = circuit.diode("bias_master_p", i_master).vgs
+
+    # Size the output device for g0 at V_LP, and its matched sources
+    i_out = size_output(circuit, spec, point)
+    devices["output_pmos"] = mirror(circuit, "output_pmos", "pmos", v_sg_pb, i_out, vds=vdd - FEEDBACK)
+    devices["replica_nmos"] = devices["output_nmos"].copy()
+    devices["replica_pmos"] = mirror(circuit, "replica_pmos", "pmos", v_sg_pb, i_out, vds=vdd - nodes["v_rep"])
+
+    # Size the sources of the amplifier and the NL stage
+    devices["tail"] = mirror(circuit, "tail", "pmos", v_sg_pb, spec.amp_tail, vds=vdd - nodes["v_tail"])
+    devices["nl_sink"] = mirror(circuit, "nl_sink", "nmos", v_bias, point.i_nl, vds=nodes["v_nl"])
+    size_amplifier(circuit, spec, point, nodes)
+
+    # Size the LP stage and its bias
+    size_limiter(Circuit(data, coldest, devices), spec, point, cold_nodes)
+    size_lp_bias(circuit, point, v_bias, nodes)
+    size_shift(circuit, point, v_bias, nodes)
+    return {role: devices[role] for role in DEVICE_ROLES}
+
+
+def mirror(circuit, role, kind, vgs, current, vds):
+    """Return the device of a role that carries a current at a gate voltage, at the first length that is wide enough."""
     for length in MIRROR_LENGTHS:
         circuit.devices[role] = Device(kind, 1.0, length)
-        device = fit_width(circuit, role, lambda: circuit.lookup(role, vgs=vgs, vds=vds).id_per_w, current)
-        if device is not None:
-            return device
+        if fit_width(circuit, role, lambda: circuit.lookup(role, vgs=vgs, vds=vds).id_per_w, current):
+            return circuit.devices[role]
     raise SizingError(role, circuit.corner.name, f"{current:.3g} A needs a device narrower than {MIN_WIDTH} um at every length tried")
 
 
-def fit_width(circuit, role, density, current, fingers=None, even=False):
-    """Return the role's device widened to carry a current, or None when it would be narrower than the least width."""
+def fit_width(circuit, role, density, current, even=False):
+    """Widen a role's device to carry a current, and return False when it would be narrower than the least width."""
     device = circuit.devices[role]
     for _ in range(LEVEL_PASSES):
         width = current / density()
-        ng = fingers or finger_count(width, even)
-        if width / ng < MIN_WIDTH * 0.999:
-            return None
-        device.ng = ng
-        device.w = round(snap_width(width / ng) * ng, 4)
-    return device
+        if width / finger_count(width, even) < MIN_WIDTH * 0.999:
+            return False
+        set_width(device, width, even)
+    return True
 
 
-def output_device(circuit, spec, point):
-    """Return the output nMOS whose transconductance is g0 at V_LP, and its current."""
-    devices = circuit.devices
+def size_output(circuit, spec, point):
+    """Size the output nMOS whose transconductance is g0 at V_LP, and return its current."""
     v_lp = spec.sizing["v_lp"]
-    devices["output_nmos"] = Device("nmos", 1.0, MIRROR_LENGTH)
+    circuit.devices["output_nmos"] = Device("nmos", 1.0, MIRROR_LENGTHS[0])
     for _ in range(LEVEL_PASSES):
         i_out = point.g0 / circuit.lookup("output_nmos", vgs=v_lp, vds=FEEDBACK).gm_id
-        device = fit_width(circuit, "output_nmos", lambda: circuit.lookup("output_nmos", vgs=v_lp, vds=FEEDBACK).id_per_w, i_out)
-        if device is None:
+        if not fit_width(circuit, "output_nmos", lambda: circuit.lookup("output_nmos", vgs=v_lp, vds=FEEDBACK).id_per_w, i_out):
             raise SizingError("output_nmos", circuit.corner.name, f"g0 of {point.g0:.3g} S at V_LP {v_lp} V needs less than {MIN_WIDTH} um")
-    return devices["output_nmos"], i_out
+    return i_out
 
 
-def size_amplifier(circuit, spec, point, data):
+def size_amplifier(circuit, spec, point, nodes):
     """Choose the pair and load lengths nearest the point's gain, and their areas by the Pelgrom sum."""
-    devices = circuit.devices
-    best = None
+    choices = []
     for pair_length in AMPLIFIER_LENGTHS:
         for load_length in AMPLIFIER_LENGTHS:
-            pair, load, gain = least_offset_area(circuit, spec, data, pair_length, load_length)
-            distance = abs(math.log(gain / point.a_amp))
-            area = pair.area + load.area
-            key = (round(distance, 3), area)
-            if best is None or key < best[0]:
-                best = (key, pair, load)
-    devices["input_pair"], devices["mirror_load"] = best[1], best[2]
+            pair, load, gain = least_offset_area(circuit, spec, nodes, pair_length, load_length)
+            choices.append((round(abs(math.log(gain / point.a_amp)), 3), pair.area + load.area, pair, load))
+    _, _, circuit.devices["input_pair"], circuit.devices["mirror_load"] = min(choices, key=lambda choice: choice[:2])
 
 
-def least_offset_area(circuit, spec, data, pair_length, load_length):
+def least_offset_area(circuit, spec, nodes, pair_length, load_length, shares=SPLIT_SHARES):
     """Return the pair and load of least total area whose Pelgrom sum meets the offset target, and their gain."""
+    splits = [offset_split(circuit, spec, nodes, pair_length, load_length, share) for share in shares]
+    return min(splits, key=lambda split: split[0].area + split[1].area)
+
+
+def offset_split(circuit, spec, nodes, pair_length, load_length, share):
+    """Return the pair and load that give the pair a share of the offset variance and the load the rest, and their gain."""
     devices = circuit.devices
-    half = spec.amp_tail / 2
+    data = circuit.data
     sigma = spec.sizing["offset_sigma"]
-    best = None
-    for share in SPLIT_SHARES:
-        devices["input_pair"] = Device("pmos", 4.0, pair_length, ng=2)
-        devices["mirror_load"] = Device("nmos", 8.0, load_length, ng=2)
+    devices["input_pair"] = Device("pmos", 4.0, pair_length, ng=2)
+    devices["mirror_load"] = Device("nmos", 8.0, load_length, ng=2)
+    for _ in range(LEVEL_PASSES):
+        pair, load, gain = amplifier_points(circuit, spec.amp_tail, nodes)
+        pair_area = 2 * referred(data.mismatch("pmos"), pair.gm_id, pair.gm_id) ** 2 / (share * sigma**2)
+        load_area = 2 * referred(data.mismatch("nmos"), load.gm_id, pair.gm_id) ** 2 / ((1 - share) * sigma**2)
+        set_width(devices["input_pair"], pair_area / pair_length, even=True)
+        set_width(devices["mirror_load"], load_area / load_length, even=True)
+    pair, load, gain = amplifier_points(circuit, spec.amp_tail, nodes)
+    return devices["input_pair"].copy(), devices["mirror_load"].copy(), gain
 
-        # Give the pair a share of the offset variance and the load the rest
-        for _ in range(LEVEL_PASSES):
-            pair = circuit.bias("input_pair", half, vsb=1.0, vds=1.0)
-            load = circuit.bias("mirror_load", half, vsb=0.5)
-            set_area(devices["input_pair"], 2 * referred(data.mismatch("pmos"), pair.gm_id, pair.gm_id) ** 2 / (share * sigma**2))
-            set_area(devices["mirror_load"], 2 * referred(data.mismatch("nmos"), load.gm_id, pair.gm_id) ** 2 / ((1 - share) * sigma**2))
 
-        pair = circuit.bias("input_pair", half, vsb=1.0, vds=1.0)
-        load = circuit.bias("mirror_load", half, vsb=0.5)
-        gain = pair.gm_id / (pair.gds_id + load.gds_id)
-        area = devices["input_pair"].area + devices["mirror_load"].area
-        if best is None or area < best[0]:
-            best = (area, Device(**devices["input_pair"].as_dict()), Device(**devices["mirror_load"].as_dict()), gain)
-    return best[1], best[2], best[3]
+def amplifier_points(circuit, tail, nodes):
+    """Return the table points of the pair and of the output-side load, and the amplifier's gain."""
+    pair = circuit.bias("input_pair", tail / 2, vds=nodes["v_tail"] - nodes["v_amp"], vsb=nodes["vdd"] - nodes["v_tail"])
+    load = circuit.bias("mirror_load", tail / 2, vds=nodes["v_amp"] - nodes["v_x"], vsb=nodes["v_x"])
+    return pair, load, pair.gm_id / (pair.gds_id + load.gds_id)
 
 
 def referred(mismatch, gm_id, gm_id_input):
@@ -355,93 +373,125 @@ def referred(mismatch, gm_id, gm_id_input):
     return math.hypot(mismatch.a_vt * gm_id, mismatch.a_beta) / gm_id_input
 
 
-def set_area(device, area):
-    """Widen a device at its length to a gate area, in an even number of fingers."""
-    width = area / (device.l * device.stack)
-    ng = finger_count(width, even=True)
-    device.ng = ng
-    device.w = round(snap_width(width / ng) * ng, 4)
+def limiter_parts(circuit, nodes):
+    """Return the variances of ln(I_M0/I_LP) from M0 against its replica and from M2 against its copies.
+
+    Read both at their gate voltages, since at ff_hot the drain leakage of M2
+    lies above the channel current that its table point would need.
+    """
+    devices = circuit.devices
+    data = circuit.data
+    source = circuit.lookup("lp_source", vgs=nodes["v_sg_lp"], vds=nodes["vdd"] - nodes["v_lp"], vsb=0.0)
+    limit = circuit.lookup("limiter", vgs=nodes["v_nr"] - nodes["v_s"], vds=nodes["v_lp"] - nodes["v_s"], vsb=nodes["v_s"])
+    copies = devices["lp_source_copy"]
+    source_part = referred(data.mismatch("pmos"), source.gm_id, 1.0) ** 2
+    source_part *= 1 / devices["lp_source"].area + 1 / (copies.area * copies.copies)
+    limit_part = referred(data.mismatch("nmos"), limit.gm_id, 1.0) ** 2
+    limit_part *= 1 / devices["limiter"].area + 1 / devices["limiter_replica"].area
+    return source_part, limit_part
 
 
-def size_limiter(circuit, spec, point, data):
+def size_limiter(circuit, spec, point, nodes):
     """Size M2 and M0 so that ln(I_M0/I_LP) keeps the limit above I_LP at limit_sigmas at the coldest corner."""
     devices = circuit.devices
-    cold = Circuit(data, coldest_corner(spec.corners), devices)
-    target = math.log(2) / spec.sizing["limit_sigmas"] / math.sqrt(2)
-    for role, kind, stack in (("lp_source", "pmos", LP_SOURCE_STACK), ("limiter", "nmos", LIMITER_STACK)):
-        devices[role] = Device(kind, LP_FINGERS * MIN_WIDTH, LP_LENGTH, ng=LP_FINGERS, stack=stack)
-    devices["limiter_replica"] = Device(**devices["limiter"].as_dict())
-    devices["lp_source_copy"] = Device(**devices["lp_source"].as_dict())
+    share = (math.log(2) / spec.sizing["limit_sigmas"]) ** 2 / 2
+    devices["lp_source"] = Device("pmos", LP_FINGERS * MIN_WIDTH, LP_LENGTH, ng=LP_FINGERS, stack=LP_SOURCE_STACK)
+    devices["limiter"] = Device("nmos", LP_FINGERS * MIN_WIDTH, LP_LENGTH, ng=LP_FINGERS, stack=LIMITER_STACK)
 
-    # Widen each group until its part of the spread meets the target
+    # Widen each group until its half of the variance meets the target
     for _ in range(LEVEL_PASSES):
-        source = cold.bias("lp_source", point.i_lp, vds=1.0)
-        limit = cold.bias("limiter", 2 * point.i_lp, vsb=0.3, vds=0.3)
-        source_area = 1.5 * math.hypot(data.mismatch("pmos").a_vt * source.gm_id, data.mismatch("pmos").a_beta) ** 2 / target**2
-        limit_area = 2 * math.hypot(data.mismatch("nmos").a_vt * limit.gm_id, data.mismatch("nmos").a_beta) ** 2 / target**2
-        for role, area in (("lp_source", source_area), ("limiter", limit_area)):
+        devices["limiter_replica"] = devices["limiter"].copy()
+        devices["lp_source_copy"] = devices["lp_source"].copy()
+        devices["lp_source_copy"].copies = LP_SOURCE_COPIES
+        parts = limiter_parts(circuit, nodes)
+        for role, part in zip(("lp_source", "limiter"), parts):
             device = devices[role]
-            finger = snap_width(area / (device.l * device.stack * LP_FINGERS))
-            device.w = round(finger * LP_FINGERS, 4)
-        devices["limiter_replica"] = Device(**devices["limiter"].as_dict())
-        devices["lp_source_copy"] = Device(**devices["lp_source"].as_dict())
-        devices["lp_source_copy"].copies = 2
+            finger = snap_width(device.finger * part / share)
+            device.w = round(max(finger, MIN_WIDTH) * LP_FINGERS, 4)
+    devices["limiter_replica"] = devices["limiter"].copy()
+    devices["lp_source_copy"] = devices["lp_source"].copy()
+    devices["lp_source_copy"].copies = LP_SOURCE_COPIES
+    devices["lp_follower"] = Device("pmos", MIN_WIDTH, min(length for length, stack in circuit.data.lengths("pmos") if stack == 1))
 
-    devices["lp_follower"] = Device("pmos", MIN_WIDTH, min(length for length, stack in data.lengths("pmos") if stack == 1))
 
-
-def size_lp_bias(circuit, point, v_bias):
+def size_lp_bias(circuit, point, v_bias, nodes):
     """Size the diode that sets I_LP from the small copy of IBIAS, and the timer source beside it."""
     devices = circuit.devices
-    i_feed = circuit.current("lp_bias_n", v_bias, vds=1.0)
-    v_source = circuit.bias("lp_source", point.i_lp, vds=1.0).vgs
+    vdd = nodes["vdd"]
+    v_sg = circuit.bias("lp_source", point.i_lp, vds=vdd - nodes["v_lp"]).vgs
+    i_feed = circuit.current("lp_bias_n", v_bias, vds=vdd - v_sg)
     devices["lp_bias_p"] = Device("pmos", 1.0, LP_BIAS_LENGTH)
-    device = fit_width(circuit, "lp_bias_p", lambda: circuit.lookup("lp_bias_p", vgs=v_source, vds=v_source).id_per_w, i_feed, even=True)
-    if device is None:
+    if not fit_width(circuit, "lp_bias_p", lambda: circuit.lookup("lp_bias_p", vgs=v_sg, vds=v_sg).id_per_w, i_feed, even=True):
         raise SizingError("lp_bias_p", circuit.corner.name, f"I_LP of {point.i_lp:.3g} A needs a bias diode narrower than {MIN_WIDTH} um")
 
     # Keep the timer at half the bias diode's current
+    device = devices["lp_bias_p"]
     fingers = device.ng // 2
     devices["timer_source"] = Device("pmos", round(device.finger * fingers, 4), LP_BIAS_LENGTH, ng=fingers)
 
 
-def size_shift(circuit, spec, point, v_bias):
-    """Size the source-shift diode so that V_LP0 minus V_E0 is the point's shift at the reference corner."""
+def size_shift(circuit, point, v_bias, nodes):
+    """Size the source-shift diode so that V_LP0 minus V_E0 is the point's shift at the reference corner.
+
+    The diode carries the shift current and also I_LP through M0 and twice
+    I_LP through the replica, which return into V_S.
+    """
     devices = circuit.devices
-    i_feed = circuit.current("shift_feed_n", v_bias, vds=1.0)
-    v_feed = circuit.bias("shift_feed_p", i_feed).vgs
-    i_shift = circuit.current("shift_source", v_feed, vds=spec.supply - 0.5)
-    v_source = spec.sizing["v_lp"] - point.shift - thermal_voltage(circuit.corner) * math.log(2)
+    vdd = nodes["vdd"]
+    i_feed = circuit.current("shift_feed_n", v_bias, vds=vdd - nodes["v_sg_shift"])
+    v_feed = circuit.diode("shift_feed_p", i_feed).vgs
+    ratio = nodes["limit_ratio"]
+    v_source = nodes["v_lp"] - point.shift - thermal_voltage(circuit.corner) * math.log(ratio / (ratio - 1))
+    i_diode = circuit.current("shift_source", v_feed, vds=vdd - v_source) + 3 * point.i_lp
     devices["shift_diode"] = Device("nmos", 1.0, SHIFT_DIODE_LENGTH)
-    device = fit_width(circuit, "shift_diode", lambda: circuit.lookup("shift_diode", vgs=v_source, vds=v_source).id_per_w, i_shift)
-    if device is None:
+    if not fit_width(circuit, "shift_diode", lambda: circuit.lookup("shift_diode", vgs=v_source, vds=v_source).id_per_w, i_diode):
         raise SizingError("shift_diode", circuit.corner.name, f"V_S of {v_source:.3f} V needs a diode narrower than {MIN_WIDTH} um")
 
 
-def centre_balance(spec, data, devices, point):
-    """Widen the load diode so that V_AMP minus the balanced output is centred over the corners."""
-    sizing = Sizing(spec.path, point, devices, {})
+def centre_balance(spec, data, sizing):
+    """Widen the load diode so that V_AMP minus the balanced output is centred over the corners, and return it.
 
-    def spread(width):
-        devices["load_diode"].ng = finger_count(width)
-        devices["load_diode"].w = round(snap_width(width / devices["load_diode"].ng) * devices["load_diode"].ng, 4)
-        levels = [predict_levels(spec, data, sizing, corner)["amp_balance_v"] for corner in spec.corners]
-        return max(levels) + min(levels)
+    Only the balanced output depends on the load diode, so V_AMP and the tail
+    current of each corner are predicted once.
+    """
+    device = sizing.devices["load_diode"]
+    corners = []
+    for corner in spec.corners:
+        nodes = predict_levels(spec, data, sizing, corner)[1]
+        corners.append((Circuit(data, corner, sizing.devices), nodes["v_amp"], nodes["i_tail"]))
+
+    def spread(log_width):
+        set_width(device, math.exp(log_width))
+        balances = [v_amp - balanced_output(circuit, i_tail) for circuit, v_amp, i_tail in corners]
+        return max(balances) + min(balances)
 
     # Bisect on the log of the width, since V_X falls as the diode widens
-    low, high = math.log(MIN_WIDTH), math.log(MAX_LOAD_DIODE)
-    if spread(math.exp(low)) > 0:
-        spread(math.exp(low))
-        return
-    if spread(math.exp(high)) < 0:
-        return
-    for _ in range(BALANCE_STEPS):
+    try:
+        log_width = bisect(spread, math.log(MIN_WIDTH), math.log(LOAD_DIODE_WIDEST), BALANCE_STEPS)
+    except ValueError as error:
+        raise SizingError("load_diode", None, f"no width from {MIN_WIDTH} to {LOAD_DIODE_WIDEST:g} um centres amp_balance_v ({error})") from None
+    set_width(device, math.exp(log_width))
+    return device
+
+
+def balanced_output(circuit, i_tail):
+    """Return the amplifier's balanced output, the load diode's V_X plus the mirror diode's gate-source voltage."""
+    v_x = circuit.diode("load_diode", i_tail).vgs
+    return v_x + circuit.diode("mirror_load", i_tail / 2, vsb=v_x).vgs
+
+
+def bisect(function, low, high, steps):
+    """Return the upper end of the bracket of a rising function's zero after a number of halvings."""
+    at_low, at_high = function(low), function(high)
+    if at_low > 0 or at_high < 0:
+        raise ValueError(f"the function is {at_low:.3g} at {low:.3g} and {at_high:.3g} at {high:.3g}, no rising zero between")
+    for _ in range(steps):
         middle = (low + high) / 2
-        if spread(math.exp(middle)) < 0:
+        if function(middle) < 0:
             low = middle
         else:
             high = middle
-    spread(math.exp(high))
+    return high
 
 
 def square_units(capacitance, per_area, per_perimeter, role):
@@ -461,19 +511,16 @@ def square_units(capacitance, per_area, per_perimeter, role):
 # Predictions
 
 def predict_levels(spec, data, sizing, corner):
-    """Return the DC levels, currents and headroom of the sized block at one corner."""
+    """Return the DC levels, currents and headroom of the sized block at one corner, and its node voltages."""
     circuit = Circuit(data, corner, sizing.devices)
     vdd = corner.supply
-    levels = {}
 
     # Bias references
-    v_bias = circuit.bias("bias_diode", spec.ibias).vgs
-    v_pb = vdd
-    i_master = spec.ibias
+    v_bias = circuit.diode("bias_diode", spec.ibias).vgs
+    v_sg_pb = 0.8
     for _ in range(LEVEL_PASSES):
-        i_master = circuit.current("bias_master_n", v_bias, vds=v_pb)
-        v_pb = vdd - circuit.bias("bias_master_p", i_master).vgs
-    v_sg_pb = vdd - v_pb
+        i_master = circuit.current("bias_master_n", v_bias, vds=vdd - v_sg_pb)
+        v_sg_pb = circuit.diode("bias_master_p", i_master).vgs
 
     # Output branch and V_LP
     i_out = circuit.current("output_pmos", v_sg_pb, vds=vdd - FEEDBACK)
@@ -481,110 +528,102 @@ def predict_levels(spec, data, sizing, corner):
     v_lp = output.vgs
 
     # I_LP through its bias diode
-    i_feed = circuit.current("lp_bias_n", v_bias, vds=1.0)
-    v_sg_lp = circuit.bias("lp_bias_p", i_feed).vgs
+    v_sg_lp = 0.45
+    for _ in range(LEVEL_PASSES):
+        i_feed = circuit.current("lp_bias_n", v_bias, vds=vdd - v_sg_lp)
+        v_sg_lp = circuit.diode("lp_bias_p", i_feed).vgs
     i_lp = circuit.current("lp_source", v_sg_lp, vds=vdd - v_lp)
 
-    # Source shift and node E
-    i_shift_feed = circuit.current("shift_feed_n", v_bias, vds=1.0)
-    v_sg_shift = circuit.bias("shift_feed_p", i_shift_feed).vgs
-    v_s = 0.3
+    # Source shift, the limiter replica at twice I_LP, and node E
+    v_sg_shift = 0.5
+    for _ in range(LEVEL_PASSES):
+        i_shift_feed = circuit.current("shift_feed_n", v_bias, vds=vdd - v_sg_shift)
+        v_sg_shift = circuit.diode("shift_feed_p", i_shift_feed).vgs
+    v_s, v_nr = 0.3, 0.8
     for _ in range(LEVEL_PASSES):
         i_shift = circuit.current("shift_source", v_sg_shift, vds=vdd - v_s)
-        v_s = circuit.bias("shift_diode", i_shift).vgs
+        i_copy = circuit.current("lp_source_copy", v_sg_lp, vds=vdd - v_nr)
+        v_s = circuit.diode("shift_diode", i_shift + i_lp + i_copy).vgs
+        v_nr = v_s + circuit.diode("limiter_replica", i_copy, vsb=v_s).vgs
 
-    # Limiter replica at twice I_LP, and M0 saturated with E held at V_LP
-    i_copy = circuit.current("lp_source_copy", v_sg_lp, vds=1.0)
-    replica = circuit.bias("limiter_replica", i_copy, vsb=v_s)
-    i_limit = circuit.current("limiter", replica.vgs, vsb=v_s, vds=v_lp - v_s)
+    # Hold E at V_LP, as the op bench's probe does, to read M0's saturated current
+    i_limit = circuit.current("limiter", v_nr - v_s, vds=v_lp - v_s, vsb=v_s)
     limit_ratio = i_limit / i_lp
-    v_e = v_s + thermal_voltage(corner) * math.log(limit_ratio / (limit_ratio - 1)) if limit_ratio > 1 else math.nan
+    if limit_ratio <= 1:
+        raise SizingError("limit_ratio", corner.name, f"M0's limit is {limit_ratio:.3f} of I_LP, so M1 cannot carry I_LP")
+    v_e = v_s + thermal_voltage(corner) * math.log(limit_ratio / (limit_ratio - 1))
 
     # NL stage
-    v_nl = v_lp - circuit.bias("lp_follower", i_lp, vds=max(v_lp - v_e, 0.05)).vgs
-    i_nl = circuit.current("nl_sink", v_bias, vds=max(v_nl, 0.05))
-    v_amp = v_nl
-    for _ in range(LEVEL_PASSES):
-        v_amp = v_nl + circuit.bias("nl_follower", i_nl, vsb=v_nl, vds=vdd - v_nl).vgs
+    v_nl = v_lp - circuit.bias("lp_follower", i_lp, vds=v_lp - v_e).vgs
+    i_nl = circuit.current("nl_sink", v_bias, vds=v_nl)
+    v_amp = v_nl + circuit.bias("nl_follower", i_nl, vds=vdd - v_nl, vsb=v_nl).vgs
 
     # Amplifier, with the loop holding SENSE at REF
-    i_tail = spec.amp_tail
     v_tail = REFERENCE + 0.8
+    v_x = 0.5
     for _ in range(LEVEL_PASSES):
         i_tail = circuit.current("tail", v_sg_pb, vds=vdd - v_tail)
-        pair = circuit.bias("input_pair", i_tail / 2, vsb=vdd - v_tail, vds=max(v_tail - v_amp, 0.05))
+        v_x = circuit.diode("load_diode", i_tail).vgs
+        nodes = {"vdd": vdd, "v_tail": v_tail, "v_amp": v_amp, "v_x": v_x}
+        pair, load, gain = amplifier_points(circuit, i_tail, nodes)
         v_tail = REFERENCE + pair.vgs
-    v_x = circuit.bias("load_diode", i_tail).vgs
-    load = circuit.bias("mirror_load", i_tail / 2, vsb=v_x)
-    v_bal = v_x + load.vgs
-    gain = pair.gm_id / (pair.gds_id + load.gds_id)
+    v_bal = balanced_output(circuit, i_tail)
 
     # Supply current, IBIAS included
-    i_replica = circuit.current("replica_pmos", v_sg_pb, vds=vdd - v_lp)
-    idd = spec.ibias + i_master + i_tail + i_nl + i_out + i_replica + i_feed + i_shift_feed + i_shift + 3 * i_lp
+    v_rep = circuit.diode("replica_nmos", i_out).vgs
+    i_replica = circuit.current("replica_pmos", v_sg_pb, vds=vdd - v_rep)
+    idd = spec.ibias + i_master + i_tail + i_nl + i_out + i_replica + i_feed + i_shift_feed + i_shift + i_lp + i_copy
 
-    levels.update(
-        idd_ua=idd * 1e6,
-        offset_mv=-(v_amp - v_bal) / gain * 1e3,
-        a_amp=gain,
-        g0_us=output.gm_id * i_out * 1e6,
-        v_amp=v_amp,
-        v_bal=v_bal,
-        amp_balance_v=v_amp - v_bal,
-        v_nl=v_nl,
-        v_lp=v_lp,
-        v_e=v_e,
-        v_s=v_s,
-        lp_shift_v=v_lp - v_e,
-        hr_tail_v=vdd - v_tail - SATURATION,
-        hr_pair_v=v_tail - v_amp - SATURATION,
-        hr_load_v=v_amp - v_x - SATURATION,
-        hr_nl_sink_v=v_nl - SATURATION,
-        hr_m1_v=v_lp - v_e - SATURATION,
-        hr_m2_v=vdd - v_lp - SATURATION,
-        hr_out_n_v=FEEDBACK - SATURATION,
-        hr_out_p_v=vdd - FEEDBACK - SATURATION,
-        i_lp_pa=i_lp * 1e12,
-        i_nl_na=i_nl * 1e9,
-        limit_ratio=limit_ratio,
+    figures = {
+        "idd_ua": idd * 1e6,
+        "offset_mv": -(v_amp - v_bal) / gain * 1e3,
+        "a_amp": gain,
+        "g0_us": output.gm_id * i_out * 1e6,
+        "v_amp": v_amp,
+        "v_bal": v_bal,
+        "amp_balance_v": v_amp - v_bal,
+        "v_nl": v_nl,
+        "v_lp": v_lp,
+        "v_e": v_e,
+        "v_s": v_s,
+        "lp_shift_v": v_lp - v_e,
+        "hr_tail_v": vdd - v_tail - SATURATION,
+        "hr_pair_v": v_tail - v_amp - SATURATION,
+        "hr_load_v": v_amp - v_x - SATURATION,
+        "hr_nl_sink_v": v_nl - SATURATION,
+        "hr_m1_v": v_lp - v_e - SATURATION,
+        "hr_m2_v": vdd - v_lp - SATURATION,
+        "hr_out_n_v": FEEDBACK - SATURATION,
+        "hr_out_p_v": vdd - FEEDBACK - SATURATION,
+        "i_lp_pa": i_lp * 1e12,
+        "i_nl_na": i_nl * 1e9,
+        "limit_ratio": limit_ratio,
+    }
+    nodes.update(
+        v_sg_pb=v_sg_pb, v_sg_lp=v_sg_lp, v_sg_shift=v_sg_shift, v_tail=v_tail, v_amp=v_amp, v_x=v_x, v_nl=v_nl,
+        v_lp=v_lp, v_s=v_s, v_nr=v_nr, v_rep=v_rep, limit_ratio=limit_ratio, i_tail=i_tail,
     )
-    return levels
+    return figures, nodes
 
 
 def predict_corner(spec, data, sizing, corner):
-    """Return the predicted figures of the sized block at one corner."""
-    levels = predict_levels(spec, data, sizing, corner)
+    """Return the predicted figures of the sized block at one corner, with its slew rate and mismatch sigmas."""
+    figures, nodes = predict_levels(spec, data, sizing, corner)
+    circuit = Circuit(data, corner, sizing.devices)
     per_area, per_perimeter = data.cmim(corner.name)
     c1 = sizing.capacitors["c1"].capacitance(per_area, per_perimeter)
-    levels["k_v_per_us"] = levels["i_nl_na"] * 1e-9 / c1 * 1e-6
-    levels["c1_pf"] = c1 * 1e12
-    levels["c2_pf"] = sizing.capacitors["c2"].capacitance(per_area, per_perimeter) * 1e12
-    return levels
+    figures["k_v_per_us"] = figures["i_nl_na"] * 1e-9 / c1 * 1e-6
+    figures["c1_pf"] = c1 * 1e12
+    figures["c2_pf"] = sizing.capacitors["c2"].capacitance(per_area, per_perimeter) * 1e12
 
-
-def add_mismatch(spec, data, sizing):
-    """Add the Pelgrom sums of the offset and of ln(I_M0/I_LP) at every corner."""
+    # Add the Pelgrom sums of the offset and of ln(I_M0/I_LP)
     devices = sizing.devices
-    for corner in spec.corners:
-        circuit = Circuit(data, corner, devices)
-        levels = sizing.predicted[corner.name]
-        i_tail = spec.amp_tail
-        pair = circuit.bias("input_pair", i_tail / 2, vsb=1.0, vds=1.0)
-        load = circuit.bias("mirror_load", i_tail / 2, vsb=0.5)
-        pair_part = referred(data.mismatch("pmos"), pair.gm_id, pair.gm_id) ** 2 * 2 / devices["input_pair"].area
-        load_part = referred(data.mismatch("nmos"), load.gm_id, pair.gm_id) ** 2 * 2 / devices["mirror_load"].area
-        levels["offset_sigma_mv"] = math.sqrt(pair_part + load_part) * 1e3
-
-        # Add M0 against its replica and M2 against its double copy
-        i_lp = levels["i_lp_pa"] * 1e-12
-        source = circuit.bias("lp_source", i_lp, vds=1.0)
-        limit = circuit.bias("limiter", 2 * i_lp, vsb=levels["v_s"], vds=0.3)
-        source_part = math.hypot(data.mismatch("pmos").a_vt * source.gm_id, data.mismatch("pmos").a_beta) ** 2
-        source_part *= 1 / devices["lp_source"].area + 1 / (devices["lp_source_copy"].area * devices["lp_source_copy"].copies)
-        limit_part = math.hypot(data.mismatch("nmos").a_vt * limit.gm_id, data.mismatch("nmos").a_beta) ** 2
-        limit_part *= 1 / devices["limiter"].area + 1 / devices["limiter_replica"].area
-        levels["limit_ratio_ln_sigma"] = math.sqrt(source_part + limit_part)
-
+    pair, load, _ = amplifier_points(circuit, spec.amp_tail, nodes)
+    pair_part = referred(data.mismatch("pmos"), pair.gm_id, pair.gm_id) ** 2 * 2 / devices["input_pair"].area
+    load_part = referred(data.mismatch("nmos"), load.gm_id, pair.gm_id) ** 2 * 2 / devices["mirror_load"].area
+    figures["offset_sigma_mv"] = math.sqrt(pair_part + load_part) * 1e3
+    figures["limit_ratio_ln_sigma"] = math.sqrt(sum(limiter_parts(circuit, nodes)))
+    return figures
 
 def check_levels(predicted):
     """Raise SizingError for the first level that leaves its bound, corner by corner."""
@@ -627,7 +666,7 @@ def sizes_document(sizing):
 
 def write_sizes(path, sizing):
     """Write the sizes file, its first line saying that Kaolin generated it."""
-    notice = f"Generated by Kaolin (python -m kaolin size) from {sizing.spec_path}. Edit the specification and run make, not this file."
+    notice = GENERATED.format(spec=sizing.spec_path) + " Edit the specification and run make, not this file."
     body = json.dumps(sizes_document(sizing), indent=2)
     text = "{" + json.dumps("generated") + ": " + json.dumps(notice) + ",\n" + body[2:] + "\n"
     path = Path(path)

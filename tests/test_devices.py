@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from conftest import kaolin
-from kaolin import devices, tables
+from kaolin import devices, netlist, tables
 from kaolin.model import load_point
 from kaolin.spec import load_spec
 
@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "blh_sg13g2.yaml"
 TABLES = ROOT / "data" / "devices"
 POINT = ROOT / "tests" / "cases" / "devices" / "default.point.yaml"
+MEASURED = ROOT / "tests" / "cases" / "devices" / "measured.txt"
 CORNERS = ("tt", "ss_cold", "ff_hot", "cold_bcs")
 
 
@@ -34,6 +35,16 @@ def data():
 @pytest.fixture(scope="module")
 def point():
     return load_point(POINT)[1]
+
+
+@pytest.fixture(scope="module")
+def measured():
+    figures = {}
+    for line in MEASURED.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split("=")
+            figures[name.strip()] = float(value)
+    return figures
 
 
 @pytest.fixture(scope="module")
@@ -71,18 +82,18 @@ def test_levels_inside_pass():
     devices.check_levels(inside_levels())
 
 
-@pytest.mark.parametrize(
-    ("name", "value", "words"),
-    [
-        ("lp_shift_v", 0.1999, "below its least of 0.2"),
-        ("lp_shift_v", 0.4001, "above its most of 0.4"),
-        ("amp_balance_v", 0.5001, "above its most of 0.5"),
-        ("amp_balance_v", -0.5001, "below its least of -0.5"),
-        ("hr_pair_v", -0.001, "below its least of 0"),
-        ("hr_load_v", -0.001, "below its least of 0"),
-        ("hr_nl_sink_v", -0.001, "below its least of 0"),
-    ],
-)
+def just_outside():
+    """Return a level just past each bound of every row, with the words of its refusal."""
+    cases = []
+    for name, (least, most) in devices.LEVEL_BOUNDS.items():
+        if least is not None:
+            cases.append((name, least - 0.001, f"below its least of {least:g}"))
+        if most is not None:
+            cases.append((name, most + 0.001, f"above its most of {most:g}"))
+    return cases
+
+
+@pytest.mark.parametrize(("name", "value", "words"), just_outside())
 def test_level_just_outside_is_rejected(name, value, words):
     levels = inside_levels()
     levels["ss_cold"][name] = value
@@ -118,7 +129,8 @@ def test_nan_level_is_rejected():
 
 def test_widths_snap_to_the_grid_and_the_least_width():
     assert devices.snap_width(0.1) == pytest.approx(0.3)
-    assert devices.snap_width(1.23) == pytest.approx(1.25)
+    assert devices.snap_width(1.234) == pytest.approx(1.23)
+    assert devices.snap_width(1.236) == pytest.approx(1.24)
     assert devices.finger_count(4.0) == 1
     assert devices.finger_count(4.01) == 2
     assert devices.finger_count(4.01 * 2, even=True) == 4
@@ -203,31 +215,32 @@ def test_limiter_spread_meets_its_target_at_the_coldest_corner(sizing, spec):
     assert sizing.predicted["ss_cold"]["limit_ratio_ln_sigma"] <= math.log(2) / spec.sizing["limit_sigmas"] * 1.05
 
 
-def test_limit_spread_hand_calculation(sizing, data):
-    # M0 against its replica and M2 against its double copy, each term (A_VT gm/I_D)^2 / WL at ss_cold
-    levels = sizing.predicted["ss_cold"]
-    limiter = sizing.devices["limiter"]
-    source = sizing.devices["lp_source"]
-    i_lp = levels["i_lp_pa"] * 1e-12
-    gm_id_limiter = data.point("nmos", "ss_cold", w=limiter.finger, l=10.0, stack=3, vsb=levels["v_s"], vds=0.3, id_per_w=2 * i_lp / limiter.w).gm_id
-    gm_id_source = data.point("pmos", "ss_cold", w=source.finger, l=10.0, stack=2, vds=1.0, id_per_w=i_lp / source.w).gm_id
-    print(f"gm/I_D of M0 {gm_id_limiter:.1f} /V and of M2 {gm_id_source:.1f} /V")
-    a_n = data.mismatch("nmos").a_vt * gm_id_limiter
-    a_p = data.mismatch("pmos").a_vt * gm_id_source
-    hand = math.sqrt(a_n**2 * 2 / limiter.area + a_p**2 * (1 / source.area + 1 / (2 * source.area)))
-    assert levels["limit_ratio_ln_sigma"] == pytest.approx(hand, rel=0.10)
-
-
 def test_levels_hand_calculation(sizing, spec):
-    # V_LP is the sizing's target, and each headroom is its two levels less 0.2 V
+    # V_LP is the sizing's target, so M2 keeps VDD less V_LP less 0.2 V
     levels = sizing.predicted["tt"]
     assert levels["v_lp"] == pytest.approx(spec.sizing["v_lp"], abs=0.005)
     assert levels["hr_m2_v"] == pytest.approx(3.3 - 0.7 - 0.2, abs=0.005)
     assert levels["hr_out_p_v"] == pytest.approx(3.3 - 1.2 - 0.2)
-    assert levels["hr_m1_v"] == pytest.approx(levels["v_lp"] - levels["v_e"] - 0.2)
-    assert levels["hr_nl_sink_v"] == pytest.approx(levels["v_nl"] - 0.2)
-    assert levels["amp_balance_v"] == pytest.approx(levels["v_amp"] - levels["v_bal"])
     assert levels["v_nl"] < levels["v_lp"] < levels["v_amp"]
+
+
+@pytest.mark.parametrize("name", ["v_amp", "v_bal", "v_nl", "v_lp", "v_e", "v_s", "lp_shift_v"] + [name for name in devices.LEVEL_BOUNDS if name.startswith("hr_")])
+def test_levels_match_the_op_bench(sizing, measured, name):
+    # The op bench at tt on the generated netlist is the second simulation
+    predicted = sizing.predicted["tt"][name]
+    print(f"{name}: predicted {predicted:.4f} V, op bench {measured[name]:.4f} V")
+    assert predicted == pytest.approx(measured[name], abs=0.015)
+
+
+def test_supply_current_matches_the_op_bench(sizing, measured):
+    assert sizing.predicted["tt"]["idd_ua"] == pytest.approx(measured["idd_ua"], rel=0.03)
+    assert sizing.predicted["tt"]["i_lp_pa"] == pytest.approx(measured["i_lp_pa"], rel=0.10)
+
+
+def test_mismatch_sigmas_match_the_samples(sizing, measured):
+    # A factor of 2 or a pair counted once would fall far outside 25 %
+    assert sizing.predicted["tt"]["offset_sigma_mv"] == pytest.approx(measured["offset_sigma_mv"], rel=0.25)
+    assert sizing.predicted["ss_cold"]["limit_ratio_ln_sigma"] == pytest.approx(measured["limit_spread_ss_cold"], rel=0.25)
 
 
 def test_balance_is_centred_over_the_corners(sizing):
@@ -238,17 +251,62 @@ def test_balance_is_centred_over_the_corners(sizing):
 @pytest.mark.parametrize("a_amp", [40.0, 200.0])
 def test_amplifier_lengths_give_the_nearest_gain(spec, point, data, a_amp):
     sizing = devices.size(spec, replace(point, a_amp=a_amp), data)
-    circuit = devices.Circuit(data, next(c for c in spec.corners if c.name == "tt"), dict(sizing.devices))
+    tt = next(corner for corner in spec.corners if corner.name == "tt")
+    nodes = devices.predict_levels(spec, data, sizing, tt)[1]
+    circuit = devices.Circuit(data, tt, {role: device.copy() for role, device in sizing.devices.items()})
     gains = []
     for pair_length in devices.AMPLIFIER_LENGTHS:
         for load_length in devices.AMPLIFIER_LENGTHS:
-            gains.append(devices.least_offset_area(circuit, spec, data, pair_length, load_length)[2])
+            gains.append(devices.least_offset_area(circuit, spec, nodes, pair_length, load_length)[2])
     chosen = sizing.devices["input_pair"].l, sizing.devices["mirror_load"].l
-    circuit.devices.update(sizing.devices)
-    _, _, gain = devices.least_offset_area(circuit, spec, data, *chosen)
+    gain = devices.least_offset_area(circuit, spec, nodes, *chosen)[2]
     print(f"a_amp {a_amp:g}: chosen gain {gain:.1f} of {', '.join(f'{value:.1f}' for value in sorted(gains))}")
     nearest = min(gains, key=lambda value: abs(math.log(value / a_amp)))
     assert abs(math.log(gain / a_amp)) <= abs(math.log(nearest / a_amp)) + 0.002
+
+
+@pytest.fixture(scope="module")
+def tt_circuit(spec, sizing, data):
+    tt = next(corner for corner in spec.corners if corner.name == "tt")
+    nodes = devices.predict_levels(spec, data, sizing, tt)[1]
+    return devices.Circuit(data, tt, {role: device.copy() for role, device in sizing.devices.items()}), nodes
+
+
+@pytest.mark.parametrize("shares", [(0.3, 0.7), (0.7, 0.3)])
+def test_offset_split_of_least_area_is_taken_in_either_order(spec, tt_circuit, shares):
+    circuit, nodes = tt_circuit
+    areas = [sum(device.area for device in devices.offset_split(circuit, spec, nodes, 4.0, 1.0, share)[:2]) for share in shares]
+    pair, load, _ = devices.least_offset_area(circuit, spec, nodes, 4.0, 1.0, shares)
+    print(f"areas {areas[0]:.1f} and {areas[1]:.1f} um2, chosen {pair.area + load.area:.1f} um2")
+    assert abs(areas[0] - areas[1]) > 1.0
+    assert pair.area + load.area == pytest.approx(min(areas))
+
+
+@pytest.mark.parametrize("currents", [(20e-9, 4e-9), (4e-9, 20e-9)])
+def test_mirror_takes_the_first_length_that_is_wide_enough(tt_circuit, currents):
+    circuit, nodes = tt_circuit
+    v_bias = circuit.diode("bias_diode", 100e-9).vgs
+    lengths = {current: devices.mirror(circuit, "nl_sink", "nmos", v_bias, current, vds=0.45).l for current in currents}
+    print(f"lengths {lengths}")
+    assert lengths[20e-9] == devices.MIRROR_LENGTHS[0]
+    assert lengths[4e-9] == devices.MIRROR_LENGTHS[1]
+
+
+def test_mirror_too_small_a_current_is_an_error(tt_circuit):
+    circuit, nodes = tt_circuit
+    v_bias = circuit.diode("bias_diode", 100e-9).vgs
+    with pytest.raises(devices.SizingError, match="narrower than 0.3 um at every length"):
+        devices.mirror(circuit, "nl_sink", "nmos", v_bias, 0.05e-9, vds=0.45)
+
+
+def test_bisect_finds_a_rising_zero():
+    assert devices.bisect(lambda x: x - 0.3, 0.0, 1.0, 30) == pytest.approx(0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize(("low", "high"), [(0.5, 1.0), (0.0, 0.2)])
+def test_bisect_without_a_bracket_is_an_error(low, high):
+    with pytest.raises(ValueError, match="no rising zero"):
+        devices.bisect(lambda x: x - 0.3, low, high, 30)
 
 
 # Rejected points
@@ -279,6 +337,7 @@ def test_sizes_file_says_it_was_generated(sizing, tmp_path):
     assert set(document) == {"generated", "spec", "point", "devices", "capacitors", "predicted"}
     devices.write_sizes(tmp_path / "again.json", sizing)
     assert (tmp_path / "again.json").read_text() == text
+    assert netlist.load_sizes(path)["devices"]["limiter"]["stack"] == devices.LIMITER_STACK
 
 
 # Command line
