@@ -12,6 +12,7 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
+import kaolin.netlist
 from kaolin import model
 from kaolin.units import split_unit
 
@@ -163,22 +164,48 @@ PREDICTED_NAMES = frozenset(figure.predicted for figure in FIGURES)
 NOMINAL_NAMES = tuple(dict.fromkeys(figure.measured for figure in FIGURES if figure.method == NOMINAL))
 SAMPLE_NAMES = ("offset_mv", "limit_ratio", "limit_ratio_ln")
 
-# Rows of the report's figures section, each checked against the logs it was judged from
+# How a spec row takes its values from the op bench runs
+CORNER = "corner"
+EVERY_SAMPLE = "every sample"
+SAMPLE_SIGMA = "sigma"
+SAMPLE_3SIGMA = "3sigma"
+
+
+@dataclass(frozen=True)
+class Row:
+    """One spec row that the report checks against the logs, with the bounds that signoff judges it by."""
+
+    figure: str
+    statistic: str
+    least: float | None = None
+    most: float | None = None
+
+    def margin(self, value):
+        """Return how far a value lies inside the nearer bound, negative outside."""
+        margins = [value - self.least] if self.least is not None else []
+        if self.most is not None:
+            margins.append(self.most - value)
+        return min(margins)
+
+
+# Rows of the report's figures section, each checked against the logs it was judged from.
+# Signoff gives the value nearest a bound, so a row with two bounds needs both. The bounds
+# repeat those of signoff/blh.limits.toml and signoff/blh.toml, and a test keeps them equal.
 CHECKED_ROWS = {
-    "supply_current": ("idd_ua", "corner"),
-    "offset_3sigma": ("offset_mv", "3sigma"),
-    "lp_shift": ("lp_shift_v", "corner"),
-    "amp_balance": ("amp_balance_v", "corner"),
-    "headroom_tail": ("hr_tail_v", "corner"),
-    "headroom_pair": ("hr_pair_v", "corner"),
-    "headroom_load": ("hr_load_v", "corner"),
-    "headroom_nl_sink": ("hr_nl_sink_v", "corner"),
-    "headroom_m1": ("hr_m1_v", "corner"),
-    "headroom_m2": ("hr_m2_v", "corner"),
-    "headroom_out_n": ("hr_out_n_v", "corner"),
-    "headroom_out_p": ("hr_out_p_v", "corner"),
-    "limit_ratio": ("limit_ratio", "least"),
-    "limit_spread": ("limit_ratio_ln", "sigma"),
+    "supply_current": Row("idd_ua", CORNER, most=2),
+    "offset_3sigma": Row("offset_mv", SAMPLE_3SIGMA, least=-20, most=20),
+    "lp_shift": Row("lp_shift_v", CORNER, least=0.2, most=0.4),
+    "amp_balance": Row("amp_balance_v", CORNER, least=-0.5, most=0.5),
+    "headroom_tail": Row("hr_tail_v", CORNER, least=0),
+    "headroom_pair": Row("hr_pair_v", CORNER, least=0),
+    "headroom_load": Row("hr_load_v", CORNER, least=0),
+    "headroom_nl_sink": Row("hr_nl_sink_v", CORNER, least=0),
+    "headroom_m1": Row("hr_m1_v", CORNER, least=0),
+    "headroom_m2": Row("hr_m2_v", CORNER, least=0),
+    "headroom_out_n": Row("hr_out_n_v", CORNER, least=0),
+    "headroom_out_p": Row("hr_out_p_v", CORNER, least=0),
+    "limit_ratio": Row("limit_ratio", EVERY_SAMPLE, least=1.5),
+    "limit_spread": Row("limit_ratio_ln", SAMPLE_SIGMA, most=0.173),
 }
 
 POINT_NAMES = {
@@ -397,35 +424,79 @@ def sample_values(measurements, corner, name):
 
 
 def check_figures(report, measurements):
-    """Raise ReportError unless every checked figure of the report agrees with the logs."""
-    for row, (name, kind) in CHECKED_ROWS.items():
-        key, value = report_figure(report, row)
-        candidates = recomputed(measurements, report.corners, name, kind)
+    """Raise ReportError unless every checked figure of the report is the worst value of the logs."""
+    for name, row in CHECKED_ROWS.items():
+        key, value = report_figure(report, name)
+        candidates = recomputed(measurements, report.corners, row)
+        if not candidates:
+            raise ReportError(report.path, f"{key} is {value:.6g}, but the op bench logs beside it hold "
+                                           f"too few mismatch samples of {row.figure} for it; rerun signoff")
+        worst = worst_values(row, candidates)
         if not any(math.isclose(value, candidate, rel_tol=RELATIVE_TOLERANCE, abs_tol=ABSOLUTE_TOLERANCE)
-                   for candidate in candidates):
-            shown = ", ".join(f"{candidate:.6g}" for candidate in candidates) or "nothing"
+                   for _, candidate in worst):
+            shown = " or ".join(f"{candidate:.6g} at {where}" for where, candidate in worst)
             raise ReportError(
                 report.path,
-                f"{key} is {value:.6g}, but the op bench logs beside it give {shown}; rerun signoff",
+                f"{key} is {value:.6g}, but the worst value of the op bench logs beside it is {shown}; rerun signoff",
             )
 
 
-def recomputed(measurements, corners, name, kind):
-    """Return the values that a report figure of one kind may take, from the logs."""
-    if kind == "corner":
-        return [measurements.nominal[corner][name] for corner in corners]
-    sampled = [corner for corner in corners if len(measurements.samples[corner]) > 1]
-    if kind == "least":
-        values = [value for corner in sampled for value in sample_values(measurements, corner, name)]
-        return [min(values)] if values else []
-    if kind == "sigma":
-        return [statistics.stdev(sample_values(measurements, corner, name)) for corner in sampled]
-    spreads = []
-    for corner in sampled:
-        values = sample_values(measurements, corner, name)
-        mean, sigma = statistics.fmean(values), statistics.stdev(values)
-        spreads.extend((mean - 3 * sigma, mean + 3 * sigma))
-    return spreads
+def recomputed(measurements, corners, row):
+    """Return the values that signoff judges a row by, from the logs, each with where it comes from."""
+    if row.statistic == CORNER:
+        return [(corner, measurements.nominal[corner][row.figure]) for corner in corners]
+
+    # Take every sample of every corner, as measured_cell does for the least sample
+    if row.statistic == EVERY_SAMPLE:
+        return [
+            (f"{corner} sample {number}", value)
+            for corner in corners
+            for number, value in enumerate(sample_values(measurements, corner, row.figure), start=1)
+        ]
+
+    # Take the sigma, or the mean and 3 sigma, of each corner with two samples or more
+    values = []
+    for corner in corners:
+        samples = sample_values(measurements, corner, row.figure)
+        if len(samples) < 2:
+            continue
+        mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
+        if row.statistic == SAMPLE_SIGMA:
+            values.append((f"{corner}, sigma of {len(samples)} samples", sigma))
+        else:
+            values.append((f"{corner}, mean - 3 sigma", mean - 3 * sigma))
+            values.append((f"{corner}, mean + 3 sigma", mean + 3 * sigma))
+    return values
+
+
+def worst_values(row, candidates):
+    """Return the candidates that lie nearest a bound of the row, all of them where several tie."""
+    margins = [row.margin(value) for _, value in candidates]
+    least = min(margins)
+    return [
+        candidate for candidate, margin in zip(candidates, margins)
+        if math.isclose(margin, least, rel_tol=RELATIVE_TOLERANCE, abs_tol=ABSOLUTE_TOLERANCE)
+    ]
+
+
+def check_rendered(sizes, netlist):
+    """Raise ReportError unless the netlist is the text that Kaolin renders from the sizes file."""
+    sizes, netlist = Path(sizes), Path(netlist)
+    try:
+        rendered = kaolin.netlist.render(kaolin.netlist.load_sizes(sizes))
+    except kaolin.netlist.SizesError as error:
+        reason = str(error).removeprefix(f"{sizes}: ")
+        raise ReportError(sizes, f"does not render a netlist: {reason}") from None
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise ReportError(netlist, f"cannot read the netlist: {error.strerror}") from None
+    if text != rendered:
+        raise ReportError(
+            netlist,
+            f"is not the netlist that {sizes} renders, so the predictions are of another circuit; "
+            "rebuild both with make views and rerun signoff",
+        )
 
 
 # Sizes file
@@ -632,6 +703,7 @@ def other_names(sizes):
 def render(report, sizes, measurements, netlist, out_path):
     """Return the report as RST text."""
     corners = report.corners
+    digest = report.inputs[NETLIST_INPUT][:12]
     report_path = report.path.as_posix()
     sizes_path = sizes.path.as_posix()
     netlist = Path(netlist).as_posix()
@@ -639,7 +711,8 @@ def render(report, sizes, measurements, netlist, out_path):
     lines = [
         f".. Generated by kaolin/report.py from {report_path}, the op bench logs beside it, {sizes_path} "
         f"and {netlist}. Do not edit.",
-        f".. It read a signoff report with the verdict line SIGNOFF {report.verdict}, from signoff {report.version}.",
+        f".. It read a signoff report with the verdict line SIGNOFF {report.verdict}, from signoff {report.version}, "
+        f"of a run that measured {NETLIST_INPUT} of sha256 {digest}.",
         "",
     ]
     lines += heading("BLH predictions and measurements", "=")
@@ -651,7 +724,7 @@ def render(report, sizes, measurements, netlist, out_path):
     lines += paragraph(
         f"The predictions are those of ``{sizes_path}``, which Kaolin made for ``{sizes.spec}`` at the "
         f"design point below. The measurements come from a run of "
-        f"``signoff run signoff/{CONFIGURATION}.toml`` {level} on ``{netlist}``, with the verdict "
+        f"``signoff run signoff/{CONFIGURATION}.toml`` {level} on ``{netlist}`` of sha256 ``{digest}``, with the verdict "
         f"SIGNOFF {report.verdict}, under signoff {report.version}."
     )
     lines += list_table("Design point", point_rows(sizes.point))
@@ -681,8 +754,8 @@ def render(report, sizes, measurements, netlist, out_path):
         "The generator reads the op bench logs under ``spec/op`` beside the signoff report, and checks "
         "them against the report's own figures. It stops with exit status 2 and leaves the old report "
         "in place when a file is missing or garbled, when the signoff report is of another "
-        "configuration or lacks a figure, when a log disagrees with it, or when the signoff run "
-        "measured another netlist than the one given."
+        "configuration or lacks a figure, when a log disagrees with it, when the signoff run "
+        "measured another netlist than the one given, or when the sizes file does not render that netlist."
     )
 
     # Write one table for each group
@@ -770,6 +843,8 @@ def main(argv=None):
         check_figures(report, measurements)
         say(f"reading {arguments.sizes}")
         sizes = load_sizes(arguments.sizes, report.corners)
+        say(f"rendering {arguments.sizes} to compare it with {arguments.netlist}")
+        check_rendered(arguments.sizes, arguments.netlist)
     except ReportError as error:
         return refuse(error)
 
