@@ -26,10 +26,10 @@ for Radiation Detectors", Section II.A and Fig. 9(b).
      - error amplifier
      - pMOS pair with an nMOS mirror load. SENSE drives the output side,
        so a rise of SENSE lowers V_AMP. The ratio of amp_balance_v to
-       offset_mv gives a gain of about 76 at ss_cold and 94 at ff_hot.
+       offset_mv gives a gain of about 77 at ss_cold and 95 at ff_hot.
    * - ``nlstage``
      - non-linear stage
-     - nMOS follower with a 9 nA sink into C1, so V_NL follows V_AMP upward
+     - nMOS follower with a 9.5 nA sink into C1, so V_NL follows V_AMP upward
        at once and falls at K = I_NL/C1.
    * - ``lpstage``
      - low-pass stage
@@ -37,7 +37,7 @@ for Radiation Detectors", Section II.A and Fig. 9(b).
        M1's drain at node E, source shift V_S, and C2.
    * - ``outstage``
      - output transconductor
-     - nMOS gated by V_LP against a matched 164 nA pMOS source.
+     - nMOS gated by V_LP against a matched 156 nA pMOS source.
    * - ``startup``
      - start-up
      - power-on timer, pre-charge switch and boost sources.
@@ -95,7 +95,7 @@ Kaolin sizes every device from the characterisation tables in
 ``cells/blh.sizes.json``. Every device is a kit device (sg13_hv_nmos,
 sg13_hv_pmos or cap_cmim), and no subcircuit instance carries m=. The sizes are
 those of the default specification. The currents come from the op bench at tt
-in the run of ``.ci/run`` on a clean clone at commit d5de759, read from the
+in the run of ``.ci/run`` on a clean clone at commit 7eaa686, read from the
 kit's PSP model at the first operating point.
 
 .. list-table::
@@ -108,38 +108,38 @@ kit's PSP model at the first operating point.
      - Sizing rule
    * - XMT
      - pMOS
-     - 4 / 4, 1
-     - 210 nA
+     - 3.79 / 4, 1
+     - 199 nA
      - tail, mirrored from the pMOS bias master at L = 4 um
    * - XMP1, XMP2
      - pMOS
-     - 5.5 / 4, 2
-     - 105 nA
+     - 5.48 / 4, 2
+     - 100 nA
      - input pair. Of the lengths 1, 2 and 4 um for the pair and the load,
        4 and 1 um give the gain nearest A_AMP (83 at tt for 68.8). The pair
        and load areas are the least whose Pelgrom sum meets the 3 mV offset
        sigma of the specification
    * - XMN1, XMN2
      - nMOS
-     - 38 / 1, 10
-     - 105 nA
-     - mirror load, 38 um2 from the same Pelgrom sum, since its mismatch
+     - 37 / 1, 10
+     - 100 nA
+     - mirror load, 37 um2 from the same Pelgrom sum, since its mismatch
        counts fully in weak inversion
    * - XMX
      - nMOS
-     - 28 / 1, 8
-     - 210 nA
+     - 28.88 / 1, 8
+     - 199 nA
      - diode under the load, as wide as centres V_AMP minus the balanced
        output over the corners
    * - XMF
      - nMOS
      - 1 / 4, 1
-     - 9.0 nA
+     - 9.5 nA
      - NL follower, drawn size kept
    * - XMI
      - nMOS
-     - 0.35 / 4, 1
-     - 9.0 nA
+     - 0.38 / 4, 1
+     - 9.5 nA
      - I_NL sink, mirrored from the IBIAS diode
    * - XC1
      - cap_cmim
@@ -149,36 +149,37 @@ kit's PSP model at the first operating point.
    * - XM1
      - pMOS
      - 0.3 / 0.4, 1
-     - 20.6 pA
+     - 19.1 pA
      - LP follower, least width and length for a small C_E, bulk on its
        source
    * - XM2A, XM2B
      - pMOS
      - 0.6 / 10, 2, in series
-     - 20.6 pA
+     - 19.1 pA
      - I_LP source. The least width already keeps the limit above I_LP at
        5 sigma at the coldest corner
    * - XM2CA to XM2DB
      - pMOS
      - two stacks like M2
-     - 41.1 pA
+     - 38.2 pA
      - double copy of M2 into the M0 replica
    * - XM0A to XM0C
      - nMOS
      - 0.6 / 10, 2, three in series
-     - 41 pA limit
+     - 38 pA limit
      - current limiter, least width as for M2
    * - XMRA to XMRC
      - nMOS
      - as M0, diode-connected
-     - 41.1 pA
+     - 38.2 pA
      - M0 replica, source on V_S like M0
    * - XMS
      - nMOS
-     - 2.9 / 1, 1
-     - 1.41 nA
+     - 3.36 / 1, 1
+     - 1.40 nA
      - source-shift diode, as wide as sets V_LP0 minus V_E0 to the point's
-       0.28 V at tt
+       0.28 V at tt. It also carries the 57 pA that M0 and the replica return
+       into V_S
    * - XC2A, XC2B
      - cap_cmim
      - 25.6 x 25.6, two units
@@ -186,13 +187,13 @@ kit's PSP model at the first operating point.
      - C2 as the fewest equal units of at most 36 um on a side
    * - XMO
      - nMOS
-     - 0.7 / 4, 1
-     - 164 nA
+     - 0.67 / 4, 1
+     - 156 nA
      - output device, whose gm is the point's g0 at a V_LP of 0.7 V
    * - XMOP
      - pMOS
-     - 3.1 / 4, 1
-     - 164 nA
+     - 2.94 / 4, 1
+     - 156 nA
      - matched output source, mirrored from the pMOS bias master
    * - XMB0, XMB1, XMP0
      - nMOS, nMOS, pMOS
@@ -201,7 +202,7 @@ kit's PSP model at the first operating point.
      - IBIAS diode and pMOS bias master, drawn sizes kept
    * - XMB2, XMPL
      - nMOS, pMOS
-     - 0.3 / 10, 1 and 4.9 / 1, 2
+     - 0.3 / 10, 1 and 5.32 / 1, 2
      - 2.4 nA
      - bias of M2. The diode is as wide as makes M2 carry I_LP
    * - XMB3, XMPS, XMPS2
@@ -211,12 +212,13 @@ kit's PSP model at the first operating point.
      - feed of the source-shift diode, drawn sizes kept
    * - XMRS, XMR
      - pMOS, nMOS
-     - 3.1 / 4 and 0.7 / 4
-     - 164 nA
-     - replica of the output pair for the pre-charge
+     - 2.94 / 4 and 0.67 / 4
+     - 156 nA
+     - replica of the output pair for the pre-charge, its pMOS sized for the
+       same current at the replica's own drain voltage
    * - XMTI, XCT
      - pMOS, cap_cmim
-     - 2.45 / 1 and 13 x 13
+     - 2.66 / 1 and 13 x 13
      - about 1.2 nA into 0.25 pF
      - power-on timer, half of XMPL so that it carries half of its current
    * - XSW, XSWR, XINP, XINN, XSBL, XBL, XSBR, XBRA to XBRD
@@ -225,22 +227,26 @@ kit's PSP model at the first operating point.
      - off in normal operation
      - pre-charge switches, timer inverter and boost sources
 
-Kaolin then predicts every level, current and mismatch sigma of the sized block
-at each corner from the same tables, and refuses the point when a level leaves
-its bound at any corner. The bounds are those of the op bench and of the
-project rows in ``signoff/blh.toml``. The amplifier's output must keep 0.2 V
-of headroom to the pair and to the load and stay within 0.5 V of the balanced
+Kaolin sizes in three passes, each at the node voltages that the last one
+predicts, so that every device is read at its own drain and bulk voltage. It
+then predicts every level, current and mismatch sigma of the sized block at
+each corner from the same tables, and refuses the point when a level leaves its
+bound at any corner. The bounds are those of the op bench and of the project
+rows in ``signoff/blh.toml``. The amplifier's output must keep 0.2 V of
+headroom to the pair and to the load and stay within 0.5 V of the balanced
 output, V_LP0 minus V_E0 must lie between 0.2 and 0.4 V, and every current
 source must keep 0.2 V of drain headroom. A point whose shift is 0.22 V at tt
-is refused with ``lp_shift_v at ss_cold: 0.189 V is 0.011 V below its least of
-0.2 V``. The first version of the default specification allowed a shift of
-0.25 V, which left a predicted 0.019 V of headroom on M1 at ss_cold, so the
-range now starts at 0.28 V.
+is refused with ``lp_shift_v at ss_cold: 0.188 V is 0.012 V below its least of
+0.2 V``. The default specification first allowed a shift from 0.25 V, and a
+shift of 0.25 V at tt leaves a predicted 0.019 V of headroom on M1 at ss_cold,
+so the range now starts at 0.28 V.
 
 ``doc/report.rst`` sets each predicted figure beside its measurement at every
-corner. In the run named above the supply current, levels and headroom lie
-within 2 % or 11 mV of the predictions, and the offset sigma and the limiter's
-spread are 5 to 14 % above them.
+corner. In the run named above the supply current and I_LP lie within 1 % of
+the predictions, the levels and headroom within 11 mV, and the offset sigma and
+the limiter's spread are 7 to 14 % above them. ``tests/test_devices.py``
+compares the predictions at tt with the op bench figures of the same netlist,
+kept in ``tests/cases/devices/measured.txt``.
 
 Device tables
 -------------
@@ -248,7 +254,7 @@ Device tables
 ``data/devices/characterise.py`` runs ngspice sweeps of sg13_hv_nmos and
 sg13_hv_pmos at every corner of the specification and writes one CSV file for
 each device and corner, together with ``cmim.csv`` and ``mismatch.csv``.
-``make tables`` reruns it in about 25 s with four ngspice runs at a time.
+``make tables`` reruns it in about 30 s with four ngspice runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -263,16 +269,18 @@ each device and corner, together with ``cmim.csv`` and ``mismatch.csv``.
    * - V_SB
      - 0 to 2.4 V in steps of 0.4 V
    * - V_DS
-     - 0.3, 1.0 and 2.5 V
+     - 0.1, 0.3, 1.0 and 3.6 V
    * - V_GS
      - 0 to 2 V, swept at 10 mV and kept at 50 mV
 
 Each point holds I_D/W, gm/I_D, gds/I_D, n and the gate and drain capacitance
 per width. The reader interpolates V_GS by monotone cubics in ln(I_D) and the
-other axes linearly, and it refuses any request outside the grid. A saturated
-device beyond the swept V_DS is read at the nearest swept V_DS. Between grid
-points of V_SB and width the current is up to 9 % off a direct operating point,
-which stays a listed miss in ``tests/test_tables.py``.
+other axes linearly, and it refuses any request outside the grid. Midway
+between grid points of V_SB and width the current is 11 % off a direct
+operating point, about half from each axis, which stays a listed miss in
+``tests/test_tables.py``. At ff_hot the tables hold the drain leakage of a
+device as well as its channel current, so the predicted I_LP at ff_hot
+includes the leakage of M2.
 
 .. list-table::
    :header-rows: 1
@@ -317,64 +325,64 @@ ss_cold.
      - ff_hot
      - Budget
    * - idd_ua (uA)
-     - 0.762
-     - 0.752
-     - 0.773
+     - 0.735
+     - 0.726
+     - 0.745
      - at most 2
    * - offset_mv (mV)
-     - 0.00
-     - 4.52
-     - -3.57
+     - -0.11
+     - 4.37
+     - -3.63
      - systematic part under 5
    * - v_amp (V)
-     - 1.114
-     - 1.043
-     - 1.171
+     - 1.118
+     - 1.046
+     - 1.176
      -
    * - v_bal (V)
-     - 1.114
-     - 1.385
-     - 0.837
+     - 1.109
+     - 1.381
+     - 0.832
      -
    * - amp_balance_v (V)
-     - 0.000
-     - -0.342
-     - 0.334
+     - 0.009
+     - -0.335
+     - 0.344
      - within 0.5
    * - v_nl (V)
-     - 0.459
-     - 0.316
-     - 0.592
+     - 0.461
+     - 0.317
+     - 0.594
      -
    * - v_lp (V)
-     - 0.708
-     - 0.802
-     - 0.613
+     - 0.707
+     - 0.801
+     - 0.612
      -
    * - v_e (V)
-     - 0.426
-     - 0.557
-     - 0.292
+     - 0.421
+     - 0.554
+     - 0.286
      -
    * - lp_shift_v (V)
-     - 0.282
-     - 0.244
-     - 0.321
+     - 0.286
+     - 0.247
+     - 0.326
      - 0.2 to 0.4
    * - least headroom (V)
-     - 0.082 (M1)
-     - 0.044 (M1)
-     - 0.121 (M1)
+     - 0.086 (M1)
+     - 0.047 (M1)
+     - 0.126 (M1)
      - at least 0
    * - i_lp_pa (pA)
-     - 20.6
-     - 20.3
-     - 24.2
+     - 19.1
+     - 18.8
+     - 22.8
      -
    * - limit_ratio
      - 2.00
      - 1.99
-     - 2.11
+     - 2.12
      - at least 1.5
 
 The 0.2 V allowance in the headroom figures was compared with the PSP
@@ -386,10 +394,10 @@ named above, run with ngspice after a ``show all`` line. The copies are not
 committed, because the device names that they probe change once the block is
 extracted.
 
-At ff_hot the op bench measures 24.2 pA into V_LP, where the tables predict
-19.7 pA of channel current in M2. The rest is drain leakage of M2 and the boost
-source, which the tables do not hold. The M2 copies leak in the same way into
-N_R, so the limit ratio rises to 2.11 rather than falling. The plan's budget
+At ff_hot the op bench measures 22.8 pA into V_LP, against 19.1 pA at tt. Part
+of the rise is drain leakage of M2 and the boost source, which the tables hold,
+so Kaolin predicts 22.8 pA there too. The M2 copies leak in the same way into
+N_R, so the limit ratio rises to 2.12 rather than falling. The plan's budget
 for LP-node leakage (10 % of I_LP) is not yet a row, and this figure stands on
 the pending list.
 
@@ -415,25 +423,26 @@ SENSE lies more than 2 mV from its operating point. From the run named above:
      - settle_ms
      - idd_peak_ua
    * - tt
-     - 0.55
-     - 8.4
+     - 0.34
+     - 7.9
    * - ss_cold
-     - 0.49
-     - 6.0
+     - 0.47
+     - 5.7
    * - ff_hot
-     - 0.49
-     - 10.9
+     - 0.34
+     - 9.8
    * - cold_bcs
-     - 0.63
-     - 6.0
+     - 0.41
+     - 5.6
 
 The project row startup holds settle_ms to 1 ms at every corner. A copy of the
 tt deck that also wrote the inner nodes shows the sequence. The pre-charge holds
-V_LP at the replica's 0.711 V until V_TMR crosses the inverter's threshold at
-about 0.25 ms, 2.9 mV above the operating V_LP of 0.708 V, and SENSE then
-comes within 2 mV at 0.55 ms. The supply current peaks at 1.3 us, while VDD is
-still near 0.4 V and the bench already holds FB at 1.2 V. The cause of that
-peak within the block was not traced further.
+V_LP at the replica's 0.710 V until V_TMR crosses the inverter's threshold at
+about 0.26 ms, 2.8 mV above the operating V_LP of 0.707 V, and SENSE then
+comes within 2 mV at 0.34 ms. The supply current peaks at 1.4 us, while VDD is
+still near 0.45 V and the bench already holds FB at 1.2 V. The cause of that
+peak within the block was not traced further. The hand-sized block peaked at
+1.98 uA at tt.
 
 Mismatch
 --------
@@ -450,24 +459,24 @@ ff_hot with the kit's mismatch models. From the run named above:
      - ff_hot
      - Limit
    * - offset, mean minus 3 sigma (mV)
-     - -9.1
-     - -5.4
-     - -12.1
+     - -9.2
+     - -5.5
+     - -12.2
      - -20
    * - offset, mean plus 3 sigma (mV)
-     - 10.5
-     - 15.9
+     - 10.4
+     - 15.8
      - 6.3
      - 20
    * - least limit_ratio of 40 samples
      - 1.73
      - 1.65
-     - 1.87
+     - 1.88
      - 1.5
    * - sigma of ln(limit_ratio)
      - 0.088
      - 0.115
-     - 0.068
+     - 0.067
      - 0.173
 
 Kaolin's Pelgrom sum gives an offset sigma of 3.00 mV at tt from the
@@ -494,10 +503,10 @@ Review runs
        in saturation
    * - 4, M0's limit
      - op bench limiter probe, and 40 samples at three corners
-     - 2.00, 1.99 and 2.11 at tt, ss_cold and ff_hot, least sample 1.65
+     - 2.00, 1.99 and 2.12 at tt, ss_cold and ff_hot, least sample 1.65
    * - 5, the source shift
      - op bench at every corner
-     - V_LP0 minus V_E0 of 0.244 to 0.321 V
+     - V_LP0 minus V_E0 of 0.247 to 0.326 V
    * - 6, the shaper
      - tests/test_shaper.py
      - 3.162 MOhm, 19.96 mV for 4.7 fC, and a positive SENSE
@@ -506,7 +515,7 @@ Review runs
      - sigma 3.26 mV at tt against 3.00 mV predicted
    * - second review, case 1
      - startup bench at every corner
-     - settled in 0.63 ms at worst
+     - settled in 0.47 ms at worst
    * - second review, case 2
      - limiter rows over 40 samples at three corners
      - at least 6 sigma from a limit below I_LP
@@ -529,43 +538,43 @@ over the corners, as signoff reports it.
      - Limit
    * - supply_current (uA)
      - 0.702
-     - 0.773
+     - 0.745
      - 2
    * - offset_3sigma (mV)
      - 12.3
-     - 15.9
+     - 15.8
      - 20
    * - lp_shift (V)
      - 0.246
-     - 0.244
+     - 0.247
      - 0.2 to 0.4
    * - amp_balance (V)
      - 0.348
-     - -0.342
+     - 0.344
      - within 0.5
    * - headroom_tail (V)
      - 0.713
-     - 0.639
+     - 0.641
      - at least 0
    * - headroom_pair (V)
      - 0.650
-     - 0.756
+     - 0.749
      - at least 0
    * - headroom_load (V)
      - 0.230
-     - 0.220
+     - 0.225
      - at least 0
    * - headroom_nl_sink (V)
      - 0.067
-     - 0.116
+     - 0.117
      - at least 0
    * - headroom_m1 (V)
      - 0.0458
-     - 0.0443
+     - 0.0468
      - at least 0
    * - headroom_m2 (V)
      - 2.052
-     - 1.998
+     - 1.999
      - at least 0
    * - limit_ratio
      - 1.649
@@ -573,42 +582,38 @@ over the corners, as signoff reports it.
      - at least 1.5
    * - limit_spread
      - 0.1147
-     - 0.1148
+     - 0.1149
      - at most 0.173
    * - startup (ms)
      - 0.49
-     - 0.63
+     - 0.47
      - at most 1
    * - lpstage.area_um2
      - 7996
      - 4071
      -
 
-The generated block meets every row that the hand-sized one meets. These
-figures are worse, and this is why.
+The generated block meets every row that the hand-sized one meets, and its
+source shift, the headroom of M1 and of the NL sink, and its start-up are
+better. These figures are worse, and this is why.
 
-- The supply current is 0.071 uA higher. The engine's g0 is 1.84 uS against
-  1.56 uS, and the output nMOS at a V_LP of 0.7 V works in moderate inversion
-  with a gm/I_D of 11.6 per volt, so each of the two output branches carries
-  164 nA against 108 nA.
-- The offset's 3-sigma bound is 3.6 mV wider. The pair and the load are sized
-  to a 3 mV sigma, with 22 and 38 um2 against the hand-sized 12 and 32 um2, and
-  the gain nearest the point's A_AMP is 76 at ss_cold against about 100, so
-  the same balance gives 4.5 mV of systematic offset against 3.3 mV.
-- The tail's headroom is 74 mV lower at ss_cold. The pair runs at L = 4 um,
+- The supply current is 0.043 uA higher. The engine's g0 is 1.84 uS against
+  1.56 uS, and the output nMOS at a V_LP of 0.7 V works in moderate inversion,
+  so each of the two output branches carries 156 nA against 108 nA. The smaller
+  I_NL and tail give back 57 nA of the 96 nA.
+- The offset's 3-sigma bound is 3.4 mV wider. The pair and the load are sized
+  to a 3 mV sigma, with 22 and 37 um2 against the hand-sized 12 and 32 um2, and
+  the gain nearest the point's A_AMP is about 77 at ss_cold against about 100,
+  so a like balance gives 4.4 mV of systematic offset against 3.3 mV.
+- The tail's headroom is 72 mV lower at ss_cold. The pair runs at L = 4 um,
   for the gain, and needs a larger gate-source voltage, which lifts the tail.
-- The headroom of M1 is 1.5 mV lower and that of the load 10 mV lower. The
-  engine takes the least source shift that its range allows, 0.28 V at tt
-  against the hand-sized 0.295 V, since (19) grows with the shift.
-- The headroom of M2 is 54 mV lower, since V_LP is set to 0.7 V at tt
-  against the hand-sized 0.647 V, which keeps 0.116 V on the NL sink at
-  ss_cold against 0.067 V.
-- The start-up settles 0.14 ms later at cold_bcs. The 2.9 mV by which the
-  pre-charge misses the operating V_LP takes until 0.55 to 0.63 ms to clear
-  from SENSE.
-
-The limiter's spread is the same to four digits, because Kaolin keeps M0 and M2
-at the least width, which are the hand-sized devices.
+- The headroom of M2 is 53 mV lower, since V_LP is set to 0.7 V at tt against
+  the hand-sized 0.647 V. That keeps 0.117 V on the NL sink at ss_cold against
+  0.067 V.
+- The headroom of the load is 5 mV lower, where V_AMP at ss_cold sits nearer
+  V_X once the balance is centred over the corners.
+- The limiter's spread is 0.0002 higher, the same to three digits, because
+  Kaolin keeps M0 and M2 at the least width, which are the hand-sized devices.
 
 LP stage layout
 ---------------
@@ -827,11 +832,11 @@ the model at that bound.
 The model's supply current and area are estimates. At tt the model gives
 0.63 uA for the hand-sized circuit, and the op bench measures 0.695 uA, so the
 model is 9 % low. For the engine's own point it gives 0.62 uA, where the op
-bench measures 0.762 uA on the generated block, 18 % more. The model takes the
+bench measures 0.735 uA on the generated block, 18 % more. The model takes the
 output current from g0 as g0 n V_T, which gives 101 nA at the engine's g0,
 where the output device at 0.7 V works in moderate inversion and carries
-164 nA in each of the two output branches. That accounts for 126 nA of the
-140 nA gap. The device sizing predicts 0.756 uA from the tables, and the
+156 nA in each of the two output branches. That accounts for 110 nA of the
+113 nA gap. The device sizing predicts 0.742 uA from the tables, and the
 engine's supply row keeps 25 % of the limit in hand, so neither gap threatens
 the row.
 The area is 3,000 um2 for the fixed parts plus the MIM area of C1 and C2 with
@@ -856,11 +861,11 @@ specification in one run. One run gave these figures.
      - Evaluations
      - Objective
    * - scipy
-     - 4.6
+     - 4.5
      - 3632
      - 5160.5
    * - optuna
-     - 53.1
+     - 56.1
      - 2001
      - 5885.8
 
@@ -907,11 +912,12 @@ tables and rendering, beside one op bench run at tt through
    * - Step
      - Wall time (s)
    * - design, size and render
-     - 13.9
+     - 13.6
    * - op bench at tt, one run
-     - 4.1
+     - 4.5
 
-The flow takes 3.4 times as long as one op bench run.
+The flow takes 3.0 times as long as one op bench run. Most of the sizing time
+goes into the table look-ups of its three passes.
 
 Notes on the paper's equations
 ------------------------------

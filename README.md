@@ -158,7 +158,7 @@ Kaolin turns the design point into a transistor netlist in two more steps, and `
 | Output | The output nMOS carries the current that gives g0 at the V_LP of the specification, and its pMOS source and the start-up replica copy it |
 | Bias and start-up | Mirrors from IBIAS with the ratios that the currents need, the timer at half the I_LP bias current |
 
-Kaolin refuses a point that the devices cannot realise, with status 2 and nothing written. It names the level, the corner and the amount, for example `lp_shift_v at ss_cold: 0.189 V is 0.011 V below its least of 0.2 V` for a point whose shift is 0.22 V at tt. The levels are those of the op bench, the amplifier's balance and output range, the source shift and the headroom of each current source. A current density outside the tables is refused too, since Kaolin never extrapolates a table.
+Kaolin refuses a point that the devices cannot realise, with status 2 and nothing written. It names the level, the corner and the amount, for example `lp_shift_v at ss_cold: 0.188 V is 0.012 V below its least of 0.2 V` for a point whose shift is 0.22 V at tt. The levels are those of the op bench, the amplifier's balance and output range, the source shift and the headroom of each current source. A current density outside the tables is refused too, since Kaolin never extrapolates a table.
 
 The committed `cells/blh.sizes.json` and `cells/blh.spice` are what sign-off simulates and what the layout draws. Sign-off's rebuilt check compares them with the files that `make` builds, so a change of the specification, the tables or the template that is not committed fails CI. After such a change, run `make views` and commit both files.
 
