@@ -82,8 +82,6 @@ LOAD_DIODE_WIDEST = 400.0
 
 # Significant digits of the predicted figures in the sizes file
 FIGURE_DIGITS = 4
-BOLTZMANN_OVER_Q = 8.617333262e-5
-ZERO_CELSIUS = 273.15
 
 
 class SizingError(ValueError):
@@ -153,11 +151,6 @@ class Sizing:
     devices: dict
     capacitors: dict
     predicted: dict = field(default_factory=dict)
-
-
-def thermal_voltage(corner):
-    """Return k T / q at a corner."""
-    return BOLTZMANN_OVER_Q * (corner.temperature + ZERO_CELSIUS)
 
 
 def snap_width(width):
@@ -441,7 +434,7 @@ def size_shift(circuit, point, v_bias, nodes):
     i_feed = circuit.current("shift_feed_n", v_bias, vds=vdd - nodes["v_sg_shift"])
     v_feed = circuit.diode("shift_feed_p", i_feed).vgs
     ratio = nodes["limit_ratio"]
-    v_source = nodes["v_lp"] - point.shift - thermal_voltage(circuit.corner) * math.log(ratio / (ratio - 1))
+    v_source = nodes["v_lp"] - point.shift - circuit.corner.thermal_voltage * math.log(ratio / (ratio - 1))
     i_diode = circuit.current("shift_source", v_feed, vds=vdd - v_source) + 3 * point.i_lp
     devices["shift_diode"] = Device("nmos", 1.0, SHIFT_DIODE_LENGTH)
     if not fit_width(circuit, "shift_diode", lambda: circuit.lookup("shift_diode", vgs=v_source, vds=v_source).id_per_w, i_diode):
@@ -551,7 +544,7 @@ def predict_levels(spec, data, sizing, corner):
     limit_ratio = i_limit / i_lp
     if limit_ratio <= 1:
         raise SizingError("limit_ratio", corner.name, f"M0's limit is {limit_ratio:.3f} of I_LP, so M1 cannot carry I_LP")
-    v_e = v_s + thermal_voltage(corner) * math.log(limit_ratio / (limit_ratio - 1))
+    v_e = v_s + corner.thermal_voltage * math.log(limit_ratio / (limit_ratio - 1))
 
     # NL stage
     v_nl = v_lp - circuit.bias("lp_follower", i_lp, vds=v_lp - v_e).vgs
