@@ -5,6 +5,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from kaolin import model
 from kaolin.model import coldest_corner, reference_corner
 from kaolin.netlist import CAPACITOR_ROLES, GENERATED
 from kaolin.netlist import DEVICE_ROLES as ROLE_TYPES
@@ -48,6 +49,16 @@ LP_SOURCE_COPIES = 2
 SHIFT_DIODE_LENGTH = 1.0
 LOAD_DIODE_LENGTH = 1.0
 LP_BIAS_LENGTH = 1.0
+
+# Figures of the engine's loop and pulse model, by the names that the benches print
+LOOP_FIGURES = {
+    "pm_deg": "pm_deg",
+    "ugf_khz": "ugf_khz",
+    "leak_gain_uv_per_na": "gain_uv_per_na",
+    "vfp_mv": "vfp_mv",
+    "vfp_large_mv": "vfp_large_mv",
+    "recovery_us": "recovery_us",
+}
 
 # Devices whose drawn size the sizing keeps, as type, W, L, ng
 FIXED = {
@@ -616,6 +627,21 @@ def predict_corner(spec, data, sizing, corner):
     load_part = referred(data.mismatch("nmos"), load.gm_id, pair.gm_id) ** 2 * 2 / devices["mirror_load"].area
     figures["offset_sigma_mv"] = math.sqrt(pair_part + load_part) * 1e3
     figures["limit_ratio_ln_sigma"] = math.sqrt(sum(limiter_parts(circuit, nodes)))
+
+    # Put the realised gain, currents, capacitors and shift into the engine's loop and pulse model
+    values = model.CornerValues(
+        a_amp=figures["a_amp"],
+        g0=figures["g0_us"] * 1e-6,
+        i_nl=figures["i_nl_na"] * 1e-9,
+        c1=c1,
+        i_lp=figures["i_lp_pa"] * 1e-12,
+        c2=figures["c2_pf"] * 1e-12,
+        shift=figures["lp_shift_v"],
+        c_e=spec.c_e,
+    )
+    for row in model.figure_rows(spec, corner, values, model.constraint_bounds(spec)):
+        if row.figure in LOOP_FIGURES:
+            figures[LOOP_FIGURES[row.figure]] = row.value / row.scale
     return figures
 
 def check_levels(predicted):

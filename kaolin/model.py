@@ -221,64 +221,90 @@ def limit_bound(spec, name):
 
 def corner_rows(spec, point, corner, bounds, i_out):
     """Return the rows of one corner."""
+    n_vt_n = corner.n_nmos * corner.thermal_voltage
+    values = CornerValues(
+        a_amp=point.a_amp,
+        g0=i_out / n_vt_n,
+        i_nl=point.i_nl,
+        c1=point.c1 * (1 + corner.mim),
+        i_lp=point.i_lp,
+        c2=point.c2 * (1 + corner.mim),
+        shift=point.shift,
+        c_e=spec.c_e if point.c_e is None else point.c_e,
+    )
+    return figure_rows(spec, corner, values, bounds)
+
+
+@dataclass(frozen=True)
+class CornerValues:
+    """The loop's quantities at one corner in SI units, as designed or as the sized devices realise them."""
+
+    a_amp: float
+    g0: float
+    i_nl: float
+    c1: float
+    i_lp: float
+    c2: float
+    shift: float
+    c_e: float
+
+
+def figure_rows(spec, corner, values, bounds):
+    """Return the rows of one corner from the loop's quantities there."""
     margins = spec.margins
     lam = margins["lambda"]
     name = corner.name
-    c_e = spec.c_e if point.c_e is None else point.c_e
-
-    # Scale the point to the corner
     n_vt_n = corner.n_nmos * corner.thermal_voltage
     n_vt_p = corner.n_pmos * corner.thermal_voltage
-    c1 = point.c1 * (1 + corner.mim)
-    c2 = point.c2 * (1 + corner.mim)
-    g0 = i_out / n_vt_n
-    k = point.i_nl / c1
+    a_amp, g0, i_lp, c2, c_e = values.a_amp, values.g0, values.i_lp, values.c2, values.c_e
+    k = values.i_nl / values.c1
 
     # Slew rate and F of (21)
     rows = [Row("k_slew", "k_v_per_us", name, k, bounds["k_slew"], "max", "V/us")]
-    f21 = equations.stability_factor(k, spec.h0, point.a_amp, g0, point.i_lp, c2)
+    f21 = equations.stability_factor(k, spec.h0, a_amp, g0, i_lp, c2)
     rows.append(Row("f21", "f21", name, f21, F_MIN, "min", ""))
 
     # Small-signal lag of the loop
     follower_gain = spec.nl_gain * spec.lp_gain
-    a_loop = spec.h0 * point.a_amp * g0 * follower_gain
-    omega_u = a_loop * point.i_lp / (n_vt_p * c2)
+    a_loop = spec.h0 * a_amp * g0 * follower_gain
+    omega_u = a_loop * i_lp / (n_vt_p * c2)
     omega_nl = k / n_vt_n
-    omega_amp = (spec.amp_tail / 2) / n_vt_p / (point.a_amp * spec.amp_load)
+    omega_amp = (spec.amp_tail / 2) / n_vt_p / (a_amp * spec.amp_load)
     lag = spec.order * math.atan(omega_u * spec.tau) + math.atan(omega_u / omega_nl) + math.atan(omega_u / omega_amp)
     lag_deg = math.degrees(lag)
     rows.append(Row("lag", "lag_deg", name, lag_deg, margins["lag_max"], "max", "deg"))
     rows.append(Row("phase_margin", "pm_deg", name, 90 - lag_deg, bounds["phase_margin"], "min", "deg"))
     rows.append(Row("amp_pole", "amp_pole_ratio", name, omega_amp / omega_u, margins["amp_pole_ratio"], "min", ""))
+    rows.append(Row("ugf", "ugf_khz", name, omega_u / (2 * math.pi), None, None, "kHz", constraint=False))
 
     # Bounded undershoot of (19)
-    vfp19 = equations.limited_undershoot(spec.h0, g0, c_e, c2, point.shift)
+    vfp19 = equations.limited_undershoot(spec.h0, g0, c_e, c2, values.shift)
     rows.append(Row("vfp19", "vfp19_mv", name, vfp19, bounds["vfp19"], "max", "mV"))
 
     # Single pulse of 2 V_P
-    t_single = discharge_time(point.a_amp, SINGLE_PULSE_NOISE_MULTIPLE * spec.noise, k, spec.order, spec.tau)
-    single = pulse(spec, point, t_single, k, c2, g0, c_e, n_vt_p, lam)
+    t_single = discharge_time(a_amp, SINGLE_PULSE_NOISE_MULTIPLE * spec.noise, k, spec.order, spec.tau)
+    single = pulse(spec, values, t_single, k, g0, n_vt_p, lam)
     rows.append(Row("vfp_single", "vfp_mv", name, single["vfp"], bounds["vfp_single"], "max", "mV"))
 
     # Large pulse of 1 V, where the limiter must engage
-    t_large = discharge_time(point.a_amp, LARGE_PULSE, k, spec.order, spec.tau)
-    large = pulse(spec, point, t_large, k, c2, g0, c_e, n_vt_p, lam)
+    t_large = discharge_time(a_amp, LARGE_PULSE, k, spec.order, spec.tau)
+    large = pulse(spec, values, t_large, k, g0, n_vt_p, lam)
     rows.append(Row("vfp_large", "vfp_large_mv", name, large["vfp"], bounds["vfp_large"], "max", "mV"))
     rows.append(Row("limiter_large", "t_max_large_us", name, large["t_max"], large["t_dis"], "max", "us"))
 
     # Shown only, the undershoot without the limiter and both sides of the corrected (22)
-    t_noise = discharge_time(point.a_amp, spec.noise, k, spec.order, spec.tau)
-    unlimited = open_loop_undershoot(spec, point, t_noise, k, c2, g0, n_vt_p, lam, f21)
+    t_noise = discharge_time(a_amp, spec.noise, k, spec.order, spec.tau)
+    unlimited = open_loop_undershoot(spec, values, t_noise, k, g0, n_vt_p, lam, f21)
     rows.append(Row("vfp_open", "vfp_open_mv", name, unlimited["vfp"], None, None, "mV", constraint=False))
     rows.append(Row("condition_22", "condition_22", name, unlimited["left"], unlimited["right"], "max", "", constraint=False))
 
     # Recovery from the single pulse's peak at H(0) g0 I_LP/C2
-    rate = spec.h0 * g0 * point.i_lp / c2
+    rate = spec.h0 * g0 * i_lp / c2
     recovery = (single["t_dis"] - peak_time(spec.order, spec.tau)) + max(single["vfp"] - RECOVERY_BAND, 0.0) / rate
     rows.append(Row("recovery", "recovery_us", name, recovery, bounds["recovery"], "max", "us"))
 
     # Closed-loop leakage gain, in the units of both limits rows
-    leak_gain = 1 / (point.a_amp * g0 * follower_gain)
+    leak_gain = 1 / (a_amp * g0 * follower_gain)
     rows.append(Row("leak_gain_loop", "leak_gain_uv_per_na", name, leak_gain, bounds["leak_gain_loop"], "max", "uV/nA"))
     rows.append(Row("leak_gain", "leak_gain_mv_per_na", name, leak_gain, bounds["leak_gain"], "max", "mV/nA"))
     return rows
@@ -295,28 +321,28 @@ def discharge_time(a_amp, height, k, order, tau):
         return math.nan
 
 
-def pulse(spec, point, t_dis, k, c2, g0, c_e, n_vt, lam):
+def pulse(spec, values, t_dis, k, g0, n_vt, lam):
     """Return t_dis, t_max and the undershoot of one pulse that discharges until t_dis."""
     if math.isnan(t_dis):
         return {"t_dis": math.nan, "t_max": math.nan, "vfp": math.nan}
-    t_max = equations.limit_time(k, point.i_lp, c_e, point.shift, n_vt)
+    t_max = equations.limit_time(k, values.i_lp, values.c_e, values.shift, n_vt)
 
     # Take (18) when the limiter engages before the discharge ends, else (11)
     if t_max < t_dis:
-        current = equations.limited_current(c_e, point.shift, k, n_vt)
+        current = equations.limited_current(values.c_e, values.shift, k, n_vt)
     else:
-        current = equations.discharge_current_approx(t_dis, k, point.i_lp, n_vt)
-    vfp = lam * equations.undershoot(spec.h0, g0, c2, k, n_vt, current)
+        current = equations.discharge_current_approx(t_dis, k, values.i_lp, n_vt)
+    vfp = lam * equations.undershoot(spec.h0, g0, values.c2, k, n_vt, current)
     return {"t_dis": t_dis, "t_max": t_max, "vfp": vfp}
 
 
-def open_loop_undershoot(spec, point, t_dis, k, c2, g0, n_vt, lam, f21):
+def open_loop_undershoot(spec, values, t_dis, k, g0, n_vt, lam, f21):
     """Return the undershoot without the limiter for 2 t_dis at V_P, and both sides of (22)."""
     if math.isnan(t_dis):
         return {"vfp": math.nan, "left": math.nan, "right": math.nan}
-    current = equations.discharge_current_approx(2 * t_dis, k, point.i_lp, n_vt)
-    vfp = lam * equations.undershoot(spec.h0, g0, c2, k, n_vt, current)
-    left, right = equations.condition_22(t_dis, k, n_vt, spec.noise, point.a_amp, f21, lam)
+    current = equations.discharge_current_approx(2 * t_dis, k, values.i_lp, n_vt)
+    vfp = lam * equations.undershoot(spec.h0, g0, values.c2, k, n_vt, current)
+    left, right = equations.condition_22(t_dis, k, n_vt, spec.noise, values.a_amp, f21, lam)
     return {"vfp": vfp, "left": left, "right": right}
 
 

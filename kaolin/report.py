@@ -34,7 +34,7 @@ REFUSED = 2
 NOMINAL = "nominal"
 SIGMA = "sigma"
 LEAST = "least"
-PULSE = "pulse"
+BENCH = "bench"
 
 # How a measurement is set against its prediction
 RATIO = "ratio"
@@ -68,6 +68,7 @@ class Figure:
     compare: str
     measured_label: str = ""
     compare_label: str = ""
+    bench: str = "op"
 
     @property
     def difference_scale(self):
@@ -154,14 +155,52 @@ GROUPS = (
         "Slew rate, measured over predicted",
         "K is I_NL/C1, the rate at which V_NL falls during a pulse. "
         "The pulse bench measures it as ``pulse.nl_slew_v_per_us``.",
-        (Figure("k_v_per_us", "nl_slew_v_per_us", PULSE, "V/us", 3, RATIO,
-                measured_label="pulse.nl_slew_v_per_us"),),
+        (Figure("k_v_per_us", "nl_slew_v_per_us", BENCH, "V/us", 3, RATIO,
+                measured_label="pulse.nl_slew_v_per_us", bench="pulse"),),
+    ),
+    Group(
+        "Loop",
+        "Loop gain, measured over predicted",
+        "Kaolin predicts the phase margin and the unity-gain frequency from the realised A_AMP, g0, "
+        "I_LP and C2 at each corner, the specification's follower gains and the shaper's three poles. "
+        "The loop bench breaks the loop at FB.",
+        (
+            Figure("pm_deg", "pm_deg", BENCH, "deg", 1, RATIO, measured_label="loop.pm_deg", bench="loop"),
+            Figure("ugf_khz", "ugf_khz", BENCH, "kHz", 2, RATIO, measured_label="loop.ugf_khz", bench="loop"),
+        ),
+    ),
+    Group(
+        "Leakage gain",
+        "Leakage gain, measured over predicted",
+        "The closed-loop leakage gain is 1/(A_AMP g0) times the follower gains. "
+        "The leak bench measures the shift of SENSE from 0 to 5 nA of leakage.",
+        (Figure("gain_uv_per_na", "gain_uv_per_na", BENCH, "uV/nA", 2, RATIO,
+                measured_label="leak.gain_uv_per_na", bench="leak"),),
+    ),
+    Group(
+        "Undershoot",
+        "Undershoot and recovery, measured over predicted",
+        "Kaolin predicts each undershoot from (18) where the limiter engages before the discharge ends, "
+        "and from (11) where it does not, with the specification's lambda and its C_E budget. "
+        "The pulse bench measures the undershoot after a 20 mV and after a 1 V pulse, and the recovery "
+        "after the 20 mV pulse.",
+        (
+            Figure("vfp_mv", "vfp_mv", BENCH, "mV", 2, RATIO, measured_label="pulse.vfp_mv", bench="pulse"),
+            Figure("vfp_large_mv", "vfp_large_mv", BENCH, "mV", 2, RATIO,
+                   measured_label="pulse.vfp_large_mv", bench="pulse"),
+            Figure("recovery_us", "recovery_us", BENCH, "us", 1, RATIO,
+                   measured_label="pulse.recovery_us", bench="pulse"),
+        ),
     ),
 )
 
 FIGURES = tuple(figure for group in GROUPS for figure in group.figures)
 PREDICTED_NAMES = frozenset(figure.predicted for figure in FIGURES)
 NOMINAL_NAMES = tuple(dict.fromkeys(figure.measured for figure in FIGURES if figure.method == NOMINAL))
+BENCH_NAMES = {
+    bench: tuple(dict.fromkeys(figure.measured for figure in FIGURES if figure.bench == bench))
+    for bench in dict.fromkeys(figure.bench for figure in FIGURES if figure.method == BENCH)
+}
 SAMPLE_NAMES = ("offset_mv", "limit_ratio", "limit_ratio_ln")
 
 # How a spec row takes its values from the op bench runs
@@ -235,12 +274,12 @@ class Report:
 
 @dataclass
 class Measurements:
-    """The op bench figures of every corner and sample, and the pulse bench's if it ran."""
+    """The op bench figures of every corner and sample, and those of the other benches that ran."""
 
     nominal: dict
     samples: dict
-    pulse: dict | None
-    pulse_reason: str
+    benches: dict
+    bench_reasons: dict
 
 
 @dataclass
@@ -372,7 +411,7 @@ def read_log(path, required):
 
 
 def load_measurements(report):
-    """Return the op bench figures of every corner and sample, and the pulse bench's."""
+    """Return the op bench figures of every corner and sample, and those of the other benches."""
     spec_folder = report.path.parent / "spec"
     op_folder = spec_folder / "op"
     if not op_folder.is_dir():
@@ -390,24 +429,36 @@ def load_measurements(report):
             read_log(op_folder / f"{corner}_sample_{number}" / "run.log", SAMPLE_NAMES) for number in numbers
         ]
 
-    # Read the pulse bench where it ran
-    pulse_folder = spec_folder / "pulse"
-    if not pulse_folder.is_dir():
-        unbuilt = any("no [[bench]] named pulse" in str(item.get("text", "")) for item in report.items)
-        reason = "no pulse bench yet" if unbuilt else "no pulse run in this report"
-        return Measurements(nominal, samples, None, reason)
-    pulse = {}
+    # Read the other benches where they ran
+    benches = {}
+    reasons = {}
+    for bench, names in BENCH_NAMES.items():
+        runs, reason = load_bench(report, spec_folder / bench, bench, names)
+        if runs is None:
+            reasons[bench] = reason
+        else:
+            benches[bench] = runs
+    return Measurements(nominal, samples, benches, reasons)
+
+
+def load_bench(report, folder, bench, names):
+    """Return one bench's figures by corner, from its log and its post script's log, or None and the reason."""
+    if not folder.is_dir():
+        unbuilt = any(f"no [[bench]] named {bench}" in str(item.get("text", "")) for item in report.items)
+        return None, f"no {bench} bench yet" if unbuilt else f"no {bench} run in this report"
+    runs = {}
     for corner in report.corners:
-        folder = pulse_folder / corner
-        if not folder.is_dir():
+        run = folder / corner
+        if not run.is_dir():
             continue
-        figures = read_log(folder / "run.log", ())
-        if (folder / "post.log").is_file():
-            figures.update(read_log(folder / "post.log", ()))
-        if "nl_slew_v_per_us" not in figures:
-            raise ReportError(folder, "the pulse bench's logs lack nl_slew_v_per_us")
-        pulse[corner] = figures
-    return Measurements(nominal, samples, pulse, "")
+        figures = read_log(run / "run.log", ())
+        if (run / "post.log").is_file():
+            figures.update(read_log(run / "post.log", ()))
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise ReportError(run, f"the {bench} bench's logs lack " + ", ".join(missing))
+        runs[corner] = figures
+    return runs, ""
 
 
 def sample_number(folder, corner):
@@ -561,12 +612,13 @@ def measured_cell(measurements, figure, corner):
     """Return the measurement of one figure at one corner."""
     if figure.method == NOMINAL:
         return Cell(measurements.nominal[corner][figure.measured])
-    if figure.method == PULSE:
-        if measurements.pulse is None:
-            return Cell(None, f"not measured: {measurements.pulse_reason}")
-        if corner not in measurements.pulse:
-            return Cell(None, f"not measured: no pulse run at {corner}")
-        return Cell(measurements.pulse[corner][figure.measured])
+    if figure.method == BENCH:
+        runs = measurements.benches.get(figure.bench)
+        if runs is None:
+            return Cell(None, f"not measured: {measurements.bench_reasons[figure.bench]}")
+        if corner not in runs:
+            return Cell(None, f"not measured: no {figure.bench} run at {corner}")
+        return Cell(runs[corner][figure.measured])
 
     # Take the sigma or the least over the mismatch samples
     values = sample_values(measurements, corner, figure.measured)

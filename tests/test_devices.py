@@ -176,6 +176,21 @@ def test_slew_rate_hand_calculation(sizing, point):
     assert sizing.predicted["tt"]["k_v_per_us"] == pytest.approx(hand, rel=0.10)
 
 
+def test_loop_figures_hand_calculation(sizing, spec):
+    # Put the realised values at tt into 1/(A g0 a_NL a_LP) and A g0 H(0) a_NL a_LP I_LP/(n_p V_T C2 2 pi)
+    tt = sizing.predicted["tt"]
+    corner = next(corner for corner in spec.corners if corner.name == "tt")
+    followers = spec.nl_gain * spec.lp_gain
+    loop_conductance = tt["a_amp"] * tt["g0_us"] * 1e-6 * followers
+    print(f"A_AMP {tt['a_amp']:.4g}, g0 {tt['g0_us']:.4g} uS, followers {followers:.4g}")
+    assert tt["gain_uv_per_na"] == pytest.approx(1 / loop_conductance * 1e-9 / 1e-6, rel=1e-9)
+    omega_lp = tt["i_lp_pa"] * 1e-12 / (corner.n_pmos * corner.thermal_voltage * tt["c2_pf"] * 1e-12)
+    ugf = spec.h0 * loop_conductance * omega_lp / (2 * math.pi)
+    assert tt["ugf_khz"] == pytest.approx(ugf / 1e3, rel=1e-9)
+    assert 0 < tt["pm_deg"] < 90
+    assert tt["vfp_mv"] < tt["vfp_large_mv"]
+
+
 def test_supply_current_hand_calculation(sizing, spec, point, data):
     # IBIAS, its copy, the tail, I_NL, the output branch and its replica, and 5 nA of small branches
     gm_id = data.point("nmos", "tt", w=sizing.devices["output_nmos"].finger, l=4.0, vds=1.0, vgs=0.7).gm_id

@@ -213,7 +213,8 @@ def test_least_sample_is_found_in_any_order(case, capsys, order):
 def test_pulse_bench_measures_slew_where_it_ran(case, capsys):
     folder = case["report"].parent / "spec" / "pulse" / "tt"
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("nl_slew_v_per_us = 2.0000000000e-01\n")
+    (folder / "run.log").write_text("vfp_mv = 1.0\nvfp_large_mv = 2.0\n")
+    (folder / "post.log").write_text("nl_slew_v_per_us = 2.0000000000e-01\nrecovery_us = 20.0\n")
     status, _, text = generate(case, capsys)
     assert status == 0
     _, measured, ratio = block(text, SLEW, "measured pulse.nl_slew_v_per_us (V/us)")
@@ -226,6 +227,65 @@ def test_pulse_log_without_slew_is_refused(case, capsys):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("vfp_mv = 1.0\n")
     refused(case, capsys, "lack nl_slew_v_per_us")
+
+
+def test_loop_leak_and_pulse_benches_are_compared_where_they_ran(case, capsys):
+    spec = case["report"].parent / "spec"
+    for bench, log, post in [
+        ("loop", "", "pm_deg = 7.2000000000e+01\nugf_khz = 1.2500000000e+01\ngain_db = 4.9e+01\n"),
+        ("leak", "gain_mv_per_na = 8.8000000000e-03\ngain_uv_per_na = 8.8000000000e+00\n", None),
+        ("pulse", "", "vfp_mv = 3.0e+00\nvfp_large_mv = 2.0e+00\nrecovery_us = 2.6e+01\nnl_slew_v_per_us = 1.0e-01\n"),
+    ]:
+        folder = spec / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(log)
+        if post is not None:
+            (folder / "post.log").write_text(post)
+    status, _, text = generate(case, capsys)
+    assert status == 0
+
+    # Take 72/80 = 0.90, 12.5/10 = 1.25, 8.8/11 = 0.80, 3.0/1.2 = 2.50, 2.0/4.0 = 0.50 and 26/13 = 2.00
+    expected = [
+        ("Loop gain, measured over predicted", "measured loop.pm_deg (deg)", "72.0", "0.90"),
+        ("Loop gain, measured over predicted", "measured loop.ugf_khz (kHz)", "12.50", "1.25"),
+        ("Leakage gain, measured over predicted", "measured leak.gain_uv_per_na (uV/nA)", "8.80", "0.80"),
+        ("Undershoot and recovery, measured over predicted", "measured pulse.vfp_mv (mV)", "3.00", "2.50"),
+        ("Undershoot and recovery, measured over predicted", "measured pulse.vfp_large_mv (mV)", "2.00", "0.50"),
+        ("Undershoot and recovery, measured over predicted", "measured pulse.recovery_us (us)", "26.0", "2.00"),
+    ]
+    for caption, label, measured_text, ratio_text in expected:
+        _, measured, ratio = block(text, caption, label)
+        assert (measured["tt"], ratio["tt"]) == (measured_text, ratio_text), label
+        assert ratio["ss_cold"] == "no ratio, not predicted"
+
+
+def test_bench_not_built_yet_says_so(case, capsys):
+    edit_report(case, lambda data: data["checks"]["spec"]["items"].append(
+        {"name": "phase_margin", "status": "fail", "text": "there is no [[bench]] named loop yet"}))
+    status, _, text = generate(case, capsys)
+    assert status == 0
+    _, measured, _ = block(text, "Loop gain, measured over predicted", "measured loop.pm_deg (deg)")
+    assert set(measured.values()) == {"not measured: no loop bench yet"}
+    _, measured, _ = block(text, "Leakage gain, measured over predicted", "measured leak.gain_uv_per_na (uV/nA)")
+    assert set(measured.values()) == {"not measured: no leak run in this report"}
+
+
+@pytest.mark.parametrize("bench, text, missing", [
+    ("loop", "pm_deg = 72.0\n", "ugf_khz"),
+    ("leak", "gain_mv_per_na = 0.0088\n", "gain_uv_per_na"),
+])
+def test_bench_log_lacking_a_figure_is_refused(case, capsys, bench, text, missing):
+    folder = case["report"].parent / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+    refused(case, capsys, f"the {bench} bench's logs lack {missing}")
+
+
+def test_garbled_bench_log_is_refused(case, capsys):
+    folder = case["report"].parent / "spec" / "loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("pm_deg = 72.0\nugf_khz = twelve\n")
+    refused(case, capsys, "ugf_khz is not a number")
 
 
 # Worst value over the corners
@@ -288,7 +348,7 @@ def measurements(samples):
     """Return measurements with the given mismatch samples of one figure at each corner."""
     nominal = {corner: {} for corner in samples}
     runs = {corner: [{"figure": value} for value in values] for corner, values in samples.items()}
-    return report.Measurements(nominal, runs, None, "no pulse bench yet")
+    return report.Measurements(nominal, runs, {}, {"pulse": "no pulse bench yet"})
 
 
 @pytest.mark.parametrize("first, last, expected", [
