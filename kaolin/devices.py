@@ -50,6 +50,9 @@ SHIFT_DIODE_LENGTH = 1.0
 LOAD_DIODE_LENGTH = 1.0
 LP_BIAS_LENGTH = 1.0
 
+# Step of V_SB over which the NL follower's body effect is read, in V
+BODY_STEP = 0.05
+
 # Figures of the engine's loop and pulse model, by the names that the benches print
 LOOP_FIGURES = {
     "pm_deg": "pm_deg",
@@ -558,9 +561,20 @@ def predict_levels(spec, data, sizing, corner):
     v_e = v_s + corner.thermal_voltage * math.log(limit_ratio / (limit_ratio - 1))
 
     # NL stage
-    v_nl = v_lp - circuit.bias("lp_follower", i_lp, vds=v_lp - v_e).vgs
+    follower = circuit.bias("lp_follower", i_lp, vds=v_lp - v_e)
+    v_nl = v_lp - follower.vgs
     i_nl = circuit.current("nl_sink", v_bias, vds=v_nl)
-    v_amp = v_nl + circuit.bias("nl_follower", i_nl, vds=vdd - v_nl, vsb=v_nl).vgs
+    nl_follower = circuit.bias("nl_follower", i_nl, vds=vdd - v_nl, vsb=v_nl)
+    v_amp = v_nl + nl_follower.vgs
+
+    # Take each follower's gain from its gm, its body effect and the drain conductances at its source.
+    # M1 sits in its own well tied to its source, so it has no body effect.
+    nl_sink = circuit.bias("nl_sink", i_nl, vds=v_nl)
+    body = [circuit.bias("nl_follower", i_nl, vds=vdd - v_nl - step, vsb=v_nl + step).vgs for step in (-BODY_STEP, BODY_STEP)]
+    body_slope = (body[1] - body[0]) / (2 * BODY_STEP)
+    nl_gain = 1 / (1 + body_slope + (nl_follower.gds_id + nl_sink.gds_id) / nl_follower.gm_id)
+    lp_source = circuit.lookup("lp_source", vgs=v_sg_lp, vds=vdd - v_lp)
+    lp_gain = follower.gm_id / (follower.gm_id + follower.gds_id + lp_source.gds_id)
 
     # Amplifier, with the loop holding SENSE at REF
     v_tail = REFERENCE + 0.8
@@ -602,6 +616,8 @@ def predict_levels(spec, data, sizing, corner):
         "i_lp_pa": i_lp * 1e12,
         "i_nl_na": i_nl * 1e9,
         "limit_ratio": limit_ratio,
+        "nl_gain": nl_gain,
+        "lp_gain": lp_gain,
     }
     nodes.update(
         v_sg_pb=v_sg_pb, v_sg_lp=v_sg_lp, v_sg_shift=v_sg_shift, v_tail=v_tail, v_amp=v_amp, v_x=v_x, v_nl=v_nl,
@@ -638,6 +654,7 @@ def predict_corner(spec, data, sizing, corner):
         c2=figures["c2_pf"] * 1e-12,
         shift=figures["lp_shift_v"],
         c_e=spec.c_e,
+        followers=figures["nl_gain"] * figures["lp_gain"],
     )
     for row in model.figure_rows(spec, corner, values, model.constraint_bounds(spec)):
         if row.figure in LOOP_FIGURES:

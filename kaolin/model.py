@@ -231,6 +231,7 @@ def corner_rows(spec, point, corner, bounds, i_out):
         c2=point.c2 * (1 + corner.mim),
         shift=point.shift,
         c_e=spec.c_e if point.c_e is None else point.c_e,
+        followers=spec.nl_gain * spec.lp_gain,
     )
     return figure_rows(spec, corner, values, bounds)
 
@@ -247,6 +248,7 @@ class CornerValues:
     c2: float
     shift: float
     c_e: float
+    followers: float
 
 
 def figure_rows(spec, corner, values, bounds):
@@ -265,7 +267,7 @@ def figure_rows(spec, corner, values, bounds):
     rows.append(Row("f21", "f21", name, f21, F_MIN, "min", ""))
 
     # Small-signal lag of the loop
-    follower_gain = spec.nl_gain * spec.lp_gain
+    follower_gain = values.followers
     a_loop = spec.h0 * a_amp * g0 * follower_gain
     omega_u = a_loop * i_lp / (n_vt_p * c2)
     omega_nl = k / n_vt_n

@@ -159,11 +159,21 @@ GROUPS = (
                 measured_label="pulse.nl_slew_v_per_us", bench="pulse"),),
     ),
     Group(
+        "Loop stages",
+        "Stage gains, measured over predicted",
+        "Kaolin predicts each stage's gain at the operating point from the device tables. The loop bench "
+        "measures them at 1 mHz, far below every pole, as V_AMP over SENSE, V_NL over V_AMP, V_LP over "
+        "V_NL and the output current over V_LP.",
+        tuple(
+            Figure(name, name, BENCH, unit, 3, RATIO, measured_label=f"loop.{name}", bench="loop")
+            for name, unit in (("a_amp", ""), ("nl_gain", ""), ("lp_gain", ""), ("g0_us", "uS"))
+        ),
+    ),
+    Group(
         "Loop",
         "Loop gain, measured over predicted",
-        "Kaolin predicts the phase margin and the unity-gain frequency from the realised A_AMP, g0, "
-        "I_LP and C2 at each corner, the specification's follower gains and the shaper's three poles. "
-        "The loop bench breaks the loop at FB.",
+        "Kaolin predicts the phase margin and the unity-gain frequency from the realised stage gains, "
+        "I_LP, K and C2 at each corner and the shaper's three poles. The loop bench breaks the loop at FB.",
         (
             Figure("pm_deg", "pm_deg", BENCH, "deg", 1, RATIO, measured_label="loop.pm_deg", bench="loop"),
             Figure("ugf_khz", "ugf_khz", BENCH, "kHz", 2, RATIO, measured_label="loop.ugf_khz", bench="loop"),
@@ -172,7 +182,8 @@ GROUPS = (
     Group(
         "Leakage gain",
         "Leakage gain, measured over predicted",
-        "The closed-loop leakage gain is 1/(A_AMP g0) times the follower gains. "
+        "The closed-loop leakage gain is 1/(A_AMP g0) over the product of the two follower gains, "
+        "each realised at the corner. "
         "The leak bench measures the shift of SENSE from 0 to 5 nA of leakage.",
         (Figure("gain_uv_per_na", "gain_uv_per_na", BENCH, "uV/nA", 2, RATIO,
                 measured_label="leak.gain_uv_per_na", bench="leak"),),

@@ -180,7 +180,7 @@ def test_loop_figures_hand_calculation(sizing, spec):
     # Put the realised values at tt into 1/(A g0 a_NL a_LP) and A g0 H(0) a_NL a_LP I_LP/(n_p V_T C2 2 pi)
     tt = sizing.predicted["tt"]
     corner = next(corner for corner in spec.corners if corner.name == "tt")
-    followers = spec.nl_gain * spec.lp_gain
+    followers = tt["nl_gain"] * tt["lp_gain"]
     loop_conductance = tt["a_amp"] * tt["g0_us"] * 1e-6 * followers
     print(f"A_AMP {tt['a_amp']:.4g}, g0 {tt['g0_us']:.4g} uS, followers {followers:.4g}")
     assert tt["gain_uv_per_na"] == pytest.approx(1 / loop_conductance * 1e-9 / 1e-6, rel=1e-9)

@@ -229,10 +229,14 @@ def test_pulse_log_without_slew_is_refused(case, capsys):
     refused(case, capsys, "lack nl_slew_v_per_us")
 
 
+# Stage gains as the loop bench prints them
+STAGES = "a_amp = 9.0e+01\nnl_gain = 7.8e-01\nlp_gain = 9.8e-01\ng0_us = 1.8e+00\n"
+
+
 def test_loop_leak_and_pulse_benches_are_compared_where_they_ran(case, capsys):
     spec = case["report"].parent / "spec"
     for bench, log, post in [
-        ("loop", "", "pm_deg = 7.2000000000e+01\nugf_khz = 1.2500000000e+01\ngain_db = 4.9e+01\n"),
+        ("loop", STAGES, "pm_deg = 7.2000000000e+01\nugf_khz = 1.2500000000e+01\ngain_db = 4.9e+01\n"),
         ("leak", "gain_mv_per_na = 8.8000000000e-03\ngain_uv_per_na = 8.8000000000e+00\n", None),
         ("pulse", "", "vfp_mv = 3.0e+00\nvfp_large_mv = 2.0e+00\nrecovery_us = 2.6e+01\nnl_slew_v_per_us = 1.0e-01\n"),
     ]:
@@ -271,7 +275,7 @@ def test_bench_not_built_yet_says_so(case, capsys):
 
 
 @pytest.mark.parametrize("bench, text, missing", [
-    ("loop", "pm_deg = 72.0\n", "ugf_khz"),
+    ("loop", STAGES + "pm_deg = 72.0\n", "ugf_khz"),
     ("leak", "gain_mv_per_na = 0.0088\n", "gain_uv_per_na"),
 ])
 def test_bench_log_lacking_a_figure_is_refused(case, capsys, bench, text, missing):
