@@ -30,6 +30,10 @@ Idrive 0 IN2 dc 0 ac 1
 
 .control
 set num_threads=1
+
+* Turn off ngspice's transient fallback, so that an operating point that
+* Newton, gmin and source stepping all miss is an error, not a false point.
+optran 1 1 1 0 0 0
 op
 let sense_op_v = v(SENSE)
 let sense2_op_v = v(SENSE2)

@@ -19,6 +19,12 @@ Vfe fe 0 0
 
 .control
 set num_threads=1
+
+* Turn off ngspice's transient fallback, so that an operating point that
+* Newton, gmin and source stepping all miss is an error, not a false point.
+optran 1 1 1 0 0 0
+
+* solve the loop
 op
 
 * supply, offset and levels

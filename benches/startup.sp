@@ -14,6 +14,10 @@ Xdut VDD 0 SENSE REF FB IBIAS blh
 .control
 set num_threads=1
 
+* Turn off ngspice's transient fallback, so that an operating point that
+* Newton, gmin and source stepping all miss is an error, not a false point.
+optran 1 1 1 0 0 0
+
 * take the settled baseline from the operating point
 op
 let sense_op_v = v(SENSE)

@@ -247,6 +247,14 @@ def test_levels_match_the_op_bench(sizing, measured, name):
     assert predicted == pytest.approx(measured[name], abs=0.015)
 
 
+@pytest.mark.parametrize("name, tolerance", [("a_amp", 0.06), ("nl_gain", 0.03), ("lp_gain", 0.01), ("g0_us", 0.06)])
+def test_stage_gains_match_the_loop_bench(sizing, measured, name, tolerance):
+    # The loop bench's stage gains at 1 mHz on the generated netlist are the second simulation
+    predicted = sizing.predicted["tt"][name]
+    print(f"{name}: predicted {predicted:.4g}, loop bench {measured[name]:.4g}")
+    assert predicted == pytest.approx(measured[name], rel=tolerance)
+
+
 def test_supply_current_matches_the_op_bench(sizing, measured):
     assert sizing.predicted["tt"]["idd_ua"] == pytest.approx(measured["idd_ua"], rel=0.03)
     assert sizing.predicted["tt"]["i_lp_pa"] == pytest.approx(measured["i_lp_pa"], rel=0.10)

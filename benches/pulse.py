@@ -1,0 +1,183 @@
+"""Pulse response figures"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from figures import FigureError, number, read_output  # noqa: E402
+
+BAND_V = 0.5e-3
+SETTLED_TAIL_S = 100e-6
+SLEW_FROM = 0.25
+SLEW_TO = 0.75
+LEAST_FALL_V = 20e-3
+SINGLE_FILE = "pulse_single.txt"
+LARGE_FILE = "pulse_large.txt"
+COLUMNS = 5
+
+
+class Wave:
+    """Time, SENSE, V_NL, V_LP and E of one transient."""
+
+    def __init__(self, name, times, sense, v_nl, v_lp, e):
+        self.name = name
+        self.times = times
+        self.sense = sense
+        self.v_nl = v_nl
+        self.v_lp = v_lp
+        self.e = e
+
+
+def read_wave(path):
+    """Return the columns of a wrdata file as a Wave."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"no waveform at {path}")
+
+    rows = []
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words or (line_number == 1 and number(words[0]) is None):
+            continue
+        if len(words) != COLUMNS or any(number(word) is None for word in words):
+            raise FigureError(f"{path.name} line {line_number} is not {COLUMNS} numbers: {line.strip()!r}")
+        rows.append([number(word) for word in words])
+
+    if len(rows) < 2:
+        raise FigureError(f"{path.name} holds fewer than two samples")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise FigureError(f"{path.name} has time going backwards")
+    columns = list(zip(*rows))
+    return Wave(path.name, times, *[list(column) for column in columns[1:]])
+
+
+def last_before(wave, start):
+    """Return the index of the last sample at or before start."""
+    index = None
+    for position, time in enumerate(wave.times):
+        if time > start:
+            break
+        index = position
+    if index is None or index == len(wave.times) - 1:
+        raise FigureError(f"{wave.name} has no samples on both sides of the pulse start at {start * 1e6:.6g} us")
+    return index
+
+
+def response(wave, start, band=BAND_V, tail=SETTLED_TAIL_S):
+    """Return the baseline, peak, undershoot and recovery of one pulse, in volts and seconds.
+
+    The baseline is SENSE at the last sample before the pulse. The undershoot
+    is the baseline minus the lowest SENSE after the peak. The recovery is the
+    time from the peak until SENSE stays within band of the baseline, and it
+    must end at least tail before the end of the waveform, so that the lowest
+    point has been passed and the loop has settled.
+    """
+    first = last_before(wave, start)
+    baseline = wave.sense[first]
+    after = range(first + 1, len(wave.times))
+
+    peak_index = max(after, key=lambda index: wave.sense[index])
+    lowest = min(wave.sense[peak_index:])
+
+    last_outside = None
+    for index in range(peak_index, len(wave.times)):
+        if abs(wave.sense[index] - baseline) > band:
+            last_outside = index
+    if last_outside is None:
+        last_outside = peak_index - 1
+    if last_outside == len(wave.times) - 1:
+        raise FigureError(
+            f"{wave.name}: SENSE is {(wave.sense[-1] - baseline) * 1e3:.4g} mV off its baseline at the end "
+            f"of the window, so the pulse never recovers within it"
+        )
+    recovered = wave.times[last_outside + 1]
+    settled_for = wave.times[-1] - recovered
+    if settled_for < tail:
+        raise FigureError(
+            f"{wave.name}: SENSE is back within {band * 1e3:.3g} mV only {settled_for * 1e6:.4g} us before the end "
+            f"of the window, less than the {tail * 1e6:.4g} us needed to call it settled"
+        )
+
+    return {
+        "baseline": baseline,
+        "peak": wave.sense[peak_index] - baseline,
+        "peak_time": wave.times[peak_index],
+        "undershoot": baseline - lowest,
+        "recovery": recovered - wave.times[peak_index],
+    }
+
+
+def crossing(times, values, level, first, last):
+    """Return the time at which values last fall through level between two indices, interpolated."""
+    for index in range(last - 1, first - 1, -1):
+        high, low = values[index], values[index + 1]
+        if high >= level > low:
+            fraction = (high - level) / (high - low)
+            return times[index] + fraction * (times[index + 1] - times[index])
+    raise FigureError(f"V_NL never falls through {level:.6g} V")
+
+
+def nl_slew(wave, start):
+    """Return the mean fall rate of V_NL in V/s over the middle of its fall after start.
+
+    The fall runs from V_NL's level before the pulse to its lowest point. The
+    rate is taken between SLEW_FROM and SLEW_TO of that drop, on the last fall
+    into the lowest point, where the NL follower is cut off and C1 discharges
+    at I_NL alone.
+    """
+    first = last_before(wave, start)
+    rest = wave.v_nl[first]
+    lowest_index = min(range(first + 1, len(wave.times)), key=lambda index: wave.v_nl[index])
+    drop = rest - wave.v_nl[lowest_index]
+    if drop < LEAST_FALL_V:
+        raise FigureError(
+            f"{wave.name}: V_NL falls by {drop * 1e3:.4g} mV, less than {LEAST_FALL_V * 1e3:.3g} mV, so it never slews"
+        )
+
+    upper = rest - SLEW_FROM * drop
+    lower = rest - SLEW_TO * drop
+    upper_time = crossing(wave.times, wave.v_nl, upper, first, lowest_index)
+    lower_time = crossing(wave.times, wave.v_nl, lower, first, lowest_index)
+    return (upper - lower) / (lower_time - upper_time)
+
+
+def pulse_figures(folder):
+    """Return the pulse figures of one run folder."""
+    folder = Path(folder)
+    start = read_output(folder / "run.log", required=["pulse_start_us"])["pulse_start_us"] * 1e-6
+    single = read_wave(folder / SINGLE_FILE)
+    large = read_wave(folder / LARGE_FILE)
+
+    # Measure both pulses
+    small = response(single, start)
+    big = response(large, start)
+    return {
+        "vfp_mv": small["undershoot"] * 1e3,
+        "vfp_large_mv": big["undershoot"] * 1e3,
+        "recovery_us": small["recovery"] * 1e6,
+        "peak_mv": small["peak"] * 1e3,
+        "peak_large_mv": big["peak"] * 1e3,
+        "nl_slew_v_per_us": nl_slew(large, start) * 1e-6,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("pulse.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = pulse_figures(folder)
+    except FigureError as error:
+        print(f"pulse.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
