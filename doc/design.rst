@@ -401,6 +401,65 @@ N_R, so the limit ratio rises to 2.12 rather than falling. The plan's budget
 for LP-node leakage (10 % of I_LP) is not yet a row, and this figure stands on
 the pending list.
 
+A true DC point
+~~~~~~~~~~~~~~~
+
+Every bench starts its transient or AC analysis from the operating point that
+ngspice solves. That point must be the circuit's own DC state, or a pulse
+bench would measure a drift of the baseline as part of its undershoot. The
+dcpoint bench, ``benches/dcpoint.sp``, solves the operating point, runs 400 us
+of transient from it with no stimulus, and hands both to
+``benches/dcpoint.py``. The script prints ``sense_drift_mv``, the change of
+SENSE over those 400 us, and ``node_drift_mv``, the largest change of any other
+node, device nodes included. The project rows dc_point_sense (at most 0.1 mV)
+and dc_point_nodes (at most 1 mV) hold them at every corner.
+
+With ngspice's default gmin of 1e-12 S the operating point and the transient
+disagree. At ff_hot SENSE moved by 0.170 mV, V_AMP by 16 mV and the boost node
+``xstart.boost_lp`` by 1.79 V over the 400 us, and the boost node was still
+falling at the end. The operating point itself is close to the true DC state,
+but in the transient gmin draws about 0.6 pA from V_LP, which carries only
+about 20 pA, and it pulls the floating source nodes of the two boost devices,
+whose switches are off. Set gmin to 1e-15 S for every bench, in the
+``[spice]`` table of ``signoff/blh.toml``, and the two agree. The operating
+point moves by less than 0.02 mV on every node.
+
+.. list-table:: Drift over 400 us from the operating point
+   :header-rows: 1
+
+   * - Corner
+     - sense_drift_mv, gmin 1e-12 S
+     - node_drift_mv, gmin 1e-12 S
+     - sense_drift_mv, gmin 1e-15 S
+     - node_drift_mv, gmin 1e-15 S
+   * - tt
+     - not run
+     - not run
+     - 4.2e-7
+     - 2.7e-5
+   * - ss_cold
+     - not run
+     - not run
+     - 4.2e-8
+     - 3.4e-5
+   * - ff_hot
+     - 0.170
+     - 1793
+     - 9.1e-8
+     - 0.0115
+   * - cold_bcs
+     - not run
+     - not run
+     - 1.2e-7
+     - 3.1e-5
+
+The values come from ``signoff sim signoff/blh.toml dcpoint --corner C
+--schematic``, and the gmin 1e-12 S column from the same command on a copy of
+the configuration with the ``options`` line emptied. At ff_hot the largest
+drift with gmin of 1e-15 S is 0.0115 mV on ``xstart.boost_lp``. A stand-alone
+ngspice run of a copy of the ff_hot op deck, with the transient's last point
+set against the operating point node by node, gave the same 0.0116 mV there.
+
 Start-up
 --------
 
@@ -443,6 +502,362 @@ comes within 2 mV at 0.34 ms. The supply current peaks at 1.4 us, while VDD is
 still near 0.45 V and the bench already holds FB at 1.2 V. The cause of that
 peak within the block was not traced further. The hand-sized block peaked at
 1.98 uA at tt.
+
+Leakage gain
+------------
+
+The leak bench, ``benches/leak.sp``, closes the loop as the op bench does and
+draws a DC current out of the shaper input, as detector leakage does. It
+solves the operating point with no leakage and again with 5 nA, and prints the
+change of SENSE per nA as ``gain_mv_per_na`` and ``gain_uv_per_na``. The row
+leak_gain judges the first (at most 5 mV/nA) and leak_gain_loop the second (at
+most 20 uV/nA). The bench lists ``gain_mv_per_na`` under ``as_printed``, since
+sign-off otherwise takes a figure about 600 times under its limit for a missing
+unit prefix.
+
+A 5 nA step moves SENSE by only about 43 uV, so the bench sets its own
+tolerances in its control section, reltol of 1e-7, vntol of 100 nV and abstol
+of 100 fA, with the Newton iteration limits raised to 2000. Tightened tenfold
+in copies of the run decks, the figure moved by at most 2.8 ppm at any corner.
+A hundredfold tightening did not converge at tt.
+
+These values come from ``signoff run signoff/blh.toml`` at schematic level, in
+the run of ``.ci/run`` on a clean clone at commit 81310e8.
+
+.. list-table:: Leakage gain
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - cold_bcs
+     - Limit
+   * - gain_uv_per_na (uV/nA)
+     - 8.61
+     - 8.86
+     - 8.64
+     - 8.86
+     - at most 20
+   * - Kaolin's prediction (uV/nA)
+     - 8.62
+     - 8.54
+     - 8.61
+     - 8.54
+     -
+
+The closed-loop leakage gain is 1/(A_AMP g0) over the gains of the NL follower
+and of M1. At tt the sizes file gives A_AMP of 83.47 and g0 of 1.835 uS, so
+1/(A_AMP g0) is 6.53 uV/nA. The follower gains in the circuit are 0.787 and
+0.984, from the loop bench's stage gains at 1 mHz, and the hand value is
+therefore 8.43 uV/nA, 2.2 % under the bench. The circuit's A_AMP of 86.5 and g0
+of 1.75 uS, 3.6 % above and 4.8 % under the sizes file's, account for the rest.
+
+The engine's design point, from ``python -m kaolin predict
+build/design/blh.point.json``, gives 13.3 uV/nA at tt, 54 % above the bench.
+It carries the point's A_AMP of 68.8 rather than the realised 83.5, and the
+specification's follower gains of 0.85 and 0.7, whose product 0.595 lies well
+under the circuit's 0.774. M1 sits in its own well tied to its source, so it
+has no body effect and follows with a gain of 0.98. Kaolin's sizes file now
+takes both follower gains from the device tables at the operating point, which
+puts its prediction within 4 % of the bench at every corner. The design point
+still uses the specification's values, and this stands on the pending list as
+kaolin:engine:followers.
+
+The fault leak_open_loop, ``tests/faults/leak_open_loop.patch``, holds the
+BLH's FB at 1.2 V with a bench source of its own, so the shaper input carries
+the leakage alone. SENSE then moves by the shaper's H(0), 3162 uV/nA at every
+corner. leak_gain still passes at 3.16 mV/nA, which is why leak_gain_loop
+exists, and leak_gain_loop fails, so sign-off counts the fault as caught.
+
+Loop gain
+---------
+
+The loop bench, ``benches/loop.sp``, breaks the loop at FB with a probe of two
+sources that are zero at DC, so the loop keeps its operating point. FB is a
+current output of high impedance, and the shaper holds its input at 1.2 V with
+an ideal source, so a voltage injection alone reads nothing there. The bench
+uses Tian's method. One AC run drives the series source Vprobe, a second drives
+the current source Iprobe into FB, and the loop gain T follows from the shaper
+input's voltage v_in in the first run and the current i_in into the shaper in
+the second, as 1 + T = 1/(i_in - v_in). T is positive at low frequency. On a
+deck of one transconductor with 1 MOhm on each side of the break, the formula
+gave the hand return ratio of 50, where current injection alone gave 101.
+
+Both runs sweep from 1 mHz to 100 MHz at 200 points per decade. The script
+``benches/loopgain.py`` prints these figures.
+
+.. list-table:: Loop bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - pm_deg
+     - 180 deg plus the phase of T where its magnitude crosses 1, the phase
+       unwrapped from the lowest frequency
+   * - ugf_khz
+     - the frequency of that crossing
+   * - gain_db
+     - the magnitude of T at 1 mHz, far below the dominant pole
+   * - pm_check_deg, ugf_check_khz, gain_check_db
+     - the same figures from the check loop below
+
+The script interpolates the gain in dB and the phase linearly in log frequency
+between the points on either side of a crossing. Where the gain crosses unity
+more than once, the crossing with the least margin gives both figures. The
+script fails, and the row is not measured, when the gain is not above unity at
+the lowest frequency or not below it at the highest, when the loop is not
+negative feedback at the lowest frequency, when the phase moves by more than 45
+deg between two points before the last crossing, or when the file is missing or
+garbled. A rerun of the tt deck at 2000 points per decade moved pm_deg by
+0.0002 deg. The deck also prints the stage gains at 1 mHz, as ``a_amp``,
+``nl_gain``, ``lp_gain`` and ``g0_us``.
+
+The same deck holds a second copy of the loop, broken in another way. A 1 TH
+inductor carries the DC current from FB to the shaper input, and 1 F grounds
+FB for AC, so a zero-volt source in FB reads the BLH's return current while an
+AC current drives the shaper input. Its figures equal the probe's to the five
+digits printed at every corner. Both methods rest on the shaper's ideal input,
+so they would fail together if that input were not ideal.
+
+From the run at commit 81310e8, with Kaolin's predictions from the sizes file:
+
+.. list-table:: Loop gain
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - cold_bcs
+     - Limit
+   * - pm_deg (deg)
+     - 79.2
+     - 79.0
+     - 77.2
+     - 77.0
+     - at least 60
+   * - Kaolin's pm_deg (deg)
+     - 75.6
+     - 76.2
+     - 71.8
+     - 74.1
+     -
+   * - ugf_khz (kHz)
+     - 14.38
+     - 16.58
+     - 15.48
+     - 20.15
+     -
+   * - Kaolin's ugf_khz (kHz)
+     - 14.36
+     - 17.08
+     - 15.28
+     - 20.85
+     -
+   * - gain_db (dB)
+     - 51.4
+     - 51.1
+     - 51.3
+     - 51.1
+     -
+
+The margin is least at cold_bcs, where C2 is smallest and the unity-gain
+frequency highest. The plan expected omega_u to double at -40 C, but it rises
+by 1.15 times at ss_cold and 1.40 times at cold_bcs, because the realised
+A_AMP falls in the cold.
+
+By hand at tt, the loop gain is A_AMP g0 H(0) times the follower gains, 375
+(51.5 dB) with the sizes file's A_AMP and g0 and the measured follower gains,
+and omega_LP is I_LP/(n V_T C2), 246 rad/s with I_LP of 19.13 pA and C2 of
+1.974 pF. Their product gives a unity-gain frequency of 14.70 kHz, 2.2 % above
+the bench, and the bench's A_AMP g0 is 1.4 % lower than the sizes file's.
+
+Kaolin's phase margin lies 2.6 to 5.4 deg under the bench. Copies of each
+corner's deck that write out each stage's ratio show why. At tt the stages lag
+2.6 deg in the shaper, 8.3 deg in the amplifier, 1.9 deg in the NL stage and
+88.0 deg in the LP stage, where the model takes 2.6, 8.8, 3.4 and 90 deg. The
+model places the NL pole at K/(n V_T), near 250 kHz, while the circuit's lies
+near 430 kHz, and the LP stage lags about 2 deg less than 90 deg. The
+prediction is therefore on the safe side. The design point itself, from
+``python -m kaolin predict``, gives 81.7, 80.2, 82.5 and 78.6 deg, with a
+unity-gain frequency 23 to 53 % low, for the reasons given under Leakage gain.
+
+Pulse response
+--------------
+
+The pulse bench, ``benches/pulse.sp``, starts each transient from the
+operating point without ``uic``. At 20 us it draws a charge Q out of the
+shaper input as (Q/tau_SH)e^(-t/tau_SH). The first transient uses 4.7 fC,
+which gives a 20 mV peak at SENSE, and the second 235.7 fC, which gives 1 V,
+both from the shaper's peak of 0.224 Q H(0)/tau_SH. The bench writes SENSE,
+V_NL, V_LP and E, and ``benches/pulse.py`` prints these figures. The baseline
+is SENSE at the last sample before the pulse.
+
+.. list-table:: Pulse bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - vfp_mv
+     - the baseline minus the lowest SENSE after the 20 mV pulse's peak
+   * - vfp_large_mv
+     - the same after the 1 V pulse
+   * - recovery_us
+     - the time from the 20 mV peak until SENSE stays within 0.5 mV of the
+       baseline
+   * - peak_mv
+     - the 20 mV pulse's peak above the baseline
+   * - nl_slew_v_per_us
+     - the mean fall rate of V_NL during the 1 V pulse, between 25 % and 75 %
+       of its drop to its lowest point
+
+In the middle of that fall the NL follower is cut off, so C1 discharges at
+I_NL alone and the rate is K = I_NL/C1. Each window runs 500 us past the pulse.
+The undershoot reaches its minimum 3.3 to 4.7 us after the pulse, and the
+recovery's tail decays with a time constant of 6.0 to 8.9 us over the
+corners. The script fails, and prints nothing, when SENSE is still outside
+the 0.5 mV band at the end of the window or has been inside it for less than
+100 us, 11 of the slowest tail time constants.
+
+From the run at commit 81310e8, at schematic level, with Kaolin's predictions
+from the sizes file:
+
+.. list-table:: Pulse response
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - cold_bcs
+     - Limit
+   * - vfp_mv (mV)
+     - 0.62
+     - 0.53
+     - 0.75
+     - 0.64
+     - at most 5
+   * - Kaolin's vfp_mv (mV)
+     - 1.19
+     - 1.61
+     - 1.23
+     - 3.15
+     -
+   * - vfp_large_mv (mV)
+     - 0.71
+     - 0.60
+     - 0.90
+     - 0.74
+     - at most 5
+   * - Kaolin's vfp_large_mv (mV)
+     - 3.95
+     - 3.44
+     - 4.54
+     - 4.20
+     -
+   * - recovery_us (us)
+     - 9.0
+     - 4.2
+     - 12.8
+     - 7.9
+     - at most 50 (stretch)
+   * - peak_mv (mV)
+     - 19.99
+     - 19.99
+     - 19.99
+     - 19.99
+     - 19.56 to 20.36
+   * - nl_slew_v_per_us (V/us)
+     - 0.079
+     - 0.065
+     - 0.093
+     - 0.079
+     - at most 0.176
+   * - Kaolin's K (V/us)
+     - 0.084
+     - 0.072
+     - 0.100
+     - 0.087
+     -
+
+The time step is held at 20 ns over the whole transient, since ngspice has no
+largest step for one interval. At tt, halving it moves the peak from 19.991 to
+19.970 mV, by 0.11 %, and vfp_mv by 0.08 %. Tightening reltol from 1e-3 to
+1e-4 or 1e-7 moves the peak by under 0.15 %. The shaper alone, with the same
+charge and step, peaks at 19.963 mV, and the hand value is 19.939 mV, so the
+bench's peak agrees with both within 0.3 %. The project row pulse_peak holds
+the peak within 2 % of the shaper alone at every corner. The signal source is
+behavioural and sets no breakpoint, so the bench puts one at the start of the
+pulse with a dummy source. Without it a step straddles the start, and the peak
+reads 1.5 % high at a 5 ns step. These accuracy runs are stand-alone ngspice
+runs of copies of the tt deck.
+
+At tt the op point gives 9.49 nA in the NL sink and C1 is 0.1176 pF, so
+I_NL/C1 is 0.0807 V/us, against 0.0786 V/us measured. The 2.7 % is the rest of
+the V_NL node, M1's gate and the follower's and the sink's junctions, about
+3 fF.
+
+Node E of the extracted LP stage, ``signoff extract signoff/blh.toml
+lpstage``, carries 0.909 fF of wiring. The devices add 0.486 fF, read from the
+kit's PSP model at the operating point as the drain junction and gate-drain
+overlap capacitances of M1 and M0A, so C_E is 1.394 fF. With it, (19) gives
+1.144 mV at tt with the point's g0, C2 and shift. The schematic bench
+measures 0.619 mV, a factor of 1.85 under (19). The gap is the wiring, which the
+schematic does not have. With the extracted LP stage in place of the schematic
+one, in a copy of the tt deck whose ``cells.spice`` takes the ``lpstage``
+subcircuit from ``build/extracted/lpstage.spice``, the bench measures 1.199 mV for the 20 mV pulse
+and 1.367 mV for the 1 V pulse, 1.05 and 1.19 times (19), and at ff_hot 1.448
+and 1.735 mV. The engine's lambda of 2 is therefore on the safe side, and
+Kaolin's predictions, which take the specification's C_E budget of 2.4 fF and
+lambda of 2, lie 1.6 to 5.7 times above the schematic bench. The undershoot
+rows stay on the pending list until the whole block is laid out, since the
+extracted figure is about twice the schematic one.
+
+The bias line PB feeds both the amplifier's tail and the output source, so a
+large swing of SENSE could move FB's current through it. A copy of the tt and
+ff_hot decks in which the output source has its own diode and its own copy of
+IBIAS moved vfp_mv from 0.619 to 0.621 mV and vfp_large_mv from 0.707 to
+0.709 mV at tt, and by under 0.4 % at ff_hot. During the rise of the 1 V pulse
+PB moves by 0.1 mV and FB's current dips by 0.2 nA, which lifts SENSE rather
+than lowering it. During the undershoot FB's current rises by g0 times the drop
+of V_LP, with or without the separate bias, and V_LP drops by the charge that
+fills node E, as (19) assumes. The path is negligible, and the circuit keeps
+its shared bias.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` with a ``[[fault]]`` entry in
+``signoff/blh.toml``. Sign-off applies the patch to a copy of the project, runs
+the fault's build step there, and runs the named row alone. The fault is caught
+when that row fails.
+
+.. list-table:: Faults
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Row that fails
+     - Figure in the run at commit 81310e8
+   * - leak_open_loop
+     - holds FB of the BLH at 1.2 V in the leak bench, apart from the shaper
+     - leak_gain_loop
+     - 3162 uV/nA at every corner
+   * - m0_shorted
+     - moves M1's drain from E to V_S in the netlist template, so M0 carries
+       nothing and no longer bounds the discharge of C2
+     - vfp_large
+     - 10.5 to 19.2 mV, worst at cold_bcs
+   * - inl_tenfold
+     - widens the NL sink tenfold in ``cells/blh.sizes.json`` and leaves C1
+     - nl_slew
+     - 0.77 to 0.94 V/us, worst at cold_bcs
+
+The two circuit faults rebuild ``cells/blh.spice`` from the patched template or
+sizes with ``python -m kaolin.netlist``. The layout script of the LP stage is
+not patched by m0_shorted yet, since no bench simulates the extracted block
+until the whole BLH is laid out, and this stands on the pending list.
 
 Mismatch
 --------
@@ -946,19 +1361,23 @@ engine's own loop model of Fig. 2 gives 0.92 for a 20 mV pulse at the Table I
 values, because its discharge current peaks at 387 I_LP rather than at the
 641 I_LP that (11) gives at the t_dis of (16). The test that asks for lambda
 between 1 and 3 stays in ``tests/test_equations.py`` as a listed miss, and
-the engine sizes with lambda = 2 from the specification. The pulse bench, when
-it is built, will measure the real factor.
+the engine sizes with lambda = 2 from the specification. The pulse bench with
+the extracted LP stage in place measures 1.05 times (19) for the 20 mV pulse
+and 1.19 times for the 1 V pulse at tt, as Pulse response says, so lambda = 2
+is on the safe side.
 
 What was not run
 ----------------
 
 The rows above are met at schematic level only. The whole BLH has no layout
 yet, so no row is met after extraction. Only the LP stage is laid out, and it
-is checked by DRC, LVS and extraction alone. The extracted LP stage has not
-been simulated. The leak, loop, pulse, pair, noise and rate benches are not
-built, so the leakage gain, phase margin, undershoot and slew-rate rows are not
-measured, and the engine's predictions of them stand unchecked for the
-generated block. The crossing study has not been run beyond the cold_bcs
-corner. The device tables were compared with a direct operating point at one
-grid point and one point between grid points only. Each of these stands in
-``signoff/pending``.
+is checked by DRC, LVS and extraction. The extracted LP stage was simulated
+only in copies of the tt and ff_hot pulse decks, outside sign-off. The pair,
+noise and rate benches are not built, so the stretch rows vfp_pair, ic_spread
+and rate_shift are not measured. The loop, leak and pulse benches run only at
+the four corners of the configuration, with no mismatch samples, and the
+crossing study has not been run beyond the cold_bcs corner. The accuracy and
+hand-comparison runs of the three benches were made at tt, and at ff_hot where
+the text says so. The device tables were compared with a direct operating
+point at one grid point and one point between grid points only. Each of these
+stands in ``signoff/pending``.

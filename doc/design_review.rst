@@ -38,9 +38,9 @@ First review
      - high
      - The locked row leak_gain_loop bounds it at 20 uV/nA. The leak bench
        runs with reltol 1e-7 or tighter.
-     - leak bench, and an open-loop copy of it that must fail
-       leak_gain_loop
-     - no
+     - leak bench at every corner, and the fault leak_open_loop, an
+       open-loop copy of it that must fail leak_gain_loop
+     - yes
    * - 3
      - F of 10 gives 47 deg of phase margin at ss_cold and 41 deg cold with
        bcs.
@@ -48,8 +48,9 @@ First review
      - The total lag at the worst corner is held under 25 deg, with the
        amplifier pole at 10 omega_u or more. Cold with bcs is kept as the
        corner cold_bcs.
-     - loop bench at ss_cold and cold_bcs
-     - no
+     - loop bench at every corner, cold_bcs included, against Kaolin's
+       predicted margin in the prediction report
+     - yes
    * - 4
      - M0 mirrored from IBIAS gives a limit ratio of 0.48 at ss_cold, so M2
        leaves saturation and the baseline moves.
@@ -68,7 +69,7 @@ First review
        sub-threshold step. C_E is budgeted at 2 fF.
      - op bench, project row lp_shift; pulse bench on the extracted netlist
        at ff_hot; node E's extracted capacitance in the report
-     - op bench yes, the rest no
+     - op bench yes, pulse bench at schematic level only, the rest no
    * - 6
      - A CR-RC^3 network blocks DC, so the leak bench reads zero.
      - medium
@@ -108,13 +109,13 @@ First review
      - The fault patches the NL bias ratio in cells/blh.sizes.json with C1
        unchanged. V_NL, V_LP and E are labelled in the top cell.
      - project row nl_slew on the clean and the patched copy
-     - no
+     - yes
    * - 11
      - The fault m0_shorted can hide behind the 20 mV single pulse.
      - medium
      - The locked row vfp_large (1 V pulse) catches it.
      - m0_shorted must fail vfp_large
-     - no
+     - yes, with the netlist template patched
 
 Second review
 -------------
@@ -158,6 +159,6 @@ case below was checked with the shortest run that shows it.
        crossing that no pulse bench runs.
      - medium
      - The crossing is kept as the corner cold_bcs, so every row runs
-       there. The pulse bench is not built yet.
+       there, the pulse bench included.
      - pulse bench at cold_bcs on the extracted netlist
-     - corner yes, bench no
+     - corner and bench yes, at schematic level only

@@ -148,7 +148,7 @@ Kaolin turns the design point into a transistor netlist in two more steps, and `
 .venv/bin/python -m kaolin.netlist build/design/blh.sizes.json --out build/netlist/blh.spice
 ```
 
-`kaolin size` reads the characterisation tables in `data/devices` and gives every device of the block its W, L, fingers and series stack, and C1 and C2 their cap_cmim units. It then predicts the levels, currents and mismatch of the sized block at every corner of the specification, and writes them into the sizes file beside the sizes. `kaolin.netlist` renders the netlist from `kaolin/templates/blh.spice.j2`. The netlist keeps the subcircuits, ports and labelled nets of the block, and holds kit devices only.
+`kaolin size` reads the characterisation tables in `data/devices` and gives every device of the block its W, L, fingers and series stack, and C1 and C2 their cap_cmim units. It then predicts the levels, currents, stage gains and mismatch of the sized block at every corner of the specification. It puts the realised gains, currents and capacitors into the engine's loop and pulse model, which gives the phase margin, the unity-gain frequency, the leakage gain, both undershoots and the recovery, and writes all of them into the sizes file beside the sizes. `kaolin.netlist` renders the netlist from `kaolin/templates/blh.spice.j2`. The netlist keeps the subcircuits, ports and labelled nets of the block, and holds kit devices only.
 
 | Stage | Sizing rule |
 | --- | --- |
@@ -180,9 +180,37 @@ After `make signoff`, `make report` writes `doc/report.rst`, which sets each fig
 | `signoff/` | Sign-off configurations, limits and the pending list | Yes |
 | `tests/` | Python tests | Yes |
 | `tests/cases/` | Test decks and inputs written for the tests | Yes |
+| `tests/faults/` | Patches of the planted faults | Yes |
 | `tests/fixtures/` | Test inputs taken from elsewhere | Not yet |
 | `doc/` | Design notes and the review table | Yes |
 | `veriloga/` | Verilog-A models | Not yet |
+
+## Testbenches
+
+Each testbench is an ngspice deck in `benches/` that closes the loop through the behavioural shaper. Sign-off runs every bench at every corner of `signoff/blh.toml`, and a post script reads the waveforms where a bench writes them.
+
+| Bench | Deck and script | Stimulus | Figures |
+| --- | --- | --- | --- |
+| op | `op.sp` | DC, no leakage | supply current, offset, levels, headroom, M0's limit over I_LP |
+| leak | `leak.sp` | DC at 0 and 5 nA of leakage | `gain_mv_per_na`, `gain_uv_per_na` |
+| loop | `loop.sp`, `loopgain.py` | AC, loop broken at FB by Tian's probe | `pm_deg`, `ugf_khz`, `gain_db`, the stage gains |
+| pulse | `pulse.sp`, `pulse.py` | one charge for a 20 mV peak, then one for 1 V | `vfp_mv`, `vfp_large_mv`, `recovery_us`, `peak_mv`, `nl_slew_v_per_us` |
+| startup | `startup.sp`, `settle.py` | supply ramped from zero with empty capacitors | `settle_ms`, the peak supply current |
+| dcpoint | `dcpoint.sp`, `dcpoint.py` | 400 us of transient from the operating point | `sense_drift_mv`, `node_drift_mv` |
+
+Every bench starts from the operating point that ngspice solves, and the dcpoint bench shows that this point is the circuit's own DC state. For that the configuration sets gmin to 1e-15 S for every bench, and each deck turns off ngspice's transient fallback with `optran 1 1 1 0 0 0`, so an operating point that ngspice cannot solve is an error and never a false point.
+
+To run one bench while you work, use `signoff sim signoff/blh.toml BENCH --corner tt --schematic`. It prints every figure and leaves the deck and its log under `build/signoff/`.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/`, named by a `[[fault]]` entry in `signoff/blh.toml`. Sign-off applies it to a copy of the project, rebuilds what it touches there, and expects the named row to fail. The first lines of each patch say that it is a deliberate test bug.
+
+| Fault | What the patch does | Row that must fail |
+| --- | --- | --- |
+| `leak_open_loop` | holds the BLH's FB apart from the shaper input in the leak bench | `leak_gain_loop` |
+| `m0_shorted` | takes the limiter M0 out of the discharge path in the netlist template | `vfp_large` |
+| `inl_tenfold` | widens the NL sink tenfold in `cells/blh.sizes.json`, with C1 unchanged | `nl_slew` |
 
 ## Bench figures
 
