@@ -10,14 +10,20 @@ from figures import FigureError, number  # noqa: E402
 
 OP_FILE = "dcpoint_op.raw"
 TRAN_FILE = "dcpoint_tran.raw"
+OP_PLOT = "Operating Point"
+TRAN_PLOT = "Transient Analysis"
 SENSE = "v(sense)"
 
-# Nodes that the bench itself holds, so they cannot drift
-HELD = ("v(vdd)", "v(ref)", "v(ibias)")
+# Length of the deck's transient, which must run to its end
+SETTLE_S = 400e-6
+END_TOLERANCE_S = 1e-9
+
+# Nodes that the bench holds with voltage sources, so they cannot drift
+HELD = ("v(vdd)", "v(ref)")
 
 
-def read_raw(path):
-    """Return the vector names and the rows of values of an ngspice ASCII raw file."""
+def read_raw(path, plot):
+    """Return the vector names and the rows of values of an ngspice ASCII raw file of one plot."""
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"no raw file at {path}")
@@ -37,6 +43,8 @@ def read_raw(path):
         raise FigureError(f"{path.name} has no variable or point count in its header") from None
     if header.get("Flags", "real") != "real":
         raise FigureError(f"{path.name} holds {header['Flags']} values, not real ones")
+    if header.get("Plotname") != plot:
+        raise FigureError(f"{path.name} is a plot of {header.get('Plotname', 'no name')!r}, not of {plot!r}")
 
     # Read the names, one per line after Variables:
     names = []
@@ -75,8 +83,15 @@ def node_voltages(names, row):
 def drift_figures(folder):
     """Return the drift of SENSE and of the worst other node, in mV, with that node's name."""
     folder = Path(folder)
-    op_names, op_rows = read_raw(folder / OP_FILE)
-    tran_names, tran_rows = read_raw(folder / TRAN_FILE)
+    op_names, op_rows = read_raw(folder / OP_FILE, OP_PLOT)
+    tran_names, tran_rows = read_raw(folder / TRAN_FILE, TRAN_PLOT)
+
+    # Check that the transient ran to its end
+    if "time" not in tran_names:
+        raise FigureError(f"{TRAN_FILE} has no time vector")
+    end_time = tran_rows[-1][tran_names.index("time")]
+    if end_time < SETTLE_S - END_TOLERANCE_S:
+        raise FigureError(f"{TRAN_FILE} ends at {end_time * 1e6:.6g} us, before the {SETTLE_S * 1e6:.6g} us of the deck")
     start = node_voltages(op_names, op_rows[0])
     end = node_voltages(tran_names, tran_rows[-1])
     if SENSE not in start or SENSE not in end:

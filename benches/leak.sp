@@ -16,8 +16,9 @@ Ileak FB 0 dc 0
 set num_threads=1
 
 * Solve to 100 nV and 100 fA, since 5 nA moves SENSE by only about 40 uV.
-* Tenfold tighter tolerances need more than the default 100 Newton
-* iterations at some corners, so the limits are raised for both.
+* These tolerances need more than the default Newton iterations at some
+* corners, so raise both limits. ngspice takes itl2 for each gmin step of
+* an operating point as well as for DC sweeps.
 option reltol=1e-7 vntol=1e-7 abstol=1e-13 itl1=2000 itl2=2000
 
 * Turn off the transient fallback, so that an operating point that Newton,
@@ -32,11 +33,18 @@ let idd_ua = -i(Vdd)*1e6
 let offset_mv = (v(SENSE) - v(REF))*1e3
 print idd_ua offset_mv
 
-* solve again with 5 nA
+* solve again with 5 nA, reading SENSE from this second plot by name
 alter Ileak dc = 5n
 op
-let gain_mv_per_na = (v(SENSE) - op1.sense_0)*1e3/5
+let gain_mv_per_na = (op2.v(SENSE) - op1.sense_0)*1e3/5
 let gain_uv_per_na = gain_mv_per_na*1e3
-print gain_mv_per_na gain_uv_per_na
+
+* Print the gain only when leakage raises SENSE. A gain of the wrong sign
+* would meet both rows' upper limits, so it leaves the figures missing.
+if gain_uv_per_na > 0
+  print gain_mv_per_na gain_uv_per_na
+else
+  echo "leak: SENSE does not rise with leakage, so no gain is printed"
+end
 .endc
 .end

@@ -13,6 +13,7 @@ SETTLED_TAIL_S = 100e-6
 SLEW_FROM = 0.25
 SLEW_TO = 0.75
 LEAST_FALL_V = 20e-3
+END_TOLERANCE_S = 1e-9
 SINGLE_FILE = "pulse_single.txt"
 LARGE_FILE = "pulse_large.txt"
 COLUMNS = 5
@@ -144,12 +145,27 @@ def nl_slew(wave, start):
     return (upper - lower) / (lower_time - upper_time)
 
 
+def check_end(wave, end):
+    """Raise FigureError unless a wave runs to the end of the deck's window."""
+    if wave.times[-1] < end - END_TOLERANCE_S:
+        raise FigureError(
+            f"{wave.name} ends at {wave.times[-1] * 1e6:.6g} us, before the window's end at {end * 1e6:.6g} us"
+        )
+
+
 def pulse_figures(folder):
     """Return the pulse figures of one run folder."""
     folder = Path(folder)
-    start = read_output(folder / "run.log", required=["pulse_start_us"])["pulse_start_us"] * 1e-6
+    deck = read_output(folder / "run.log", required=["pulse_start_us", "window_end_us", "shaper_peak_mv"])
+    start = deck["pulse_start_us"] * 1e-6
+    end = deck["window_end_us"] * 1e-6
+    shaper_peak_mv = deck["shaper_peak_mv"]
+    if shaper_peak_mv <= 0:
+        raise FigureError(f"the shaper alone peaks at {shaper_peak_mv:.6g} mV, not above its rest level")
     single = read_wave(folder / SINGLE_FILE)
     large = read_wave(folder / LARGE_FILE)
+    check_end(single, end)
+    check_end(large, end)
 
     # Measure both pulses
     small = response(single, start)
@@ -159,6 +175,7 @@ def pulse_figures(folder):
         "vfp_large_mv": big["undershoot"] * 1e3,
         "recovery_us": small["recovery"] * 1e6,
         "peak_mv": small["peak"] * 1e3,
+        "peak_ratio": small["peak"] * 1e3 / shaper_peak_mv,
         "peak_large_mv": big["peak"] * 1e3,
         "nl_slew_v_per_us": nl_slew(large, start) * 1e-6,
     }

@@ -24,8 +24,13 @@ Xdut VDD 0 SENSE REF FB IBIAS blh
 * signal charge drawn out of the shaper input
 Bsig FB 0 i = 'time > pulse_start ? charge/tau_sh*exp(-(time-pulse_start)/tau_sh) : 0'
 
-* A behavioural source sets no breakpoint, so a time step straddles the start
-* of the pulse and the peak reads up to 3 % high. This source puts one there.
+* the shaper alone, with the same charge, as the reference for the peak
+Xref REFIN SENSE_REF shaper
+Bref REFIN 0 i = 'time > pulse_start ? charge/tau_sh*exp(-(time-pulse_start)/tau_sh) : 0'
+
+* A behavioural source sets no breakpoint, so a time step can straddle the
+* start of the pulse, which read the peak 1.5 % high at a 5 ns step. This
+* source puts a breakpoint there.
 Vmark mark 0 pwl(0 0 {pulse_start} 0 {pulse_start + 1n} 1)
 
 .control
@@ -49,6 +54,10 @@ let step = 20n
 * pulse for a 20 mV peak, from the operating point
 tran $&step $&stop_time
 wrdata pulse_single.txt v(SENSE) v(xdut.v_nl) v(xdut.v_lp) v(xdut.e)
+
+* peak of the shaper alone above its rest level
+let shaper_peak_mv = (vecmax(v(SENSE_REF)) - v(SENSE_REF)[0])*1e3
+print shaper_peak_mv
 
 * pulse for a 1 V peak, from the operating point again
 alterparam charge = $&charge_large

@@ -458,7 +458,7 @@ The values come from ``signoff sim signoff/blh.toml dcpoint --corner C
 the configuration with the ``options`` line emptied. At ff_hot the largest
 drift with gmin of 1e-15 S is 0.0115 mV on ``xstart.boost_lp``. A stand-alone
 ngspice run of a copy of the ff_hot op deck, with the transient's last point
-set against the operating point node by node, gave the same 0.0116 mV there.
+set against the operating point node by node, gave 0.0116 mV there.
 
 Start-up
 --------
@@ -517,7 +517,12 @@ unit prefix.
 
 A 5 nA step moves SENSE by only about 43 uV, so the bench sets its own
 tolerances in its control section, reltol of 1e-7, vntol of 100 nV and abstol
-of 100 fA, with the Newton iteration limits raised to 2000. Tightened tenfold
+of 100 fA, with the Newton iteration limits itl1 and itl2 raised to 2000.
+ngspice takes itl2 for each gmin step of an operating point, and without it
+the operating point at ss_cold failed. It prints the
+gain only where leakage raises SENSE, so a loop of the wrong sense leaves the
+figures missing and both rows fail, rather than meeting their upper limits
+with a negative gain. Tightened tenfold
 in copies of the run decks, the figure moved by at most 2.8 ppm at any corner.
 A hundredfold tightening did not converge at tt.
 
@@ -540,10 +545,10 @@ the run of ``.ci/run`` on a clean clone at commit 81310e8.
      - 8.86
      - at most 20
    * - Kaolin's prediction (uV/nA)
-     - 8.62
-     - 8.54
      - 8.61
-     - 8.54
+     - 8.53
+     - 8.59
+     - 8.53
      -
 
 The closed-loop leakage gain is 1/(A_AMP g0) over the gains of the NL follower
@@ -577,12 +582,15 @@ The loop bench, ``benches/loop.sp``, breaks the loop at FB with a probe of two
 sources that are zero at DC, so the loop keeps its operating point. FB is a
 current output of high impedance, and the shaper holds its input at 1.2 V with
 an ideal source, so a voltage injection alone reads nothing there. The bench
-uses Tian's method. One AC run drives the series source Vprobe, a second drives
+uses the loop-gain probe of "Striving for Small-Signal Stability" (IEEE
+Circuits and Devices Magazine, 2001), known as Tian's method. One AC run drives the series source Vprobe, a second drives
 the current source Iprobe into FB, and the loop gain T follows from the shaper
 input's voltage v_in in the first run and the current i_in into the shaper in
 the second, as 1 + T = 1/(i_in - v_in). T is positive at low frequency. On a
 deck of one transconductor with 1 MOhm on each side of the break, the formula
 gave the hand return ratio of 50, where current injection alone gave 101.
+``tests/test_loopgain.py`` runs that deck, ``tests/cases/loop/probe_check.sp``,
+with the bench's own loop-gain line put into it.
 
 Both runs sweep from 1 mHz to 100 MHz at 200 points per decade. The script
 ``benches/loopgain.py`` prints these figures.
@@ -640,7 +648,7 @@ From the run at commit 81310e8, with Kaolin's predictions from the sizes file:
    * - Kaolin's pm_deg (deg)
      - 75.6
      - 76.2
-     - 71.8
+     - 71.7
      - 74.1
      -
    * - ugf_khz (kHz)
@@ -650,10 +658,10 @@ From the run at commit 81310e8, with Kaolin's predictions from the sizes file:
      - 20.15
      -
    * - Kaolin's ugf_khz (kHz)
-     - 14.36
-     - 17.08
-     - 15.28
-     - 20.85
+     - 14.40
+     - 17.11
+     - 15.32
+     - 20.90
      -
    * - gain_db (dB)
      - 51.4
@@ -663,7 +671,8 @@ From the run at commit 81310e8, with Kaolin's predictions from the sizes file:
      -
 
 The margin is least at cold_bcs, where C2 is smallest and the unity-gain
-frequency highest. The plan expected omega_u to double at -40 C, but it rises
+frequency highest. Kaolin's architecture (Budgets) expected omega_u to double
+at -40 C, but it rises
 by 1.15 times at ss_cold and 1.40 times at cold_bcs, because the realised
 A_AMP falls in the cold.
 
@@ -673,10 +682,10 @@ and omega_LP is I_LP/(n V_T C2), 246 rad/s with I_LP of 19.13 pA and C2 of
 1.974 pF. Their product gives a unity-gain frequency of 14.70 kHz, 2.2 % above
 the bench, and the bench's A_AMP g0 is 1.4 % lower than the sizes file's.
 
-Kaolin's phase margin lies 2.6 to 5.4 deg under the bench. Copies of each
+Kaolin's phase margin lies 2.7 to 5.4 deg under the bench. Copies of each
 corner's deck that write out each stage's ratio show why. At tt the stages lag
 2.6 deg in the shaper, 8.3 deg in the amplifier, 1.9 deg in the NL stage and
-88.0 deg in the LP stage, where the model takes 2.6, 8.8, 3.4 and 90 deg. The
+88.0 deg in the LP stage, where the model takes 2.6, 8.5, 3.4 and 90 deg. The
 model places the NL pole at K/(n V_T), near 250 kHz, while the circuit's lies
 near 430 kHz, and the LP stage lags about 2 deg less than 90 deg. The
 prediction is therefore on the safe side. The design point itself, from
@@ -708,6 +717,9 @@ is SENSE at the last sample before the pulse.
        baseline
    * - peak_mv
      - the 20 mV pulse's peak above the baseline
+   * - peak_ratio
+     - peak_mv over the peak of the shaper alone, with the same charge and
+       step
    * - nl_slew_v_per_us
      - the mean fall rate of V_NL during the 1 V pulse, between 25 % and 75 %
        of its drop to its lowest point
@@ -767,7 +779,13 @@ from the sizes file:
      - 19.99
      - 19.99
      - 19.99
-     - 19.56 to 20.36
+     -
+   * - peak_ratio
+     - 1.0012
+     - 1.0012
+     - 1.0012
+     - 1.0012
+     - 0.98 to 1.02
    * - nl_slew_v_per_us (V/us)
      - 0.079
      - 0.065
@@ -786,8 +804,10 @@ largest step for one interval. At tt, halving it moves the peak from 19.991 to
 19.970 mV, by 0.11 %, and vfp_mv by 0.08 %. Tightening reltol from 1e-3 to
 1e-4 or 1e-7 moves the peak by under 0.15 %. The shaper alone, with the same
 charge and step, peaks at 19.963 mV, and the hand value is 19.939 mV, so the
-bench's peak agrees with both within 0.3 %. The project row pulse_peak holds
-the peak within 2 % of the shaper alone at every corner. The signal source is
+bench's peak agrees with both within 0.3 %. The deck holds a second shaper
+with the same charge and no BLH, and prints its peak as ``shaper_peak_mv``.
+The script prints the ratio of the two peaks as ``peak_ratio``, and the
+project row pulse_peak holds it between 0.98 and 1.02 at every corner. The signal source is
 behavioural and sets no breakpoint, so the bench puts one at the start of the
 pulse with a dummy source. Without it a step straddles the start, and the peak
 reads 1.5 % high at a 5 ns step. These accuracy runs are stand-alone ngspice
@@ -803,8 +823,10 @@ lpstage``, carries 0.909 fF of wiring. The devices add 0.486 fF, read from the
 kit's PSP model at the operating point as the drain junction and gate-drain
 overlap capacitances of M1 and M0A, so C_E is 1.394 fF. With it, (19) gives
 1.144 mV at tt with the point's g0, C2 and shift. The schematic bench
-measures 0.619 mV, a factor of 1.85 under (19). The gap is the wiring, which the
-schematic does not have. With the extracted LP stage in place of the schematic
+measures 0.619 mV, a factor of 1.85 under (19). The gap is mostly the wiring,
+which the schematic does not have. With the schematic's own C_E of 0.486 fF,
+(19) gives 0.400 mV, and the schematic bench lies 1.55 times above it for the
+20 mV pulse and 1.77 times for the 1 V pulse. With the extracted LP stage in place of the schematic
 one, in a copy of the tt deck whose ``cells.spice`` takes the ``lpstage``
 subcircuit from ``build/extracted/lpstage.spice``, the bench measures 1.199 mV for the 20 mV pulse
 and 1.367 mV for the 1 V pulse, 1.05 and 1.19 times (19), and at ff_hot 1.448
@@ -853,6 +875,14 @@ when that row fails.
      - widens the NL sink tenfold in ``cells/blh.sizes.json`` and leaves C1
      - nl_slew
      - 0.77 to 0.94 V/us, worst at cold_bcs
+
+Sign-off judges only the named row, but the fault runs print every figure of
+their bench. Without the limiter the 20 mV pulse gives 3.7 to 4.9 mV at tt,
+ss_cold and ff_hot, under its 5 mV limit, and 6.1 mV at cold_bcs, so only
+the 1 V pulse catches m0_shorted at every corner, as finding 11 of the
+"Design review of the Kaolin plan" expected. inl_tenfold raises K 9.8 to 11.9
+times, and it also lifts the 1 V pulse's undershoot to 5.3 to 5.5 mV, over its
+limit.
 
 The two circuit faults rebuild ``cells/blh.spice`` from the patched template or
 sizes with ``python -m kaolin.netlist``. The layout script of the LP stage is
@@ -1375,9 +1405,10 @@ is checked by DRC, LVS and extraction. The extracted LP stage was simulated
 only in copies of the tt and ff_hot pulse decks, outside sign-off. The pair,
 noise and rate benches are not built, so the stretch rows vfp_pair, ic_spread
 and rate_shift are not measured. The loop, leak and pulse benches run only at
-the four corners of the configuration, with no mismatch samples, and the
-crossing study has not been run beyond the cold_bcs corner. The accuracy and
-hand-comparison runs of the three benches were made at tt, and at ff_hot where
-the text says so. The device tables were compared with a direct operating
-point at one grid point and one point between grid points only. Each of these
-stands in ``signoff/pending``.
+the four corners of the configuration, with no mismatch samples. The crossing
+study has not been run, and of its crossings only cold_bcs is kept as a
+corner. The accuracy and hand-comparison runs of the three benches were made
+at tt, and at ff_hot where the text says so. The device tables were compared
+with a direct operating point at one grid point and one point between grid
+points only. The layout, the missing benches, the crossing study and the
+tables' interpolation error stand in ``signoff/pending``.

@@ -50,8 +50,8 @@ SHIFT_DIODE_LENGTH = 1.0
 LOAD_DIODE_LENGTH = 1.0
 LP_BIAS_LENGTH = 1.0
 
-# Step of V_SB over which the NL follower's body effect is read, in V
-BODY_STEP = 0.05
+# Step of the NL follower's source over which its gain is read, in V
+SOURCE_STEP = 0.05
 
 # Figures of the engine's loop and pulse model, by the names that the benches print
 LOOP_FIGURES = {
@@ -568,11 +568,16 @@ def predict_levels(spec, data, sizing, corner):
     v_amp = v_nl + nl_follower.vgs
 
     # Take each follower's gain from its gm, its body effect and the drain conductances at its source.
-    # M1 sits in its own well tied to its source, so it has no body effect.
+    # The NL follower's V_GS is read with its source moved, so that the step carries the body effect
+    # and its own drain conductance together. M1 sits in its own well tied to its source, so it has
+    # no body effect.
     nl_sink = circuit.bias("nl_sink", i_nl, vds=v_nl)
-    body = [circuit.bias("nl_follower", i_nl, vds=vdd - v_nl - step, vsb=v_nl + step).vgs for step in (-BODY_STEP, BODY_STEP)]
-    body_slope = (body[1] - body[0]) / (2 * BODY_STEP)
-    nl_gain = 1 / (1 + body_slope + (nl_follower.gds_id + nl_sink.gds_id) / nl_follower.gm_id)
+    follower_vgs = [
+        circuit.bias("nl_follower", i_nl, vds=vdd - v_nl - step, vsb=v_nl + step).vgs
+        for step in (-SOURCE_STEP, SOURCE_STEP)
+    ]
+    source_slope = (follower_vgs[1] - follower_vgs[0]) / (2 * SOURCE_STEP)
+    nl_gain = 1 / (1 + source_slope + nl_sink.gds_id / nl_follower.gm_id)
     lp_source = circuit.lookup("lp_source", vgs=v_sg_lp, vds=vdd - v_lp)
     lp_gain = follower.gm_id / (follower.gm_id + follower.gds_id + lp_source.gds_id)
 

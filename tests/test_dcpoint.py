@@ -35,20 +35,23 @@ def raw_text(names, rows, plot="Transient Analysis"):
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, start, end):
+def write_run(folder, start, end, end_time=4e-4):
     """Write a run folder whose operating point is start and whose transient ends at end."""
     folder.mkdir(parents=True, exist_ok=True)
     names = list(start)
     (folder / OP_FILE).write_text(raw_text(names, [[start[name] for name in names]], "Operating Point"))
     tran_names = ["time"] + names
     first = [0.0] + [start[name] for name in names]
-    last = [4e-4] + [end[name] for name in names]
+    last = [end_time] + [end[name] for name in names]
     (folder / TRAN_FILE).write_text(raw_text(tran_names, [first, last]))
     return folder
 
 
-def nodes(sense=1.0, amp=1.1, lp=0.7):
-    return {"v(vdd)": 3.3, "v(sense)": sense, "v(xdut.v_amp)": amp, "v(xdut.v_lp)": lp, "i(vdd)": -7e-7}
+def nodes(sense=1.0, amp=1.1, lp=0.7, ibias=0.62):
+    return {
+        "v(vdd)": 3.3, "v(sense)": sense, "v(ibias)": ibias, "v(xdut.v_amp)": amp, "v(xdut.v_lp)": lp,
+        "i(vdd)": -7e-7,
+    }
 
 
 # Figures
@@ -75,6 +78,12 @@ def test_held_supply_and_currents_are_left_out(tmp_path):
     end = dict(nodes(), **{"v(vdd)": 0.0, "i(vdd)": 1.0})
     figures, _ = drift_figures(write_run(tmp_path, start, end))
     assert figures["node_drift_mv"] == pytest.approx(0.0)
+
+
+def test_bias_node_fed_by_a_current_counts_as_drift(tmp_path):
+    figures, worst = drift_figures(write_run(tmp_path, nodes(), nodes(ibias=0.625)))
+    assert worst == "v(ibias)"
+    assert figures["node_drift_mv"] == pytest.approx(5.0)
 
 
 # Worst node in both orders
@@ -110,6 +119,27 @@ def test_printed_figures_sit_on_the_right_side_of_each_limit(tmp_path, monkeypat
 
 # Missing and garbled inputs
 
+def test_transient_that_stops_early_fails(tmp_path):
+    folder = write_run(tmp_path, nodes(), nodes(), end_time=2e-5)
+    with pytest.raises(FigureError, match="before the 400 us"):
+        drift_figures(folder)
+
+
+def test_transient_just_short_of_its_end_fails_and_at_its_end_passes(tmp_path):
+    with pytest.raises(FigureError, match="before the 400 us"):
+        drift_figures(write_run(tmp_path / "short", nodes(), nodes(), end_time=4e-4 - 1e-8))
+    figures, _ = drift_figures(write_run(tmp_path / "full", nodes(), nodes(), end_time=4e-4))
+    assert figures["sense_drift_mv"] == pytest.approx(0.0)
+
+
+def test_plots_given_the_wrong_way_round_fail(tmp_path):
+    folder = write_run(tmp_path, nodes(), nodes())
+    op_text = (folder / OP_FILE).read_text()
+    (folder / OP_FILE).write_text(op_text.replace("Plotname: Operating Point", "Plotname: Transient Analysis"))
+    with pytest.raises(FigureError, match="not of 'Operating Point'"):
+        drift_figures(folder)
+
+
 def test_missing_transient_fails(tmp_path, monkeypatch, capsys):
     folder = write_run(tmp_path, nodes(), nodes())
     (folder / TRAN_FILE).unlink()
@@ -136,21 +166,21 @@ def test_truncated_values_fail(tmp_path):
     lines = (folder / TRAN_FILE).read_text().splitlines()
     (folder / TRAN_FILE).write_text("\n".join(lines[:-2]) + "\n")
     with pytest.raises(FigureError, match="words"):
-        read_raw(folder / TRAN_FILE)
+        read_raw(folder / TRAN_FILE, "Transient Analysis")
 
 
 def test_header_without_counts_fails(tmp_path):
     path = tmp_path / "bad.raw"
     path.write_text("Title: x\nVariables:\n\t0\tv(sense)\tvoltage\nValues:\n 0\t1.0\n")
     with pytest.raises(FigureError, match="count"):
-        read_raw(path)
+        read_raw(path, "Operating Point")
 
 
 def test_complex_values_fail(tmp_path):
     path = tmp_path / "ac.raw"
-    path.write_text(raw_text(["v(sense)"], [[1.0]]).replace("Flags: real", "Flags: complex"))
+    path.write_text(raw_text(["v(sense)"], [[1.0]], "Operating Point").replace("Flags: real", "Flags: complex"))
     with pytest.raises(FigureError, match="complex"):
-        read_raw(path)
+        read_raw(path, "Operating Point")
 
 
 def test_missing_sense_fails(tmp_path):

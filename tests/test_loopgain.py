@@ -2,6 +2,8 @@
 
 import cmath
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from figures import FigureError  # noqa: E402
+from figures import FigureError, read_figures  # noqa: E402
 from loopgain import HEADER, crossings, loop_figures, main, read_sweep, sweep_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "loop"
@@ -301,3 +303,36 @@ def test_main_with_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main() == 1
     assert capsys.readouterr().out == ""
+
+
+# Probe formula of the bench on a hand-calculated loop
+
+def test_bench_probe_formula_gives_the_hand_return_ratio(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the probe check cannot run")
+
+    # Put the bench's own loop-gain line into the check deck
+    lines = [line for line in (ROOT / "benches" / "loop.sp").read_text().splitlines() if line.startswith("let t_tian =")]
+    assert len(lines) == 1, "benches/loop.sp must hold one line that defines t_tian"
+    deck = (CASES / "probe_check.sp").read_text()
+    assert "BENCH_LOOP_GAIN_LINE" in deck
+    (tmp_path / "probe_check.sp").write_text(deck.replace("BENCH_LOOP_GAIN_LINE", lines[0]))
+
+    # Run it and compare with the hand values
+    print(f"running ngspice -b probe_check.sp with {lines[0]!r}")
+    result = subprocess.run(
+        ["ngspice", "-b", "probe_check.sp"], cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+    )
+    if result.returncode != 0:
+        pytest.fail(f"ngspice exited {result.returncode}:\n{result.stderr[-2000:]}")
+    figures = read_figures(result.stdout, required=[
+        "tian_low", "current_low", "hand_low", "tian_mag", "tian_phase", "hand_mag", "hand_phase",
+    ])
+    print(figures)
+    assert figures["hand_low"] == pytest.approx(50, rel=1e-3)
+    assert figures["tian_low"] == pytest.approx(figures["hand_low"], rel=1e-3)
+    assert figures["tian_mag"] == pytest.approx(figures["hand_mag"], rel=1e-3)
+    assert figures["tian_phase"] == pytest.approx(figures["hand_phase"], abs=1e-3)
+
+    # Show that current injection alone reads about twice the return ratio here
+    assert figures["current_low"] == pytest.approx(101, rel=1e-2)

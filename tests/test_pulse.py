@@ -14,7 +14,10 @@ from pulse import Wave, main, nl_slew, pulse_figures, read_wave, response  # noq
 
 SOURCE_CASES = ROOT / "tests" / "cases" / "pulse"
 START = 20e-6
-NAMES = ["vfp_mv", "vfp_large_mv", "recovery_us", "peak_mv", "peak_large_mv", "nl_slew_v_per_us"]
+NAMES = ["vfp_mv", "vfp_large_mv", "recovery_us", "peak_mv", "peak_ratio", "peak_large_mv", "nl_slew_v_per_us"]
+
+# Bounds of the project row pulse_peak on the peak over the shaper alone's
+PEAK_RATIO_LIMITS = (0.98, 1.02)
 
 
 @pytest.fixture
@@ -41,6 +44,7 @@ def test_known_waveform_gives_its_figures(cases):
     assert figures["vfp_large_mv"] == pytest.approx(3.0, abs=1e-6)
     assert figures["recovery_us"] == pytest.approx(14.5, abs=1e-6)
     assert figures["peak_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["peak_ratio"] == pytest.approx(1.0, rel=1e-9)
     assert figures["peak_large_mv"] == pytest.approx(1000.0, abs=1e-6)
     assert figures["nl_slew_v_per_us"] == pytest.approx(0.08, rel=1e-6)
 
@@ -61,6 +65,47 @@ def test_just_inside_each_limit(cases):
     assert figures["vfp_large_mv"] == pytest.approx(4.99, abs=1e-6) and figures["vfp_large_mv"] < 5
     assert figures["recovery_us"] == pytest.approx(49.9, abs=1e-6) and figures["recovery_us"] < 50
     assert figures["nl_slew_v_per_us"] == pytest.approx(0.1758, rel=1e-6) and figures["nl_slew_v_per_us"] < 0.176
+
+
+def write_deck_output(folder, **figures):
+    """Replace the deck output of a case folder with the given figures."""
+    lines = [f"{name} = {value:.10e}" for name, value in figures.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("ratio, inside", [(0.9799, False), (0.9801, True), (1.0199, True), (1.0201, False)])
+def test_peak_ratio_just_inside_and_past_each_bound(cases, ratio, inside):
+    # The known case peaks at 20 mV, so a shaper peak of 20/ratio gives that ratio
+    folder = cases / "known"
+    write_deck_output(folder, pulse_start_us=20.0, window_end_us=520.0, shaper_peak_mv=20.0 / ratio)
+    figures = figures_of(cases, "known")
+    assert figures["peak_ratio"] == pytest.approx(ratio, rel=1e-9)
+    low, high = PEAK_RATIO_LIMITS
+    assert (low <= figures["peak_ratio"] <= high) == inside
+
+
+def test_missing_window_end_fails(cases):
+    write_deck_output(cases / "known", pulse_start_us=20.0, shaper_peak_mv=20.0)
+    with pytest.raises(FigureError, match="window_end_us"):
+        figures_of(cases, "known")
+
+
+def test_missing_shaper_peak_fails(cases):
+    write_deck_output(cases / "known", pulse_start_us=20.0, window_end_us=520.0)
+    with pytest.raises(FigureError, match="shaper_peak_mv"):
+        figures_of(cases, "known")
+
+
+def test_shaper_peak_that_is_not_positive_fails(cases):
+    write_deck_output(cases / "known", pulse_start_us=20.0, window_end_us=520.0, shaper_peak_mv=0.0)
+    with pytest.raises(FigureError, match="not above its rest level"):
+        figures_of(cases, "known")
+
+
+def test_waveform_cut_short_of_the_window_fails(cases):
+    write_deck_output(cases / "known", pulse_start_us=20.0, window_end_us=600.0, shaper_peak_mv=20.0)
+    with pytest.raises(FigureError, match="before the window's end"):
+        figures_of(cases, "known")
 
 
 # Recovery
@@ -178,6 +223,11 @@ def test_waveform_that_ends_before_the_pulse_fails(cases, tmp_path):
     wave_file = folder / "pulse_single.txt"
     header = wave_file.read_text().splitlines()[0]
     wave_file.write_text(f"{header}\n 0.0 1.0 0.46 0.7 0.4\n 1.0e-05 1.0 0.46 0.7 0.4\n")
+    with pytest.raises(FigureError, match="before the window's end"):
+        pulse_figures(folder)
+
+    # Take a deck whose window ends before its pulse, so the wave passes the end check
+    write_deck_output(folder, pulse_start_us=20.0, window_end_us=10.0, shaper_peak_mv=20.0)
     with pytest.raises(FigureError, match="both sides"):
         pulse_figures(folder)
 

@@ -194,7 +194,7 @@ Each testbench is an ngspice deck in `benches/` that closes the loop through the
 | op | `op.sp` | DC, no leakage | supply current, offset, levels, headroom, M0's limit over I_LP |
 | leak | `leak.sp` | DC at 0 and 5 nA of leakage | `gain_mv_per_na`, `gain_uv_per_na` |
 | loop | `loop.sp`, `loopgain.py` | AC, loop broken at FB by Tian's probe | `pm_deg`, `ugf_khz`, `gain_db`, the stage gains |
-| pulse | `pulse.sp`, `pulse.py` | one charge for a 20 mV peak, then one for 1 V | `vfp_mv`, `vfp_large_mv`, `recovery_us`, `peak_mv`, `nl_slew_v_per_us` |
+| pulse | `pulse.sp`, `pulse.py` | one charge for a 20 mV peak, then one for 1 V | `vfp_mv`, `vfp_large_mv`, `recovery_us`, `peak_mv`, `peak_ratio`, `nl_slew_v_per_us` |
 | startup | `startup.sp`, `settle.py` | supply ramped from zero with empty capacitors | `settle_ms`, the peak supply current |
 | dcpoint | `dcpoint.sp`, `dcpoint.py` | 400 us of transient from the operating point | `sense_drift_mv`, `node_drift_mv` |
 
