@@ -527,7 +527,7 @@ in copies of the run decks, the figure moved by at most 2.8 ppm at any corner.
 A hundredfold tightening did not converge at tt.
 
 These values come from ``signoff run signoff/blh.toml`` at schematic level, in
-the run of ``.ci/run`` on a clean clone at commit 81310e8.
+the run of ``.ci/run`` on a clean clone at commit 5a2d94c.
 
 .. list-table:: Leakage gain
    :header-rows: 1
@@ -628,7 +628,7 @@ AC current drives the shaper input. Its figures equal the probe's to the five
 digits printed at every corner. Both methods rest on the shaper's ideal input,
 so they would fail together if that input were not ideal.
 
-From the run at commit 81310e8, with Kaolin's predictions from the sizes file:
+From the run at commit 5a2d94c, with Kaolin's predictions from the sizes file:
 
 .. list-table:: Loop gain
    :header-rows: 1
@@ -732,7 +732,7 @@ corners. The script fails, and prints nothing, when SENSE is still outside
 the 0.5 mV band at the end of the window or has been inside it for less than
 100 us, 11 of the slowest tail time constants.
 
-From the run at commit 81310e8, at schematic level, with Kaolin's predictions
+From the run at commit 5a2d94c, at schematic level, with Kaolin's predictions
 from the sizes file:
 
 .. list-table:: Pulse response
@@ -810,8 +810,9 @@ The script prints the ratio of the two peaks as ``peak_ratio``, and the
 project row pulse_peak holds it between 0.98 and 1.02 at every corner. The signal source is
 behavioural and sets no breakpoint, so the bench puts one at the start of the
 pulse with a dummy source. Without it a step straddles the start, and the peak
-reads 1.5 % high at a 5 ns step. These accuracy runs are stand-alone ngspice
-runs of copies of the tt deck.
+reads 1.5 % high at a 5 ns step. These accuracy runs, like the other
+stand-alone runs of this section, are ngspice runs of copies of the signoff
+run decks with the kit's ``.spiceinit``, and they are not committed.
 
 At tt the op point gives 9.49 nA in the NL sink and C1 is 0.1176 pF, so
 I_NL/C1 is 0.0807 V/us, against 0.0786 V/us measured. The 2.7 % is the rest of
@@ -861,7 +862,7 @@ when that row fails.
    * - Fault
      - Patch
      - Row that fails
-     - Figure in the run at commit 81310e8
+     - Figure in the run at commit 5a2d94c
    * - leak_open_loop
      - holds FB of the BLH at 1.2 V in the leak bench, apart from the shaper
      - leak_gain_loop

@@ -800,8 +800,9 @@ def render(report, sizes, measurements, netlist, out_path):
         "column for each corner. Currents, sigmas, ratios, gains, the source shift, K, the loop figures "
         "and the undershoots are compared as measured over predicted. Levels, headrooms and the "
         "systematic offset may lie near zero, where a ratio means little, so their rows give measured "
-        "minus predicted in mV. A cell without a number says why. \"not predicted\" means that Kaolin gives no figure at that corner, and "
-        "\"not measured\" means that no bench or no mismatch sample measures it there."
+        "minus predicted in mV. A cell without a number says why. \"not predicted\" means that Kaolin "
+        "gives no figure at that corner, and \"not measured\" means that no bench or no mismatch sample "
+        "measures it there."
     )
     lines += paragraph(sample_sentence(measurements, corners))
     lines += heading("Regenerating the report", "-")

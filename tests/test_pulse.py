@@ -174,6 +174,20 @@ def test_slew_is_taken_on_the_fall_into_the_deeper_dip(depths):
     assert nl_slew(wave(sense, v_nl), START) == pytest.approx(0.1e6)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss kaolin:bench:pulse_slew: the two crossings may lie on two falls")
+def test_slew_is_taken_on_one_fall_when_the_last_fall_starts_below_the_upper_level():
+    # Fall at 0.01 V/us to 0.30 V, step up to 0.33 V and rest 10 us, then fall at 0.01 V/us to 0.06 V.
+    # The drop is 0.40 V, so the 25 % level of 0.36 V lies on the first fall and the 75 % level of 0.16 V
+    # on the second, and the rate of either fall is 1e4 V/s.
+    levels = [0.46] * 21
+    levels += [0.46 - 0.01 * step for step in range(1, 17)]
+    levels += [0.33] * 10
+    levels += [0.33 - 0.01 * step for step in range(1, 28)]
+    levels += [0.06] * 200
+    sense = [1.0] * len(levels)
+    assert nl_slew(wave(sense, levels), START) == pytest.approx(1e4, rel=0.05)
+
+
 def test_flat_v_nl_fails():
     sense = [1.0] * 230
     with pytest.raises(FigureError, match="never slews"):
