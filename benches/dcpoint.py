@@ -1,12 +1,11 @@
 """Operating point against a long transient"""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from figures import FigureError, number  # noqa: E402
+from figures import FigureError, number, run_post  # noqa: E402
 
 OP_FILE = "dcpoint_op.raw"
 TRAN_FILE = "dcpoint_tran.raw"
@@ -116,21 +115,15 @@ def drift_figures(folder):
     }, worst_node
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("dcpoint.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures, worst_node = drift_figures(folder)
-    except FigureError as error:
-        print(f"dcpoint.py: {error}", file=sys.stderr)
-        return 1
+def reported_drift(folder):
+    """Return the drift figures of one run folder, after printing the node that moved most."""
+    figures, worst_node = drift_figures(folder)
     print(f"largest inner drift at {worst_node}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
+
+def main():
+    return run_post("dcpoint.py", reported_drift)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,7 +1,9 @@
 """Bench figure reader"""
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=(.*)$")
@@ -56,3 +58,46 @@ def number(word):
     except ValueError:
         return None
     return value if math.isfinite(value) else None
+
+
+def read_columns(path, count):
+    """Return the columns of a wrdata file of count columns, time first and rising."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"no waveform at {path}")
+
+    rows = []
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words or (line_number == 1 and number(words[0]) is None):
+            continue
+        if len(words) != count or any(number(word) is None for word in words):
+            raise FigureError(f"{path.name} line {line_number} is not {count} numbers: {line.strip()!r}")
+        rows.append([number(word) for word in words])
+
+    if len(rows) < 2:
+        raise FigureError(f"{path.name} holds fewer than two samples")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise FigureError(f"{path.name} has time going backwards")
+    return [list(column) for column in zip(*rows)]
+
+
+def run_post(script, measure):
+    """Print the figures that measure returns for signoff's run folder, and return the exit status.
+
+    A missing SIGNOFF_DIR or a FigureError prints the reason and returns 1,
+    so that signoff counts the run as failed and no figure is printed.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{script}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(Path(folder))
+    except FigureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

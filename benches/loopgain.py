@@ -2,13 +2,12 @@
 
 import cmath
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from figures import FigureError, number  # noqa: E402
+from figures import FigureError, number, run_post  # noqa: E402
 
 AC_FILE = "loop_ac.txt"
 HEADER = ["frequency", "real(t_tian)", "imag(t_tian)", "real(t_check)", "imag(t_check)"]
@@ -143,19 +142,7 @@ def sweep_figures(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("loopgain.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = sweep_figures(Path(folder) / AC_FILE)
-    except FigureError as error:
-        print(f"loopgain.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return run_post("loopgain.py", lambda folder: sweep_figures(folder / AC_FILE))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,12 +1,11 @@
 """Pulse response figures"""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from figures import FigureError, number, read_output  # noqa: E402
+from figures import FigureError, read_columns, read_output, run_post  # noqa: E402
 
 BAND_V = 0.5e-3
 SETTLED_TAIL_S = 100e-6
@@ -33,26 +32,7 @@ class Wave:
 
 def read_wave(path):
     """Return the columns of a wrdata file as a Wave."""
-    path = Path(path)
-    if not path.is_file():
-        raise FigureError(f"no waveform at {path}")
-
-    rows = []
-    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        words = line.split()
-        if not words or (line_number == 1 and number(words[0]) is None):
-            continue
-        if len(words) != COLUMNS or any(number(word) is None for word in words):
-            raise FigureError(f"{path.name} line {line_number} is not {COLUMNS} numbers: {line.strip()!r}")
-        rows.append([number(word) for word in words])
-
-    if len(rows) < 2:
-        raise FigureError(f"{path.name} holds fewer than two samples")
-    times = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise FigureError(f"{path.name} has time going backwards")
-    columns = list(zip(*rows))
-    return Wave(path.name, times, *[list(column) for column in columns[1:]])
+    return Wave(Path(path).name, *read_columns(path, COLUMNS))
 
 
 def last_before(wave, start):
@@ -182,19 +162,7 @@ def pulse_figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("pulse.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = pulse_figures(folder)
-    except FigureError as error:
-        print(f"pulse.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return run_post("pulse.py", pulse_figures)
 
 if __name__ == "__main__":
     sys.exit(main())

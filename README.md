@@ -214,4 +214,4 @@ Each planted fault is a patch in `tests/faults/`, named by a `[[fault]]` entry i
 
 ## Bench figures
 
-Every testbench prints its results as lines of the form `name = number`, through ngspice's `print`, `echo` or `meas`. `benches/figures.py` reads them into a dictionary. It raises `FigureError` when the output is missing or empty, when a line of that form has no number, or when a figure that you require is absent. A testbench whose figures cannot be read therefore fails and never passes.
+Every testbench prints its results as lines of the form `name = number`, through ngspice's `print`, `echo` or `meas`. `benches/figures.py` reads them into a dictionary. It raises `FigureError` when the output is missing or empty, when a line of that form has no number, or when a figure that you require is absent. A testbench whose figures cannot be read therefore fails and never passes. The same module holds `read_columns`, which reads the waveforms that a deck writes with `wrdata`, and `run_post`, which every post script calls. `run_post` prints the figures of the run folder that signoff names, or the reason and exit status 1 when they cannot be measured.
