@@ -3,9 +3,9 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from figures import FigureError, number, run_post  # noqa: E402
+from kaolin.figures import FigureError, number, run_post  # noqa: E402
 
 OP_FILE = "dcpoint_op.raw"
 TRAN_FILE = "dcpoint_tran.raw"

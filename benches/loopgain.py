@@ -5,9 +5,9 @@ import math
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from figures import FigureError, number, run_post  # noqa: E402
+from kaolin.figures import FigureError, number, run_post  # noqa: E402
 
 AC_FILE = "loop_ac.txt"
 HEADER = ["frequency", "real(t_tian)", "imag(t_tian)", "real(t_check)", "imag(t_check)"]

@@ -3,9 +3,9 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from figures import FigureError, read_columns, read_output, run_post  # noqa: E402
+from kaolin.figures import FigureError, read_columns, read_output, run_post  # noqa: E402
 
 BAND_V = 0.5e-3
 SETTLED_TAIL_S = 100e-6

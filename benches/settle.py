@@ -3,9 +3,9 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from figures import read_columns, read_output, run_post  # noqa: E402
+from kaolin.figures import read_columns, read_output, run_post  # noqa: E402
 
 BAND_V = 2e-3
 WAVE_FILE = "startup_wave.txt"

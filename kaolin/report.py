@@ -14,6 +14,7 @@ from pathlib import Path
 
 import kaolin.netlist
 from kaolin import model
+from kaolin.figures import FigureError, parse_figures
 from kaolin.units import split_unit
 
 DEFAULT_REPORT = Path("build/signoff/blh/report.json")
@@ -39,8 +40,6 @@ BENCH = "bench"
 # How a measurement is set against its prediction
 RATIO = "ratio"
 DIFFERENCE = "difference"
-
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 # Agreement of a report figure with the value recomputed from the logs
 RELATIVE_TOLERANCE = 1e-6
@@ -399,21 +398,11 @@ def read_log(path, required):
     except OSError as error:
         raise ReportError(path, f"cannot read the bench log: {error.strerror}") from None
 
-    figures = {}
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise ReportError(path, f"line {line_number}: {name} is not a number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ReportError(path, f"line {line_number}: {name} is {word}")
-        if name in figures:
-            raise ReportError(path, f"line {line_number}: {name} is given twice")
-        figures[name] = value
+    # Read the lines as the bench scripts do. An empty log gives no figures, and the required names then fail it.
+    try:
+        figures = parse_figures(text)
+    except FigureError as error:
+        raise ReportError(path, str(error)) from None
 
     missing = [name for name in required if name not in figures]
     if missing:

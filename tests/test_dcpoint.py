@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from dcpoint import OP_FILE, TRAN_FILE, drift_figures, main, read_raw  # noqa: E402
-from figures import FigureError, read_figures  # noqa: E402
+from kaolin.figures import FigureError, read_figures  # noqa: E402
 
 # Limits of the rows dc_point_sense and dc_point_nodes, in mV
 SENSE_LIMIT_MV = 0.1

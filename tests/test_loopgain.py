@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from figures import FigureError, read_figures  # noqa: E402
+from kaolin.figures import FigureError, read_figures  # noqa: E402
 from loopgain import HEADER, crossings, loop_figures, main, read_sweep, sweep_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "loop"

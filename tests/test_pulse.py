@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from figures import FigureError  # noqa: E402
+from kaolin.figures import FigureError  # noqa: E402
 from pulse import Wave, main, nl_slew, pulse_figures, read_wave, response  # noqa: E402
 
 SOURCE_CASES = ROOT / "tests" / "cases" / "pulse"

@@ -515,6 +515,24 @@ def test_garbled_op_log_is_refused(case, capsys):
     refused(case, capsys, "v_amp is not a number")
 
 
+@pytest.mark.parametrize("line, words", [
+    ("v_amp =", "v_amp is not a number: 'v_amp ='"),
+    ("v_amp = inf", "v_amp is not a number: 'v_amp = inf'"),
+    ("v_amp = 1.1201888760e+00\nv_amp = 1.1201888760e+00", "v_amp is given twice"),
+])
+def test_op_log_line_is_refused_with_the_logs_path(case, capsys, line, words):
+    log = case["op"] / "tt" / "run.log"
+    replace_once(log, "v_amp = 1.1201888760e+00", line)
+    refused(case, capsys, f"report: error: {log}: line ")
+    refused(case, capsys, words)
+
+
+def test_op_log_lacking_a_figure_names_the_log(case, capsys):
+    log = case["op"] / "tt" / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("v_s ")))
+    refused(case, capsys, f"report: error: {log}: the bench log lacks v_s")
+
+
 def test_gap_in_the_samples_is_refused(case, capsys):
     shutil.rmtree(case["op"] / "tt_sample_2")
     refused(case, capsys, "not numbered 1 to 2")

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from figures import FigureError  # noqa: E402
+from kaolin.figures import FigureError  # noqa: E402
 from settle import BAND_V, main, read_wave, settle_time, settling_figures  # noqa: E402
 
 TARGET = 1.0

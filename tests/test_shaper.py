@@ -3,16 +3,13 @@
 import math
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from kaolin.figures import FigureError, read_figures
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-from figures import FigureError, read_figures  # noqa: E402
-
 CASES = ROOT / "tests" / "cases"
 
 # Shaper parameters

@@ -2,8 +2,6 @@
 
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +14,7 @@ from scipy.interpolate import PchipInterpolator
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from kaolin import tables  # noqa: E402
+from kaolin import ngspice, tables  # noqa: E402
 from kaolin.equations import thermal_voltage  # noqa: E402
 from kaolin.spec import SpecError, load_spec  # noqa: E402
 
@@ -108,30 +106,13 @@ def read_corners(path):
 
 # ngspice runs
 
-def run_deck(name, text, work, pdk_root):
+def run_deck(name, text, work, pdk_root, outputs=()):
     """Run one deck in its own folder and return its folder."""
-    kit = Path(pdk_root) / KIT / "libs.tech" / "ngspice"
-    spiceinit = kit / ".spiceinit"
-    if not spiceinit.is_file():
-        raise CharacteriseError(f"no {KIT} .spiceinit at {spiceinit}")
-
-    # Put the kit's .spiceinit beside the deck, because it loads the PSP model
     folder = Path(work) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    (folder / "run.raw").unlink(missing_ok=True)
-
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
-    log = folder / "run.log"
     try:
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise CharacteriseError("ngspice is not on the PATH") from None
-    log.write_text(run.stdout)
-    if run.returncode != 0:
-        raise CharacteriseError(f"{name}: ngspice failed with exit status {run.returncode}, see {log}")
+        ngspice.run(folder, text, pdk_root, outputs=outputs)
+    except ngspice.NgspiceError as error:
+        raise CharacteriseError(str(error)) from None
     return folder
 
 
@@ -485,7 +466,7 @@ def run_all(corners, arguments):
     def job(key):
         name, text = jobs[key]
         begun = time.monotonic()
-        raw = run_deck(name, text, work, pdk_root)
+        raw = run_deck(name, text, work, pdk_root, outputs=() if key[0] == "cmim" else ("run.raw",))
         print(f"  {name}: {time.monotonic() - begun:.1f} s", flush=True)
         return raw
 

@@ -4,8 +4,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,9 +12,10 @@ import numpy as np
 import yaml
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-from figures import FigureError, number, read_figures  # noqa: E402
+from kaolin import ngspice  # noqa: E402
+from kaolin.figures import FigureError, number, read_figures  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 DECK = HERE / "slope.sp"
@@ -267,32 +266,17 @@ def check_agreement(n_slope, n_gm):
 
 def probe(corner, device, work, pdk_root):
     """Run ngspice for one corner and device, and return both slope factors."""
-    kit = Path(pdk_root) / KIT / "libs.tech" / "ngspice"
-    spiceinit = kit / ".spiceinit"
-    if not spiceinit.is_file():
-        raise SlopeError(f"no {KIT} .spiceinit at {spiceinit}")
-
-    # Put the kit's .spiceinit beside the deck, because it loads the PSP model
     folder = Path(work) / f"{corner.name}_{device.name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
-    (folder / "slope.sp").write_text(deck_text(corner, device, kit / "models"))
-
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT)
-    log = folder / "run.log"
+    models = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models"
     try:
-        run = subprocess.run(["ngspice", "-b", "slope.sp"], cwd=folder, env=environment,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise SlopeError("ngspice is not on the PATH") from None
-    log.write_text(run.stdout)
-    if run.returncode != 0:
-        raise SlopeError(f"ngspice failed with exit status {run.returncode}, see {log}")
+        text = ngspice.run(folder, deck_text(corner, device, models), pdk_root, name="slope.sp")
+    except ngspice.NgspiceError as error:
+        raise SlopeError(str(error)) from None
 
     try:
-        result = extract(run.stdout, corner, device)
+        result = extract(text, corner, device)
     except SlopeError as error:
-        raise SlopeError(f"{log}: {error}") from None
+        raise SlopeError(f"{folder / ngspice.LOG}: {error}") from None
     return result
 
 

@@ -8,21 +8,34 @@ from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=(.*)$")
 
+# Accept plain decimal numbers only, because Python's float also takes 1_000 and digits of other scripts
+NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
+
 
 class FigureError(Exception):
     """A bench output that gives no usable figures."""
 
 
 def read_figures(text, required=()):
-    """Return the figures of ngspice output text as a dict of floats.
-
-    A figure is a line `name = number`, as ngspice's print, echo and meas
-    write it. Anything after the number, such as meas's `at= time`, is
-    ignored, and so are lines of any other form.
-    """
+    """Return the figures of ngspice output text as a dict of floats, with every required name."""
     if text is None or not text.strip():
         raise FigureError("the bench output is empty")
 
+    figures = parse_figures(text)
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise FigureError("figures missing from the bench output: " + ", ".join(missing))
+    return figures
+
+
+def parse_figures(text):
+    """Return every figure of a text as a dict of floats, which may be empty.
+
+    A figure is a line `name = number`, as ngspice's print, echo and meas
+    write it. Anything after the number, such as meas's `at= time`, is
+    ignored, and so are lines of any other form. A line of that form without
+    a finite number, or a name given twice, raises FigureError.
+    """
     figures = {}
     for line_number, line in enumerate(text.splitlines(), start=1):
         match = FIGURE_LINE.match(line)
@@ -36,27 +49,25 @@ def read_figures(text, required=()):
         if name in figures:
             raise FigureError(f"line {line_number}: {name} is given twice")
         figures[name] = value
-
-    missing = [name for name in required if name not in figures]
-    if missing:
-        raise FigureError("figures missing from the bench output: " + ", ".join(missing))
     return figures
 
 
 def read_output(path, required=()):
-    """Return the figures of an ngspice output file."""
+    """Return the figures of an ngspice output file, failing with its path in the message."""
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"no bench output at {path}")
-    return read_figures(path.read_text(errors="replace"), required)
+    try:
+        return read_figures(path.read_text(errors="replace"), required)
+    except FigureError as error:
+        raise FigureError(f"{path}: {error}") from None
 
 
 def number(word):
     """Return word as a finite float, or None."""
-    try:
-        value = float(word)
-    except ValueError:
+    if not NUMBER.fullmatch(word):
         return None
+    value = float(word)
     return value if math.isfinite(value) else None
 
 

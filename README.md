@@ -170,13 +170,13 @@ After `make signoff`, `make report` writes `doc/report.rst`, which sets each fig
 
 | Folder | Contents | Present |
 | --- | --- | --- |
-| `kaolin/` | The sizing engine, a Python package | Yes |
+| `kaolin/` | The sizing engine, the bench figure reader and the ngspice runner, a Python package | Yes |
 | `specs/` | Specifications and design points | Yes |
 | `data/slope/` | Sub-threshold slope probe of the two thick-oxide devices | Yes |
 | `data/devices/` | Device tables of the PDK and the script that writes them | Yes |
 | `cells/` | The generated sizes file and netlist of the block | Yes |
 | `layout/` | Layout scripts for KLayout, now the low-pass stage | Yes |
-| `benches/` | Testbenches, the behavioural shaper and the figure reader | Yes |
+| `benches/` | Testbenches, their post scripts and the behavioural shaper | Yes |
 | `signoff/` | Sign-off configurations, limits and the pending list | Yes |
 | `tests/` | Python tests | Yes |
 | `tests/cases/` | Test decks and inputs written for the tests | Yes |
@@ -214,4 +214,21 @@ Each planted fault is a patch in `tests/faults/`, named by a `[[fault]]` entry i
 
 ## Bench figures
 
-Every testbench prints its results as lines of the form `name = number`, through ngspice's `print`, `echo` or `meas`. `benches/figures.py` reads them into a dictionary. It raises `FigureError` when the output is missing or empty, when a line of that form has no number, or when a figure that you require is absent. A testbench whose figures cannot be read therefore fails and never passes. The same module holds `read_columns`, which reads the waveforms that a deck writes with `wrdata`, and `run_post`, which every post script calls. `run_post` prints the figures of the run folder that signoff names, or the reason and exit status 1 when they cannot be measured.
+Every testbench prints its results as lines of the form `name = number`, through ngspice's `print`, `echo` or `meas`. `kaolin/figures.py` reads them into a dictionary for the post scripts, the slope probe and the prediction report alike. It raises `FigureError` when the output is missing or empty, when a line of that form has no finite decimal number, when a name is given twice, or when a figure that you require is absent. Read from a file, the message names the file. A testbench whose figures cannot be read therefore fails and never passes. The same module holds `read_columns`, which reads the waveforms that a deck writes with `wrdata`, and `run_post`, which every post script calls. `run_post` prints the figures of the run folder that signoff names, or the reason and exit status 1 when they cannot be measured.
+
+Signoff runs each post script with a plain `python3` that does not have Kaolin installed. Each script therefore puts the project's root first on its path and imports `kaolin.figures` from there, and that module uses the standard library only.
+
+## Stand-alone ngspice runs
+
+The device characterisation and the slope probe run ngspice outside signoff, through `run` in `kaolin/ngspice.py`. Each run gets its own folder with the deck, a copy of the kit's `.spiceinit`, which loads the PSP models, and the log `run.log`. The deck must set `num_threads=1`, and ngspice runs with `OMP_NUM_THREADS=1`. The run raises `NgspiceError` in any of these cases, and once ngspice has run, the message ends with the last lines of the log.
+
+| Case | Message begins |
+| --- | --- |
+| The kit has no `.spiceinit` under the PDK root | `no ihp-sg13g2 .spiceinit at` |
+| The deck lacks the line `set num_threads=1` | `run.sp has no line set num_threads=1` |
+| ngspice is not on the PATH | `ngspice is not on the PATH` |
+| ngspice runs past the time-out that the caller gives | `FOLDER: ngspice ran past its time-out` |
+| ngspice exits with a status other than 0 | `FOLDER: ngspice failed with exit status` |
+| A file that the caller expects is missing after the run | `FOLDER: ngspice wrote no` |
+
+Neither script gives a time-out, so a run that never ends holds the script until you stop it.
