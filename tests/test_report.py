@@ -390,7 +390,9 @@ def test_values_equally_near_two_bounds_are_both_worst():
 def test_checked_rows_have_the_bounds_of_the_signoff_configuration():
     configuration = tomllib.loads((ROOT / "signoff" / "blh.toml").read_text())
     rows = list(configuration.get("spec", []))
-    rows += tomllib.loads((ROOT / configuration["include"]).read_text()).get("spec", [])
+    included = configuration["include"]
+    for path in [included] if isinstance(included, str) else included:
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
     specs = {row["name"]: row for row in rows}
     kinds = {None: report.EVERY_SAMPLE, "sigma": report.SAMPLE_SIGMA, "3sigma": report.SAMPLE_3SIGMA}
     for name, row in report.CHECKED_ROWS.items():
