@@ -53,6 +53,10 @@ LP_BIAS_LENGTH = 1.0
 # Step of the NL follower's source over which its gain is read, in V
 SOURCE_STEP = 0.05
 
+# Read node E's device capacitance with E near V_LP, where the limiter holds it
+# during a discharge, at the tables' lowest drain voltage.
+E_DRAIN_V = 0.1
+
 # Figures of the engine's loop and pulse model, by the names that the benches print
 LOOP_FIGURES = {
     "pm_deg": "pm_deg",
@@ -631,8 +635,22 @@ def predict_levels(spec, data, sizing, corner):
     return figures, nodes
 
 
-def predict_corner(spec, data, sizing, corner):
-    """Return the predicted figures of the sized block at one corner, with its slew rate and mismatch sigmas."""
+def node_e_capacitance(circuit, nodes, i_lp):
+    """Return the device capacitance at node E, the drains of M1 and of M0's top device, in F."""
+    devices = circuit.devices
+    follower = circuit.bias("lp_follower", i_lp, vds=E_DRAIN_V)
+    limiter = circuit.lookup("limiter", vgs=nodes["v_nr"] - nodes["v_s"], vds=E_DRAIN_V, vsb=nodes["v_s"])
+    follower_width = devices["lp_follower"].w * devices["lp_follower"].copies
+    limiter_width = devices["limiter"].w * devices["limiter"].copies
+    return follower.cdd_per_w * follower_width + limiter.cdd_per_w * limiter_width
+
+
+def predict_corner(spec, data, sizing, corner, wiring=0.0):
+    """Return the predicted figures of the sized block at one corner, with its slew rate and mismatch sigmas.
+
+    Node E carries the capacitance of its devices from the tables plus wiring
+    in F, which is zero for the schematic that the benches simulate.
+    """
     figures, nodes = predict_levels(spec, data, sizing, corner)
     circuit = Circuit(data, corner, sizing.devices)
     per_area, per_perimeter = data.cmim(corner.name)
@@ -640,6 +658,8 @@ def predict_corner(spec, data, sizing, corner):
     figures["k_v_per_us"] = figures["i_nl_na"] * 1e-9 / c1 * 1e-6
     figures["c1_pf"] = c1 * 1e12
     figures["c2_pf"] = sizing.capacitors["c2"].capacitance(per_area, per_perimeter) * 1e12
+    c_e = node_e_capacitance(circuit, nodes, figures["i_lp_pa"] * 1e-12) + wiring
+    figures["c_e_ff"] = c_e * 1e15
 
     # Add the Pelgrom sums of the offset and of ln(I_M0/I_LP)
     devices = sizing.devices
@@ -658,8 +678,10 @@ def predict_corner(spec, data, sizing, corner):
         i_lp=figures["i_lp_pa"] * 1e-12,
         c2=figures["c2_pf"] * 1e-12,
         shift=figures["lp_shift_v"],
-        c_e=spec.c_e,
-        followers=figures["nl_gain"] * figures["lp_gain"],
+        c_e=c_e,
+        nl_gain=figures["nl_gain"],
+        lp_gain=figures["lp_gain"],
+        limit_ratio=figures["limit_ratio"],
     )
     for row in model.figure_rows(spec, corner, values, model.constraint_bounds(spec)):
         if row.figure in LOOP_FIGURES:

@@ -152,6 +152,162 @@ def discharge_time(a_amp, v_p, k, order, tau):
     return brentq(gap, t_peak, upper, xtol=t_peak * 1e-14)
 
 
+# Error amplifier's output pole
+
+def amplified_response(t, order, tau, tau_amp):
+    """Shaper response h(t) through one pole of time constant tau_amp, as the amplifier's output follows it"""
+    times = _times(t)
+    order = int(order)
+    tau = check_positive("tau", tau)
+    tau_amp = check_positive("tau_amp", tau_amp)
+    values = np.array([_amplified(float(time), order, tau, tau_amp) for time in np.ravel(times)])
+    return _result(values.reshape(np.shape(times)))
+
+
+def _amplified(time, order, tau, tau_amp):
+    """Return (1/tau_amp) times the integral of h(s) e^-(t-s)/tau_amp from 0 to t, in closed form."""
+    if time == 0.0:
+        return 0.0
+    scale = math.exp(order) / (order * tau) ** order / tau_amp
+    beta = 1.0 / tau - 1.0 / tau_amp
+    x = beta * time
+
+    # Sum the power series where beta*t is small, since the closed form
+    # cancels there; both agree to 1e-12 at |beta*t| = 1.
+    if abs(x) <= 1.0:
+        total, term, j = 0.0, 1.0, 0
+        while True:
+            part = term / (order + 1 + j)
+            total += part
+            if abs(part) < 1e-17 * abs(total):
+                break
+            j += 1
+            term *= -x / j
+        return scale * math.exp(-time / tau_amp) * time ** (order + 1) * total
+
+    # Otherwise n!/beta^(n+1) (e^(-t/tau_amp) - e^(-t/tau) sum_k (beta t)^k/k!)
+    partial = sum(x**k / math.factorial(k) for k in range(order + 1))
+    inner = math.exp(-time / tau_amp) - math.exp(-time / tau) * partial
+    return scale * math.factorial(order) / beta ** (order + 1) * inner
+
+
+def amplified_peak_time(order, tau, tau_amp):
+    """Time of the peak of amplified_response, where it meets h(t) on h's falling side"""
+    tau = check_positive("tau", tau)
+    tau_amp = check_positive("tau_amp", tau_amp)
+
+    def slope(t):
+        return response(t, order, tau) - _amplified(t, order, tau, tau_amp)
+
+    t_peak = peak_time(order, tau)
+    late = t_peak
+    for _ in range(BRACKET_STEPS):
+        late += t_peak
+        if slope(late) < 0:
+            break
+    else:
+        raise ValueError(f"the amplified response has no peak before {late:.6g} s")
+    return brentq(slope, t_peak, late, xtol=t_peak * 1e-12)
+
+
+def amplified_discharge_time(height, k, order, tau, tau_amp):
+    """Time t_dis at which height*y(t) meets K*t after the peak of y, (16) with the amplifier's pole
+
+    y is amplified_response, and height is A_AMP times the NL follower's gain
+    times V_P, the swing that V_NL would follow without the slew limit.
+    """
+    height = check_positive("height", height)
+    k = check_positive("k", k)
+    tau = check_positive("tau", tau)
+    tau_amp = check_positive("tau_amp", tau_amp)
+
+    def gap(t):
+        return height * _amplified(t, order, tau, tau_amp) - k * t
+
+    t_peak = peak_time(order, tau)
+    y_peak = amplified_peak_time(order, tau, tau_amp)
+
+    # Reject a slope that already reaches the swing at its peak
+    if gap(y_peak) <= 0:
+        raise ValueError(
+            f"no crossing after the peak: K*t = {k * y_peak:.6g} V is not below "
+            f"the swing of {height * _amplified(y_peak, order, tau, tau_amp):.6g} V"
+        )
+
+    # Extend the bracket until the ramp passes the falling swing
+    upper = 2.0 * y_peak
+    for _ in range(BRACKET_STEPS):
+        if gap(upper) < 0:
+            break
+        upper *= 2.0
+    else:
+        raise ValueError(f"no crossing found before {upper:.6g} s")
+    return brentq(gap, y_peak, upper, xtol=t_peak * 1e-14)
+
+
+# Recovery after the undershoot
+
+def memory_time(v_p, level, order, tau, tau_amp):
+    """Time after the pulse start at which V_P*y(t) falls back to level, the amplifier's memory of the pulse"""
+    v_p = check_positive("v_p", v_p)
+    level = check_positive("level", level)
+    t_peak = amplified_peak_time(order, tau, tau_amp)
+
+    def gap(t):
+        return v_p * _amplified(t, order, tau, tau_amp) - level
+
+    if gap(t_peak) <= 0:
+        return t_peak
+    upper = 2.0 * t_peak
+    for _ in range(BRACKET_STEPS):
+        if gap(upper) < 0:
+            break
+        upper *= 2.0
+    else:
+        raise ValueError(f"the amplified pulse stays above {level:.6g} V before {upper:.6g} s")
+    return brentq(gap, t_peak, upper, xtol=t_peak * 1e-12)
+
+
+def tail_time(v_p, band, order, tau):
+    """Time from the shaper pulse's peak until V_P*h(t) falls into the band"""
+    v_p = check_positive("v_p", v_p)
+    band = check_positive("band", band)
+    t_peak = peak_time(order, tau)
+    if v_p <= band:
+        return 0.0
+
+    def gap(t):
+        return v_p * response(t, order, tau) - band
+
+    upper = 2.0 * t_peak
+    for _ in range(BRACKET_STEPS):
+        if gap(upper) < 0:
+            break
+        upper *= 2.0
+    return brentq(gap, t_peak, upper, xtol=t_peak * 1e-12) - t_peak
+
+
+def return_time(vfp, band, omega_u, x_per_volt):
+    """Time for SENSE to come back from vfp into the band while M1 leaves sub-threshold cut-off
+
+    x_per_volt is the NL follower's gain times A_AMP over n*V_T of M1. Far
+    above the band this is the linear return of (13) at H(0)*g0*I_LP/C2, and
+    near it one pole at the loop's unity-gain frequency omega_u.
+    """
+    vfp = check_positive("vfp", vfp)
+    band = check_positive("band", band)
+    omega_u = check_positive("omega_u", omega_u)
+    x_per_volt = check_positive("x_per_volt", x_per_volt)
+    if vfp <= band:
+        return 0.0
+    return (log_expm1(x_per_volt * vfp) - log_expm1(x_per_volt * band)) / omega_u
+
+
+def log_expm1(x):
+    """Return ln(e^x - 1) for x > 0 without overflow."""
+    return x + math.log1p(-math.exp(-x)) if x > 30.0 else math.log(math.expm1(x))
+
+
 # Current limiter
 
 def limit_time(k, i_lp, c_e, shift, n_vt):
@@ -178,6 +334,30 @@ def limit_time(k, i_lp, c_e, shift, n_vt):
 
     x = brentq(gap, 0.0, upper, xtol=1e-15)
     return x * n_vt / k
+
+
+def discharge_charge(t, k, i_lp, n_vt):
+    """Charge taken from C2 by (11) until t, the integral that (12) multiplies by g0/C2"""
+    t = check_positive("t", t)
+    k = check_positive("k", k)
+    i_lp = check_positive("i_lp", i_lp)
+    n_vt = check_positive("n_vt", n_vt)
+    return i_lp * (n_vt / k * math.expm1(k * t / n_vt) - t)
+
+
+def limited_charge(c_e, shift, limit_ratio, i_lp, t_dis):
+    """Charge taken from C2 by a discharge that the limiter bounds
+
+    C_E fills by V_LP0 - V_E0 as (17) says. M0 leaves triode as soon as E
+    rises, so for the whole of t_dis M1 also carries M0's saturated current,
+    limit_ratio times I_LP, against the I_LP that M2 supplies.
+    """
+    c_e = check_positive("c_e", c_e)
+    shift = check_positive("shift", shift)
+    limit_ratio = check_positive("limit_ratio", limit_ratio)
+    i_lp = check_positive("i_lp", i_lp)
+    t_dis = check_positive("t_dis", t_dis)
+    return c_e * shift + max(limit_ratio - 1.0, 0.0) * i_lp * t_dis
 
 
 def limited_current(c_e, shift, k, n_vt):

@@ -28,6 +28,9 @@ RECOVERY_BAND = 0.5e-3
 # Section V.B asks for F of (21) above 10
 F_MIN = 10.0
 
+# M0 is biased at twice I_LP (Section III)
+LIMIT_RATIO = 2.0
+
 
 class PointError(ValueError):
     """A design point file that is missing, garbled or has unknown keys."""
@@ -231,7 +234,9 @@ def corner_rows(spec, point, corner, bounds, i_out):
         c2=point.c2 * (1 + corner.mim),
         shift=point.shift,
         c_e=spec.c_e if point.c_e is None else point.c_e,
-        followers=spec.nl_gain * spec.lp_gain,
+        nl_gain=spec.nl_gain,
+        lp_gain=spec.lp_gain,
+        limit_ratio=LIMIT_RATIO,
     )
     return figure_rows(spec, corner, values, bounds)
 
@@ -248,7 +253,14 @@ class CornerValues:
     c2: float
     shift: float
     c_e: float
-    followers: float
+    nl_gain: float
+    lp_gain: float
+    limit_ratio: float
+
+    @property
+    def followers(self):
+        """Return the gain from V_AMP to V_LP through both followers."""
+        return self.nl_gain * self.lp_gain
 
 
 def figure_rows(spec, corner, values, bounds):
@@ -284,13 +296,12 @@ def figure_rows(spec, corner, values, bounds):
     rows.append(Row("vfp19", "vfp19_mv", name, vfp19, bounds["vfp19"], "max", "mV"))
 
     # Single pulse of 2 V_P
-    t_single = discharge_time(a_amp, SINGLE_PULSE_NOISE_MULTIPLE * spec.noise, k, spec.order, spec.tau)
-    single = pulse(spec, values, t_single, k, g0, n_vt_p, lam)
+    tau_amp = 1 / omega_amp
+    single = pulse(spec, values, SINGLE_PULSE_NOISE_MULTIPLE * spec.noise, k, g0, n_vt_p, lam, tau_amp)
     rows.append(Row("vfp_single", "vfp_mv", name, single["vfp"], bounds["vfp_single"], "max", "mV"))
 
     # Large pulse of 1 V, where the limiter must engage
-    t_large = discharge_time(a_amp, LARGE_PULSE, k, spec.order, spec.tau)
-    large = pulse(spec, values, t_large, k, g0, n_vt_p, lam)
+    large = pulse(spec, values, LARGE_PULSE, k, g0, n_vt_p, lam, tau_amp)
     rows.append(Row("vfp_large", "vfp_large_mv", name, large["vfp"], bounds["vfp_large"], "max", "mV"))
     rows.append(Row("limiter_large", "t_max_large_us", name, large["t_max"], large["t_dis"], "max", "us"))
 
@@ -300,9 +311,9 @@ def figure_rows(spec, corner, values, bounds):
     rows.append(Row("vfp_open", "vfp_open_mv", name, unlimited["vfp"], None, None, "mV", constraint=False))
     rows.append(Row("condition_22", "condition_22", name, unlimited["left"], unlimited["right"], "max", "", constraint=False))
 
-    # Recovery from the single pulse's peak at H(0) g0 I_LP/C2
-    rate = spec.h0 * g0 * i_lp / c2
-    recovery = (single["t_dis"] - peak_time(spec.order, spec.tau)) + max(single["vfp"] - RECOVERY_BAND, 0.0) / rate
+    # Recovery from the single pulse's peak, through the amplifier's memory of the pulse and M1's return
+    x_per_volt = a_amp * values.nl_gain / n_vt_p
+    recovery = recovery_time(spec, SINGLE_PULSE_NOISE_MULTIPLE * spec.noise, single["vfp"], tau_amp, omega_u, x_per_volt)
     rows.append(Row("recovery", "recovery_us", name, recovery, bounds["recovery"], "max", "us"))
 
     # Closed-loop leakage gain, in the units of both limits rows
@@ -323,19 +334,48 @@ def discharge_time(a_amp, height, k, order, tau):
         return math.nan
 
 
-def pulse(spec, values, t_dis, k, g0, n_vt, lam):
-    """Return t_dis, t_max and the undershoot of one pulse that discharges until t_dis."""
-    if math.isnan(t_dis):
-        return {"t_dis": math.nan, "t_max": math.nan, "vfp": math.nan}
-    t_max = equations.limit_time(k, values.i_lp, values.c_e, values.shift, n_vt)
+@lru_cache(maxsize=1024)
+def amplified_discharge_time(height, k, order, tau, tau_amp):
+    """Return t_dis of (16) with the amplifier's pole, or nan where the slope already reaches the swing."""
+    try:
+        return equations.amplified_discharge_time(height, k, order, tau, tau_amp)
+    except ValueError:
+        return math.nan
 
-    # Take (18) when the limiter engages before the discharge ends, else (11)
-    if t_max < t_dis:
-        current = equations.limited_current(values.c_e, values.shift, k, n_vt)
-    else:
-        current = equations.discharge_current_approx(t_dis, k, values.i_lp, n_vt)
-    vfp = lam * equations.undershoot(spec.h0, g0, values.c2, k, n_vt, current)
-    return {"t_dis": t_dis, "t_max": t_max, "vfp": vfp}
+
+def pulse(spec, values, v_p, k, g0, n_vt, lam, tau_amp):
+    """Return t_dis, t_max, the charge taken from C2 and the undershoot of one pulse of height v_p at SENSE.
+
+    V_NL slews at K until the amplifier's output, which follows the shaper
+    through its own pole and reaches V_NL through the NL follower, comes back
+    up to it. The charge is the lesser of the free discharge of (11), which
+    lambda stretches for its fall, and what the limiter lets through.
+    """
+    height = values.a_amp * values.nl_gain * v_p
+    t_dis = amplified_discharge_time(height, k, spec.order, spec.tau, tau_amp)
+    if math.isnan(t_dis):
+        return {"t_dis": math.nan, "t_max": math.nan, "charge": math.nan, "vfp": math.nan}
+    t_max = equations.limit_time(k, values.i_lp, values.c_e, values.shift, n_vt)
+    free = lam * equations.discharge_charge(t_dis, k, values.i_lp, n_vt)
+    held = equations.limited_charge(values.c_e, values.shift, values.limit_ratio, values.i_lp, t_dis)
+    charge = min(free, held)
+    vfp = spec.h0 * g0 * charge / values.c2
+    return {"t_dis": t_dis, "t_max": t_max, "charge": charge, "vfp": vfp}
+
+
+def recovery_time(spec, v_p, vfp, tau_amp, omega_u, x_per_volt):
+    """Return the time from the pulse's peak until SENSE stays within RECOVERY_BAND of the baseline.
+
+    An undershoot inside the band leaves only the shaper pulse's own tail.
+    Otherwise SENSE stays low until the amplifier's memory of the pulse has
+    fallen to the undershoot, then returns as M1 comes out of cut-off.
+    """
+    if math.isnan(vfp):
+        return math.nan
+    if vfp <= RECOVERY_BAND:
+        return equations.tail_time(v_p, RECOVERY_BAND, spec.order, spec.tau)
+    memory = equations.memory_time(v_p, vfp, spec.order, spec.tau, tau_amp) - peak_time(spec.order, spec.tau)
+    return memory + equations.return_time(vfp, RECOVERY_BAND, omega_u, x_per_volt)
 
 
 def open_loop_undershoot(spec, values, t_dis, k, g0, n_vt, lam, f21):

@@ -228,6 +228,126 @@ def test_discharge_time_grows_with_pulse_height_in_both_orders():
     assert equations.discharge_time(A_AMP, 10e-3, 2 * K, ORDER, TAU) < low
 
 
+# Amplifier's pole in (16)
+
+@pytest.mark.parametrize("tau_amp", [20e-9, 167e-9, 167.01e-9, 1.64e-6, 1e-3])
+def test_amplified_response_matches_the_convolution(tau_amp):
+    times = [0.1e-6, 0.5e-6, 2e-6, 8e-6]
+    values = equations.amplified_response(times, ORDER, TAU, tau_amp)
+    for time, value in zip(times, values):
+        target, _ = quad(lambda s: shaper.response(s, ORDER, TAU) * math.exp(-(time - s) / tau_amp), 0.0, time,
+                         epsabs=0.0, epsrel=1e-12, limit=400)
+        target /= tau_amp
+        print(f"tau_amp {tau_amp * 1e9:.2f} ns, t {time * 1e6:.1f} us: closed form {value:.9f}, convolution {target:.9f}")
+        assert value == pytest.approx(target, rel=1e-8, abs=1e-14)
+
+
+def test_amplified_response_is_the_shaper_for_a_fast_amplifier():
+    time = 2 * shaper.peak_time(ORDER, TAU)
+    value = equations.amplified_response(time, ORDER, TAU, 1e-12)
+    print(f"h(2 t_p) through a 1 ps pole {value:.6f}, hand {RESPONSE_AT_TWICE_PEAK:.6f}")
+    assert value == pytest.approx(RESPONSE_AT_TWICE_PEAK, rel=1e-4)
+
+
+def test_amplified_discharge_time_meets_the_ramp_after_the_peak():
+    height, tau_amp = A_AMP * V_P, 1.6e-6
+    value = equations.amplified_discharge_time(height, K / 10, ORDER, TAU, tau_amp)
+    swing = height * equations.amplified_response(value, ORDER, TAU, tau_amp)
+    print(f"t_dis {value * 1e6:.4f} us, swing {swing:.6f} V, K*t {K / 10 * value:.6f} V")
+    assert swing == pytest.approx(K / 10 * value, rel=1e-9)
+    assert value > equations.discharge_time(A_AMP, V_P, K / 10, ORDER, TAU)
+
+
+def test_amplified_discharge_time_grows_with_the_pole_in_both_orders():
+    fast = equations.amplified_discharge_time(1.3, 0.08e6, ORDER, TAU, 0.5e-6)
+    slow = equations.amplified_discharge_time(1.3, 0.08e6, ORDER, TAU, 2e-6)
+    print(f"t_dis with a 0.5 us pole {fast * 1e6:.4f} us, with a 2 us pole {slow * 1e6:.4f} us")
+    assert fast < slow
+
+
+def test_amplified_discharge_time_without_crossing_is_refused():
+    with pytest.raises(ValueError, match="no crossing"):
+        equations.amplified_discharge_time(1e-3, K, ORDER, TAU, 1.6e-6)
+
+
+@pytest.mark.parametrize("name", ["height", "k", "tau", "tau_amp"])
+def test_amplified_discharge_time_refuses_a_garbled_argument(name):
+    arguments = dict(height=1.3, k=0.08e6, order=ORDER, tau=TAU, tau_amp=1.6e-6)
+    arguments[name] = float("nan")
+    with pytest.raises(ValueError, match=name):
+        equations.amplified_discharge_time(**arguments)
+
+
+# Charge taken from C2
+
+def test_discharge_charge_is_the_integral_of_11():
+    t_dis = 1.5e-6
+    target, _ = quad(lambda t: equations.discharge_current_approx(t, K / 10, I_LP, N_VT), 0.0, t_dis,
+                     epsabs=0.0, epsrel=1e-12)
+    value = equations.discharge_charge(t_dis, K / 10, I_LP, N_VT)
+    print(f"charge {value * 1e15:.6f} fC, integral of (11) {target * 1e15:.6f} fC")
+    assert value == pytest.approx(target, rel=1e-9)
+
+
+def test_limited_charge_adds_the_held_current_over_the_discharge():
+    value = equations.limited_charge(C_E, 0.3, 2.0, I_LP, 3e-6)
+    target = C_E * 0.3 + I_LP * 3e-6
+    print(f"limited charge {value * 1e15:.6f} fC, hand {target * 1e15:.6f} fC")
+    assert value == pytest.approx(target, rel=1e-12)
+
+
+def test_limited_charge_holds_nothing_below_a_limit_of_i_lp():
+    below = equations.limited_charge(C_E, 0.3, 0.999, I_LP, 3e-6)
+    above = equations.limited_charge(C_E, 0.3, 1.001, I_LP, 3e-6)
+    print(f"limit ratio just under 1 {below * 1e15:.9f} fC, just over {above * 1e15:.9f} fC")
+    assert below == pytest.approx(C_E * 0.3, rel=1e-12)
+    assert above > below
+
+
+# Recovery after the undershoot
+
+def test_return_time_is_13_far_above_the_band():
+    slope = 50.0
+    omega_u = 1e5
+    value = equations.return_time(0.1, 0.08, omega_u, slope * 1e3)
+    target = 0.02 * slope * 1e3 / omega_u
+    print(f"return from 100 to 80 mV {value * 1e6:.4f} us, straight climb {target * 1e6:.4f} us")
+    assert value == pytest.approx(target, rel=1e-9)
+
+
+def test_return_time_is_one_pole_near_the_band():
+    omega_u = 1e5
+    value = equations.return_time(0.6e-3, 0.5e-3, omega_u, 1.0)
+    target = math.log(0.6 / 0.5) / omega_u
+    print(f"return from 0.6 to 0.5 mV {value * 1e6:.4f} us, one pole {target * 1e6:.4f} us")
+    assert value == pytest.approx(target, rel=1e-3)
+
+
+def test_return_time_is_zero_inside_the_band_and_grows_in_both_orders():
+    inside = equations.return_time(0.5e-3, 0.5e-3, 1e5, 1000.0)
+    near = equations.return_time(0.6e-3, 0.5e-3, 1e5, 1000.0)
+    far = equations.return_time(0.9e-3, 0.5e-3, 1e5, 1000.0)
+    print(f"return from the band {inside}, from 0.6 mV {near * 1e6:.3f} us, from 0.9 mV {far * 1e6:.3f} us")
+    assert inside == 0.0
+    assert near < far
+
+
+def test_memory_time_falls_to_the_level_after_the_peak():
+    tau_amp = 1.6e-6
+    value = equations.memory_time(20e-3, 0.6e-3, ORDER, TAU, tau_amp)
+    level = 20e-3 * equations.amplified_response(value, ORDER, TAU, tau_amp)
+    print(f"memory time {value * 1e6:.4f} us, V_P y there {level * 1e3:.6f} mV")
+    assert level == pytest.approx(0.6e-3, rel=1e-9)
+    assert value > equations.amplified_peak_time(ORDER, TAU, tau_amp)
+
+
+def test_tail_time_reaches_the_band_after_the_peak():
+    value = equations.tail_time(20e-3, 0.5e-3, ORDER, TAU)
+    level = 20e-3 * shaper.response(value + shaper.peak_time(ORDER, TAU), ORDER, TAU)
+    print(f"tail time {value * 1e6:.4f} us, V_P h there {level * 1e3:.6f} mV")
+    assert level == pytest.approx(0.5e-3, rel=1e-9)
+
+
 # Current limiter, (17) to (19)
 
 def test_limit_time_fills_c_e_by_the_shift():
