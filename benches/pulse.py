@@ -12,6 +12,7 @@ SETTLED_TAIL_S = 100e-6
 SLEW_FROM = 0.25
 SLEW_TO = 0.75
 LEAST_FALL_V = 20e-3
+PASSED_FRACTION = 0.5
 END_TOLERANCE_S = 1e-9
 SINGLE_FILE = "pulse_single.txt"
 LARGE_FILE = "pulse_large.txt"
@@ -91,6 +92,28 @@ def response(wave, start, band=BAND_V, tail=SETTLED_TAIL_S):
     }
 
 
+def undershoot(wave, start, passed=PASSED_FRACTION):
+    """Return the baseline, peak and undershoot of a pulse whose lowest point has passed.
+
+    The large pulse's figure needs no recovery, and without a limiter its
+    return can outlast the window. The lowest point counts as passed once
+    SENSE has come back up by the fraction passed of the undershoot before
+    the end of the window.
+    """
+    first = last_before(wave, start)
+    baseline = wave.sense[first]
+    peak_index = max(range(first + 1, len(wave.times)), key=lambda index: wave.sense[index])
+    lowest_index = min(range(peak_index, len(wave.times)), key=lambda index: wave.sense[index])
+    depth = baseline - wave.sense[lowest_index]
+    rise = max(wave.sense[lowest_index:]) - wave.sense[lowest_index]
+    if depth > 0 and rise < passed * depth:
+        raise FigureError(
+            f"{wave.name}: SENSE rises only {rise * 1e3:.4g} mV from its lowest point, {depth * 1e3:.4g} mV below "
+            f"the baseline, before the end of the window, so the lowest point may not have passed"
+        )
+    return {"baseline": baseline, "peak": wave.sense[peak_index] - baseline, "undershoot": depth}
+
+
 def crossing(times, values, level, first, last):
     """Return the time at which values last fall through level between two indices, interpolated."""
     for index in range(last - 1, first - 1, -1):
@@ -149,7 +172,7 @@ def pulse_figures(folder):
 
     # Measure both pulses
     small = response(single, start)
-    big = response(large, start)
+    big = undershoot(large, start)
     return {
         "vfp_mv": small["undershoot"] * 1e3,
         "vfp_large_mv": big["undershoot"] * 1e3,

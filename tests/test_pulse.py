@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from kaolin.figures import FigureError  # noqa: E402
-from pulse import Wave, main, nl_slew, pulse_figures, read_wave, response  # noqa: E402
+from pulse import Wave, main, nl_slew, pulse_figures, read_wave, response, undershoot  # noqa: E402
 
 SOURCE_CASES = ROOT / "tests" / "cases" / "pulse"
 START = 20e-6
@@ -124,6 +124,31 @@ def test_main_prints_nothing_for_an_unrecovered_pulse(cases, monkeypatch, capsys
     monkeypatch.setenv("SIGNOFF_DIR", str(cases / "never_recovers"))
     assert main() == 1
     assert capsys.readouterr().out == ""
+
+
+# Large pulse without its recovery
+
+@pytest.mark.parametrize("rise, passed", [(0.0049, False), (0.0051, True)])
+def test_large_undershoot_needs_half_its_depth_back_before_the_end(rise, passed):
+    sense = [1.0] * 21 + [2.0, 1.0, 0.99, 0.99 + rise]
+    if passed:
+        figures = undershoot(wave(sense), START)
+        assert figures["undershoot"] == pytest.approx(0.01)
+    else:
+        with pytest.raises(FigureError, match="may not have passed"):
+            undershoot(wave(sense), START)
+
+
+def test_large_undershoot_still_falling_at_the_end_fails():
+    sense = [1.0] * 21 + [2.0, 1.0, 0.995, 0.99]
+    with pytest.raises(FigureError, match="may not have passed"):
+        undershoot(wave(sense), START)
+
+
+@pytest.mark.parametrize("minima", [(-0.003, -0.002), (-0.002, -0.003)])
+def test_large_undershoot_takes_the_deeper_minimum_in_either_order(minima):
+    sense = [1.0] * 21 + [2.0, 1.0 + minima[0], 1.0, 1.0 + minima[1], 1.0]
+    assert undershoot(wave(sense), START)["undershoot"] == pytest.approx(0.003)
 
 
 # Least and greatest in both orders
