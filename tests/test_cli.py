@@ -107,7 +107,7 @@ def test_progress_lines(project, tmp_path):
 
 def test_infeasible_spec_exits_2_and_lists_violations(project, tmp_path):
     replace_once(project, "a_amp: [40, 200]", "a_amp: [40, 40]")
-    replace_once(project, "g0: [0.5 uS, 10 uS]", "g0: [0.5 uS, 0.5 uS]")
+    replace_once(project, "g0: [1.1 uS, 10 uS]", "g0: [1.1 uS, 1.1 uS]")
     out = tmp_path / "out" / "blh.point.json"
     result = kaolin("design", project, "--optimiser", "optuna", "--trials", "5", "--out", out)
     assert result.returncode == 2

@@ -117,8 +117,8 @@ def test_optuna_designs_default_spec(default_spec, optuna_design):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "optuna with 2000 trials and seed 1 reaches an objective of 5661.0 on the default specification, "
-    "14.4 % above the 4948.2 of scipy"
+    "optuna with 2000 trials and seed 1 reaches an objective of 5332.0 on the default specification, "
+    "7.7 % above the 4949.2 of scipy"
 ))
 def test_optimisers_reach_the_same_objective(scipy_design, optuna_design):
     scipy_objective = scipy_design[2]["objective"]
@@ -138,7 +138,7 @@ def leak_bracket(tmp_path, factor):
     shutil.copy(DEFAULT_SPEC, spec_path)
     shutil.copy(DEFAULT_LIMITS, tmp_path / "signoff" / "blh.limits.toml")
     replace_once(spec_path, "a_amp: [40, 200]", f"a_amp: [40, {BRACKET_A_AMP}]")
-    replace_once(spec_path, "g0: [0.5 uS, 10 uS]", f"g0: [0.5 uS, {BRACKET_G0}]")
+    replace_once(spec_path, "g0: [1.1 uS, 10 uS]", f"g0: [1.1 uS, {BRACKET_G0}]")
     spec = load_spec(spec_path)
 
     # Mirror g0 at tt to each corner as g0 * nV_T(tt) / nV_T(corner)
@@ -351,12 +351,12 @@ def test_hand_calculation_at_tt(default_spec, hand_prediction):
     check_row(hand_prediction, "k_slew", "tt", k, limit=0.15e6)
 
     # Leakage gain through the amplifier, g0 and both followers, 10.77 uV/nA
-    leak = 1 / (a_amp * g0 * 0.85 * 0.7)
+    leak = 1 / (a_amp * g0 * 0.78 * 0.98)
     check_row(hand_prediction, "leak_gain_loop", "tt", leak, limit=0.75 * 20e3)
     check_row(hand_prediction, "leak_gain", "tt", leak, limit=5e6)
 
     # Unity-gain frequency of the loop and the lag of every pole below it
-    omega_u = h0 * a_amp * g0 * 0.85 * 0.7 * i_lp / (n_vt_p * c2)
+    omega_u = h0 * a_amp * g0 * 0.78 * 0.98 * i_lp / (n_vt_p * c2)
     omega_nl = i_nl / (n_vt_n * c1)
     omega_amp = (200e-9 / 2) / n_vt_p / (a_amp * 50e-15)
     lag = math.degrees(3 * math.atan(omega_u * 167e-9) + math.atan(omega_u / omega_nl) + math.atan(omega_u / omega_amp))
@@ -400,7 +400,7 @@ def test_hand_calculation_at_cold_bcs(default_spec, hand_prediction):
 
     check_row(hand_prediction, "k_slew", "cold_bcs", HAND["i_nl"] / c1)
     check_row(hand_prediction, "vfp19", "cold_bcs", h0 * g0 * HAND["c_e"] / c2 * HAND["shift"])
-    check_row(hand_prediction, "leak_gain_loop", "cold_bcs", 1 / (HAND["a_amp"] * g0 * 0.85 * 0.7))
+    check_row(hand_prediction, "leak_gain_loop", "cold_bcs", 1 / (HAND["a_amp"] * g0 * 0.78 * 0.98))
 
 
 @pytest.mark.parametrize("sense, limit, outside, inside", [

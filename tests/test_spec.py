@@ -83,7 +83,7 @@ def test_default_spec_loads_in_si():
     assert spec.order == 3
     assert spec.noise == pytest.approx(10e-3)
     assert spec.supply == pytest.approx(3.3)
-    assert spec.ranges["g0"].low == pytest.approx(0.5e-6)
+    assert spec.ranges["g0"].low == pytest.approx(1.1e-6)
     assert spec.ranges["g0"].high == pytest.approx(10e-6)
     assert spec.ranges["a_amp"].low == 40
     assert spec.ranges["c2"].high == pytest.approx(20e-12)
