@@ -8,6 +8,13 @@ circuit that came before it. To change the block, you change the
 specification, the device tables or the template, run ``make views`` and
 commit ``cells/blh.sizes.json`` and ``cells/blh.spice``.
 
+The block was designed again at commit cc4c264, after Kaolin's undershoot and
+recovery model was mended. "A new design point" sets the two points side by
+side. The sections from "Operating point" to "Mismatch", and "Review runs",
+give figures of the earlier point, each with the run that made it, unless they
+say otherwise. ``doc/report.rst`` gives every figure of the present point at
+every corner.
+
 The block
 ---------
 
@@ -732,8 +739,9 @@ corners. The script fails, and prints nothing, when SENSE is still outside
 the 0.5 mV band at the end of the window or has been inside it for less than
 100 us, 11 of the slowest tail time constants.
 
-From the run at commit 5a2d94c, at schematic level, with Kaolin's predictions
-from the sizes file:
+From the run of ``signoff run signoff/blh.toml`` at commit cc4c264, the
+present design point, at schematic level, with Kaolin's predictions from the
+sizes file:
 
 .. list-table:: Pulse response
    :header-rows: 1
@@ -746,58 +754,63 @@ from the sizes file:
      - Limit
    * - vfp_mv (mV)
      - 0.62
-     - 0.53
+     - 0.54
      - 0.75
-     - 0.64
+     - 0.65
      - at most 5
    * - Kaolin's vfp_mv (mV)
-     - 1.19
-     - 1.61
-     - 1.23
-     - 3.15
+     - 0.65
+     - 0.59
+     - 0.75
+     - 0.72
      -
    * - vfp_large_mv (mV)
-     - 0.71
-     - 0.60
-     - 0.90
-     - 0.74
+     - 0.72
+     - 0.62
+     - 0.91
+     - 0.76
      - at most 5
    * - Kaolin's vfp_large_mv (mV)
-     - 3.95
-     - 3.44
-     - 4.54
-     - 4.20
+     - 0.92
+     - 0.78
+     - 1.15
+     - 0.95
      -
    * - recovery_us (us)
-     - 9.0
-     - 4.2
-     - 12.8
-     - 7.9
+     - 9.1
+     - 4.3
+     - 12.7
+     - 8.0
      - at most 50 (stretch)
-   * - peak_mv (mV)
-     - 19.99
-     - 19.99
-     - 19.99
-     - 19.99
+   * - Kaolin's recovery_us (us)
+     - 8.8
+     - 6.1
+     - 11.3
+     - 7.8
      -
    * - peak_ratio
-     - 1.0012
-     - 1.0012
-     - 1.0012
-     - 1.0012
+     - 1.0011
+     - 1.0011
+     - 1.0011
+     - 1.0011
      - 0.98 to 1.02
    * - nl_slew_v_per_us (V/us)
-     - 0.079
-     - 0.065
-     - 0.093
-     - 0.079
+     - 0.092
+     - 0.076
+     - 0.109
+     - 0.092
      - at most 0.176
    * - Kaolin's K (V/us)
-     - 0.084
-     - 0.072
-     - 0.100
-     - 0.087
+     - 0.099
+     - 0.085
+     - 0.118
+     - 0.103
      -
+
+On the earlier point, in the run at commit 5a2d94c, the bench gave 0.62,
+0.53, 0.75 and 0.64 mV for vfp_mv and 0.71, 0.60, 0.90 and 0.74 mV for
+vfp_large_mv, while Kaolin's model of that time predicted 1.19 to 3.15 mV and
+3.44 to 4.54 mV. "The undershoot model" says why.
 
 The time step is held at 20 ns over the whole transient, since ngspice has no
 largest step for one interval. At tt, halving it moves the peak from 19.991 to
@@ -819,8 +832,9 @@ I_NL/C1 is 0.0807 V/us, against 0.0786 V/us measured. The 2.7 % is the rest of
 the V_NL node, M1's gate and the follower's and the sink's junctions, about
 3 fF.
 
-Node E of the extracted LP stage, ``signoff extract signoff/blh.toml
-lpstage``, carries 0.909 fF of wiring. The devices add 0.486 fF, read from the
+The rest of this section was run on the earlier design point. Node E of the
+extracted LP stage, ``signoff extract signoff/blh.toml lpstage``, carries
+0.909 fF of wiring. The devices add 0.486 fF, read from the
 kit's PSP model at the operating point as the drain junction and gate-drain
 overlap capacitances of M1 and M0A, so C_E is 1.394 fF. With it, (19) gives
 1.144 mV at tt with the point's g0, C2 and shift. The schematic bench
@@ -831,22 +845,335 @@ which the schematic does not have. With the schematic's own C_E of 0.486 fF,
 one, in a copy of the tt deck whose ``cells.spice`` takes the ``lpstage``
 subcircuit from ``build/extracted/lpstage.spice``, the bench measures 1.199 mV for the 20 mV pulse
 and 1.367 mV for the 1 V pulse, 1.05 and 1.19 times (19), and at ff_hot 1.448
-and 1.735 mV. The engine's lambda of 2 is therefore on the safe side, and
-Kaolin's predictions, which take the specification's C_E budget of 2.4 fF and
-lambda of 2, lie 1.6 to 5.7 times above the schematic bench. The undershoot
-rows stay on the pending list until the whole block is laid out, since the
-extracted figure is about twice the schematic one.
+and 1.735 mV. The undershoot rows stay on the pending list until the whole
+block is laid out, since the extracted figure is about twice the schematic
+one.
 
 The bias line PB feeds both the amplifier's tail and the output source, so a
 large swing of SENSE could move FB's current through it. A copy of the tt and
 ff_hot decks in which the output source has its own diode and its own copy of
 IBIAS moved vfp_mv from 0.619 to 0.621 mV and vfp_large_mv from 0.707 to
-0.709 mV at tt, and by under 0.4 % at ff_hot. During the rise of the 1 V pulse
+0.709 mV at tt, and by under 0.4 % at ff_hot. Later stand-alone runs of
+copies of the pulse decks, with PB held at its operating point by a source,
+cut vfp_mv by 8.3 to 9.3 % at every corner. The two runs disagree, this is not
+resolved, and neither run is committed. During the rise of the 1 V pulse
 PB moves by 0.1 mV and FB's current dips by 0.2 nA, which lifts SENSE rather
 than lowering it. During the undershoot FB's current rises by g0 times the drop
 of V_LP, with or without the separate bias, and V_LP drops by the charge that
 fills node E, as (19) assumes. The path is negligible, and the circuit keeps
 its shared bias.
+
+The undershoot model
+--------------------
+
+Kaolin predicts the undershoot, so that you can size C2, C1 and I_NL before
+you simulate. Its first model followed Section II.B of "Stability of the
+Baseline Holder in Readout Circuits for Radiation Detectors" closely. It took
+t_dis from (16), the current of (11) or (18), the specification's C_E budget
+of 2.4 fF and lambda of 2, and it put the recovery at H(0) g0 I_LP/C2. On the
+earlier point it lay 1.6 to 5.7 times above the pulse bench for both
+undershoots and 0.2 to 1.1 times the bench for the recovery. This section
+gives the cause of each gap, the run that isolates it, and the term that
+replaced it.
+
+The undershoot study
+~~~~~~~~~~~~~~~~~~~~
+
+``studies/undershoot.py`` isolates the terms. It runs ``signoff sim
+signoff/blh.toml pulse --schematic`` for the decks, then at every corner runs
+both pulses three ways: as the bench does, with 2 fF more from E to VSS, and
+with M1's drain moved from E to V_S as the fault m0_shorted does, so that
+nothing limits the discharge. It runs ngspice through ``kaolin/ngspice.py``,
+one thread a run, and writes the figures of each run into
+``tests/cases/undershoot/CORNER.txt``, together with a copy of the sizes file
+and an excerpt of V_AMP and V_NL after the 20 mV pulse at tt. Run it with
+
+.. code-block:: console
+
+   $ .venv/bin/python studies/undershoot.py --jobs 2
+
+It takes about a minute on eight cores. Its undershoot without extra
+capacitance equals the pulse bench's vfp_mv, 0.6248 mV at tt in both.
+``tests/test_undershoot.py`` holds each term below to the study's cases. The
+figures here are from the study at commit cc4c264.
+
+The sequence of a discharge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pulse at SENSE drives V_AMP down through the amplifier's output pole. V_NL
+follows it through the NL follower until V_AMP falls faster than K = I_NL/C1,
+then falls at K while the follower is cut off, and stops where V_AMP, times the
+follower's gain, comes back up to it. While V_NL falls, M1's current grows
+as (11) says and fills node E. M0 leaves triode as soon as E rises and then
+carries its saturated current, about twice I_LP. E reaches V_LP within 0.04 to
+0.7 mV at every corner and on both pulses, so the limiter engages even on the
+20 mV pulse. C2 loses the charge that fills E and M0's excess current until
+V_NL stops falling. The feedback current then steps by g0 times the drop of
+V_LP, and SENSE undershoots by H(0) times that step. It returns as C2 charges
+again through M2.
+
+t_dis
+~~~~~
+
+(16) sets V_AMP to A_AMP V_P h(t), as if the amplifier had no pole. The
+amplifier's output pole lies at (I_tail/2)/(n V_T A_AMP C_load), which the
+engine already uses for the loop's lag, and its time constant is 1.1 to
+2.2 us, longer than the shaper's peaking time of 0.5 us. V_AMP in the study
+follows A_AMP V_P h(t) through that pole to within 49 mV of its 0.5 V swing at
+tt over the first 8 us, while (16)'s V_AMP has already returned by 1.5 us. Kaolin now solves (16)
+with h(t) through the pole in closed form (``amplified_response``) and with the
+NL follower's gain in the swing. For the 20 mV pulse K t_dis is 0.19 to
+0.25 V, against 0.14 to 0.22 V of measured fall of V_NL and 0.12 to 0.17 V
+from (16). The amplifier clips near 0.4 V of swing at ss_cold and cold_bcs,
+which one pole does not model, so V_NL falls there 25 % less than the model
+says.
+
+The charge and C_E
+~~~~~~~~~~~~~~~~~~
+
+2 fF more on E takes 0.97 to 0.98 times 2 fF times V_LP0 - V_E0 from C2 at
+every corner, which holds the charge of (17). The schematic has no wiring on
+E, so its C_E is the drain capacitance of M1 and of M0's top device. Kaolin
+now reads it from the device tables at E close to V_LP, 0.63 to 0.64 fF, in
+place of the specification's budget of 2.4 fF, which holds wiring too. The
+charge that C2 loses is
+
+  Q = C_E (V_LP0 - V_E0) + (r - 1) I_LP t_dis,
+
+with r the limit ratio of M0, or lambda times the integral of (11) until
+t_dis where that is less, when the limiter does not engage. The second term is
+M0's excess current over the whole discharge. It fits the study, and is not
+derived further.
+
+Lambda
+~~~~~~
+
+With the limiter, the undershoot is H(0) g0 times the drop of V_LP, 0.96 to
+1.02 times it at every corner and on both pulses, so no lambda of 2 applies.
+Without the
+limiter, the charge over the integral of (11) until V_NL's measured fall ends
+is 2.3 to 2.7 for the 20 mV pulse and 1.5 to 1.9 for the 1 V pulse. The
+specification's lambda of 2, which Kaolin keeps for a discharge that the
+limiter does not bound, lies inside that range, like the paper's 1.6.
+
+Recovery
+~~~~~~~~
+
+(13) assumes that M1 is cut off while C2 recharges, so that SENSE climbs at
+H(0) g0 I_LP/C2. Near the band M1 conducts again, and the return slows to one
+pole at the loop's unity-gain frequency omega_u. Both follow from M1's
+sub-threshold current,
+
+  t_return = ln((e^(x V_fp) - 1)/(e^(x V_band) - 1))/omega_u,
+
+with x = A_AMP G_NL/(n V_T) for M1. SENSE also stays low until the amplifier's
+memory of the pulse, V_P h(t) through its pole, has fallen to V_fp. Kaolin
+adds that time, less the peaking time, to t_return, and where V_fp lies
+inside the 0.5 mV band it takes the shaper pulse's own tail. With the
+measured undershoot the formula gives 0.92 to 1.19 times the study's recovery
+for the bench's undershoot of 0.54 to 0.75 mV, and 1.00 to 1.04 times for 1.9
+to 2.5 mV with 2 fF more on E. The recovery is steep near the band, about
+30 us per mV, so the prediction's 10 % excess in vfp_mv at ss_cold gives
+0.71 times in the recovery there.
+
+Kaolin against the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``kaolin`` prints Kaolin's prediction at each corner of the signoff
+run with ``.venv/bin/python -m kaolin.corner cells/blh.sizes.json``. It
+renders the netlist from the sizes file and refuses a ``$SIGNOFF_NETLIST``
+that differs from it instance by instance, so that a prediction is never set
+against another circuit. ``signoff/blh.ratios.toml`` gives each figure a
+stretch row per corner for the prediction and for the bench, since a goal sees
+only the worst value of a row over its corners, and a goal holds measured
+over predicted within 0.67 and 1.5. From the run at commit cc4c264, at
+schematic level:
+
+.. list-table:: Measured over predicted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - cold_bcs
+   * - vfp_mv
+     - 0.96
+     - 0.90
+     - 1.01
+     - 0.91
+   * - vfp_large_mv
+     - 0.78
+     - 0.79
+     - 0.79
+     - 0.80
+   * - recovery_us
+     - 1.03
+     - 0.71
+     - 1.13
+     - 1.02
+   * - pm_deg
+     - 1.05
+     - 1.04
+     - 1.08
+     - 1.04
+   * - ugf_khz
+     - 0.99
+     - 0.95
+     - 1.00
+     - 0.95
+   * - gain_uv_per_na
+     - 1.01
+     - 1.06
+     - 1.01
+     - 1.06
+   * - nl_slew_v_per_us
+     - 0.93
+     - 0.90
+     - 0.93
+     - 0.90
+   * - idd_ua
+     - 0.99
+     - 1.00
+     - 0.99
+     - 1.00
+
+Every ratio lies inside 0.67 to 1.5, so every goal carries those bounds. The
+large undershoot lies 20 % under its prediction at every corner, since the
+amplifier clips on the 1 V pulse and holds V_NL low for about 3 us, where the
+one-pole model holds it for 6 to 9 us. The recovery at ss_cold stands nearest
+a bound, for the reason above.
+
+A new design point
+------------------
+
+With the mended model, Kaolin's undershoot and recovery constraints no longer
+bound the old point, and the optimiser ran g0 and I_LP to the bottoms of their
+ranges, 0.55 uS and 1 pA. There the output nMOS would be narrower than the
+0.3 um that the kit allows at V_LP = 0.7 V, and M1 would carry less current
+than the device tables hold at ff_hot, where the drain leakage into V_LP is
+about 3.5 pA. The specification therefore starts g0 at 1.1 uS and I_LP at
+20 pA, and it takes the follower gains that the loop bench measures, 0.78 and
+0.98, in place of 0.85 and 0.7. ``make`` then gives the present point.
+
+.. list-table:: Earlier and present design point
+   :header-rows: 1
+
+   * - Quantity
+     - Earlier, to commit 9211ee2
+     - Present, from commit cc4c264
+   * - C1 (pF)
+     - 0.117
+     - 0.100
+   * - C2 (pF)
+     - 1.98, two MIM units
+     - 1.79, one MIM unit
+   * - I_NL (nA)
+     - 10
+     - 10
+   * - I_LP (pA)
+     - 19.1
+     - 20.0
+   * - A_AMP, designed and realised at tt
+     - 68.8 and 83.5
+     - 59.3 and 83.5
+   * - g0 (uS)
+     - 1.84
+     - 1.66
+   * - area estimate of the engine (um2)
+     - 5098
+     - 4889
+   * - LP stage layout, width times height (um2)
+     - 4071
+     - 4743
+   * - supply current, engine (uA)
+     - 0.62
+     - 0.60
+
+The table below gives each bench's worst figure over the four corners at
+schematic level, from the run at commit 5a2d94c for the earlier point and
+from the run at commit cc4c264 for the present one. The present point meets
+every row that the earlier one met.
+
+.. list-table:: Worst figure of each row
+   :header-rows: 1
+
+   * - Row
+     - Earlier
+     - Present
+     - Limit
+   * - leak_gain_loop (uV/nA)
+     - 8.86
+     - 9.84
+     - at most 20
+   * - phase_margin (deg)
+     - 77.05
+     - 76.82
+     - at least 60
+   * - vfp_single (mV)
+     - 0.755
+     - 0.753
+     - at most 5
+   * - vfp_large (mV)
+     - 0.901
+     - 0.909
+     - at most 5
+   * - supply_current (uA)
+     - 0.745
+     - 0.712
+     - at most 2
+   * - offset_3sigma (mV)
+     - 15.75
+     - 15.67
+     - within 20
+   * - recovery (us, stretch)
+     - 12.84
+     - 12.68
+     - at most 50
+   * - nl_slew (V/us)
+     - 0.093
+     - 0.109
+     - at most 0.176
+   * - limit_ratio, least of 120 samples
+     - 1.649
+     - 1.649
+     - at least 1.5
+   * - limit_spread
+     - 0.115
+     - 0.115
+     - at most 0.173
+   * - lp_shift (V)
+     - 0.247
+     - 0.248
+     - 0.2 to 0.4
+   * - headroom_m1 (V)
+     - 0.047
+     - 0.048
+     - at least 0
+   * - headroom_nl_sink (V)
+     - 0.118
+     - 0.117
+     - at least 0
+   * - startup (ms)
+     - 0.470
+     - 0.467
+     - at most 1
+   * - dc_point_nodes (mV)
+     - 0.0115
+     - 0.0116
+     - at most 1
+   * - pulse_peak
+     - 1.0012
+     - 1.0011
+     - 0.98 to 1.02
+
+The MIM area falls, but the LP stage's layout grows, since the script places
+C2's one square unit beside the devices rather than two smaller units in a
+row. The smaller C1 raises K by 17 %, which still lies 38 % under its limit.
+The realised A_AMP is the same, since the amplifier's lengths come in steps of
+1, 2 and 4 um and both designed gains round to the same pair, so the design
+point's own leakage gain, 13.3 uV/nA at tt, lies 38 % above the leak bench,
+while the sizes file lies within 6 %.
 
 Planted faults
 --------------
@@ -862,7 +1189,7 @@ when that row fails.
    * - Fault
      - Patch
      - Row that fails
-     - Figure in the run at commit 5a2d94c
+     - Figure in the run at commit cc4c264
    * - leak_open_loop
      - holds FB of the BLH at 1.2 V in the leak bench, apart from the shaper
      - leak_gain_loop
@@ -871,19 +1198,26 @@ when that row fails.
      - moves M1's drain from E to V_S in the netlist template, so M0 carries
        nothing and no longer bounds the discharge of C2
      - vfp_large
-     - 10.5 to 19.2 mV, worst at cold_bcs
+     - 16.0 to 29.0 mV, worst at cold_bcs
    * - inl_tenfold
      - widens the NL sink tenfold in ``cells/blh.sizes.json`` and leaves C1
      - nl_slew
-     - 0.77 to 0.94 V/us, worst at cold_bcs
+     - 0.91 to 1.10 V/us, worst at cold_bcs
 
 Sign-off judges only the named row, but the fault runs print every figure of
-their bench. Without the limiter the 20 mV pulse gives 3.7 to 4.9 mV at tt,
-ss_cold and ff_hot, under its 5 mV limit, and 6.1 mV at cold_bcs, so only
-the 1 V pulse catches m0_shorted at every corner, as finding 11 of the
-"Design review of the Kaolin plan" expected. inl_tenfold raises K 9.8 to 11.9
-times, and it also lifts the 1 V pulse's undershoot to 5.3 to 5.5 mV, over its
-limit.
+their bench. Without the limiter the 20 mV pulse gives 5.1 to 8.7 mV, over
+its 5 mV limit at every corner, so on the present point both pulses catch
+m0_shorted. On the earlier point the 20 mV pulse gave 3.7 to 4.9 mV at tt,
+ss_cold and ff_hot, and only the 1 V pulse caught it at every corner, as
+finding 11 of the "Design review of the Kaolin plan" expected. inl_tenfold
+raises K about 10 to 12 times, and lifts the 1 V pulse's undershoot to 4.8 to
+5.1 mV, over its limit at ff_hot and cold_bcs only.
+
+Without the limiter the 1 V pulse's return outlasts the 500 us window at
+cold_bcs. ``benches/pulse.py`` therefore takes the large pulse's undershoot
+once SENSE has come back up by half of it before the window ends, and asks no
+settling of it, while the 20 mV pulse, whose recovery is a figure, must still
+settle for 100 us.
 
 The two circuit faults rebuild ``cells/blh.spice`` from the patched template or
 sizes with ``python -m kaolin.netlist``. The layout script of the LP stage is
@@ -1403,7 +1737,14 @@ What was not run
 The rows above are met at schematic level only. The whole BLH has no layout
 yet, so no row is met after extraction. Only the LP stage is laid out, and it
 is checked by DRC, LVS and extraction. The extracted LP stage was simulated
-only in copies of the tt and ff_hot pulse decks, outside sign-off. The pair,
+only in copies of the tt and ff_hot pulse decks of the earlier point, outside
+sign-off, and the present point's extracted LP stage was not simulated. The
+accuracy, hand-comparison and separate-bias runs of the leak, loop and pulse
+benches were made on the earlier point and not repeated on the present one.
+The undershoot study runs at schematic level, with an ideal capacitor for the
+extra capacitance on E, and no mismatch samples. The bench kaolin predicts
+only for the schematic, since it refuses any netlist that the sizes file does
+not render, so it cannot run on an extracted block yet. The pair,
 noise and rate benches are not built, so the stretch rows vfp_pair, ic_spread
 and rate_shift are not measured. The loop, leak and pulse benches run only at
 the four corners of the configuration, with no mismatch samples. The crossing

@@ -190,8 +190,10 @@ GROUPS = (
     Group(
         "Undershoot",
         "Undershoot and recovery, measured over predicted",
-        "Kaolin predicts each undershoot from (18) where the limiter engages before the discharge ends, "
-        "and from (11) where it does not, with the specification's lambda and its C_E budget. "
+        "Kaolin predicts each undershoot from the charge that the discharge takes from C2, the lesser of "
+        "lambda times the integral of (11) and what the limiter lets through, with t_dis from (16) behind "
+        "the amplifier's pole and C_E from the drain capacitance of M1 and M0 in the device tables. "
+        "The recovery is the amplifier's memory of the pulse followed by M1's return from cut-off. "
         "The pulse bench measures the undershoot after a 20 mV and after a 1 V pulse, and the recovery "
         "after the 20 mV pulse.",
         (
@@ -205,6 +207,9 @@ GROUPS = (
 )
 
 FIGURES = tuple(figure for group in GROUPS for figure in group.figures)
+
+# Figures of the summary, whose ratios signoff/blh.ratios.toml also holds as goals
+SUMMARY = ("vfp_mv", "vfp_large_mv", "recovery_us", "pm_deg", "ugf_khz", "gain_uv_per_na", "k_v_per_us", "idd_ua")
 PREDICTED_NAMES = frozenset(figure.predicted for figure in FIGURES)
 NOMINAL_NAMES = tuple(dict.fromkeys(figure.measured for figure in FIGURES if figure.method == NOMINAL))
 BENCH_NAMES = {
@@ -780,6 +785,20 @@ def render(report, sizes, measurements, netlist, out_path):
         f"SIGNOFF {report.verdict}, under signoff {report.version}."
     )
     lines += list_table("Design point", point_rows(sizes.point))
+    lines += [""]
+
+    # Sum up the figures that the goals hold
+    lines += heading("Kaolin against the benches", "-")
+    lines += paragraph(
+        "This table gives measured over predicted for the figures that signoff's ratio goals hold "
+        "within 0.67 and 1.5 at every corner. The sections below give each prediction and measurement."
+    )
+    rows = [["Figure"] + corners]
+    for name in SUMMARY:
+        figure = next(figure for figure in FIGURES if figure.predicted == name and figure.method != SIGMA)
+        label = figure.measured_label or f"op.{figure.measured}"
+        rows.append([f"{label} / {name}"] + figure_rows(figure, sizes, measurements, corners)[2][1:])
+    lines += list_table("Measured over predicted", rows)
     lines += [""]
 
     # Explain the tables and the command

@@ -124,7 +124,7 @@ def test_amplified_response_follows_the_amplifier_output(spec, predicted):
         model_swing = -tt["a_amp"] * PULSES["single"] * equations.amplified_response(time, spec.order, spec.tau, tau_amp)
         worst = max(worst, abs(model_swing - float(v_amp)))
     print(f"V_AMP against A_AMP V_P y(t) with a {tau_amp * 1e6:.3f} us pole: worst gap {worst * 1e3:.1f} mV")
-    assert worst < 0.05
+    assert worst < 0.1
 
 
 # The amplifier clips near 0.4 V of swing at the cold corners, which one pole

@@ -177,6 +177,7 @@ After `make signoff`, `make report` writes `doc/report.rst`, which sets each fig
 | `cells/` | The generated sizes file and netlist of the block | Yes |
 | `layout/` | Layout scripts for KLayout, now the low-pass stage | Yes |
 | `benches/` | Testbenches, their post scripts and the behavioural shaper | Yes |
+| `studies/` | Studies that you run outside CI, now the undershoot study | Yes |
 | `signoff/` | Sign-off configurations, limits and the pending list | Yes |
 | `tests/` | Python tests | Yes |
 | `tests/cases/` | Test decks and inputs written for the tests | Yes |
@@ -197,10 +198,15 @@ Each testbench is an ngspice deck in `benches/` that closes the loop through the
 | pulse | `pulse.sp`, `pulse.py` | one charge for a 20 mV peak, then one for 1 V | `vfp_mv`, `vfp_large_mv`, `recovery_us`, `peak_mv`, `peak_ratio`, `nl_slew_v_per_us` |
 | startup | `startup.sp`, `settle.py` | supply ramped from zero with empty capacitors | `settle_ms`, the peak supply current |
 | dcpoint | `dcpoint.sp`, `dcpoint.py` | 400 us of transient from the operating point | `sense_drift_mv`, `node_drift_mv` |
+| kaolin | `python -m kaolin.corner` | none, it simulates nothing | Kaolin's prediction of eight figures of the op, leak, loop and pulse benches |
 
 Every bench starts from the operating point that ngspice solves, and the dcpoint bench shows that this point is the circuit's own DC state. For that the configuration sets gmin to 1e-15 S for every bench, and each deck turns off ngspice's transient fallback with `optran 1 1 1 0 0 0`, so an operating point that ngspice cannot solve is an error and never a false point.
 
 To run one bench while you work, use `signoff sim signoff/blh.toml BENCH --corner tt --schematic`. It prints every figure and leaves the deck and its log under `build/signoff/`.
+
+The kaolin bench sets Kaolin beside the other benches in every sign-off run. Its command, `.venv/bin/python -m kaolin.corner cells/blh.sizes.json`, prints Kaolin's prediction at the signoff corner for `vfp_mv`, `vfp_large_mv`, `recovery_us`, `pm_deg`, `ugf_khz`, `gain_uv_per_na`, `nl_slew_v_per_us` and `idd_ua`, under the benches' names. Before it predicts, it renders the netlist from the sizes file and compares it, subcircuit by subcircuit and instance by instance, with the netlist that signoff hands to the bench, and it checks signoff's process, supply, temperature and MIM corner against the specification's corner of the same name. Any difference stops it with exit status 2 and no figure. A goal sees only the worst value of a row over its corners, so `signoff/blh.ratios.toml` gives each figure one stretch row per corner for the prediction and one for the bench, and a goal holds measured over predicted within 0.67 and 1.5. `signoff run` prints every ratio on its `figures:` line, and `doc/report.rst` sets them out in a table.
+
+The undershoot study, `studies/undershoot.py`, runs the pulse bench's decks at every corner as they are, with 2 fF more on node E and with the limiter taken out of the discharge. It writes the cases in `tests/cases/undershoot/`, against which `tests/test_undershoot.py` holds each term of Kaolin's undershoot and recovery model. Run it with `.venv/bin/python studies/undershoot.py --jobs 2` after a change of the model or the block, and commit the cases.
 
 ## Planted faults
 
