@@ -1475,14 +1475,15 @@ least area, then least supply current, that meets every constraint below.
      - (19) with the C_E budget of 2.4 fF
      - at most half of the vfp_single limit
    * - vfp_single, vfp_large
-     - lambda times (14), with (18) where the limiter engages before t_dis
-       and (11) otherwise, lambda being 2
+     - H(0) g0 Q/C2, with Q the lesser of lambda times the integral of (11)
+       and the charge that the limiter lets through ("The undershoot model")
      - the vfp_single and vfp_large limits
    * - limiter_large
      - t_max of (17) for the 1 V pulse
      - below its t_dis, so that the limiter engages
    * - recovery
-     - time from the peak until the undershoot has returned within 0.5 mV
+     - the amplifier's memory of the pulse, then M1's return into the 0.5 mV
+       band
      - the recovery limit
    * - leak_gain_loop, leak_gain
      - 1/(A_AMP g0) through both followers
@@ -1519,19 +1520,19 @@ and the extracted C_E of the LP stage, and its figures come from
      - 10 nA
      - 49.5 nA
    * - C1
-     - 0.117 pF
+     - 0.100 pF
      - 0.40 pF
    * - I_LP
-     - 19.1 pA
+     - 20.0 pA
      - 17.1 pA
    * - C2
-     - 1.98 pF
+     - 1.79 pF
      - 7.97 pF
    * - A_AMP
-     - 68.8
+     - 59.3
      - 100
    * - g0 at tt
-     - 1.84 uS
+     - 1.66 uS
      - 1.56 uS
    * - V_LP0 - V_E0
      - 0.28 V
@@ -1541,7 +1542,7 @@ and the extracted C_E of the LP stage, and its figures come from
      - 1.24 fF
 
 Each figure below is the one of least margin over the four corners, with the
-corner in brackets.
+corner in brackets, from the engine's model at commit 5e5ec2d.
 
 .. list-table::
    :header-rows: 1
@@ -1551,78 +1552,77 @@ corner in brackets.
      - Hand-sized
      - Bound
    * - k_v_per_us (V/us)
-     - 0.095 (ff_hot)
+     - 0.111 (ff_hot)
      - 0.138 (ff_hot)
      - 0.15
    * - pm_deg (deg)
-     - 78.6 (cold_bcs)
-     - 86.4 (cold_bcs)
+     - 78.2 (cold_bcs)
+     - 85.4 (cold_bcs)
      - 60
    * - amp_pole_ratio
      - 10.0 (cold_bcs)
-     - 25.0 (cold_bcs)
+     - 19.5 (cold_bcs)
      - 10
    * - vfp19_mv (mV)
      - 2.50 (cold_bcs)
      - 0.29 (cold_bcs)
      - 2.5
    * - vfp_mv (mV)
-     - 3.99 (cold_bcs)
-     - 0.57 (cold_bcs)
+     - 2.64 (cold_bcs)
+     - 0.32 (cold_bcs)
      - 5
    * - vfp_large_mv (mV)
-     - 5.00 (cold_bcs)
-     - 0.57 (cold_bcs)
+     - 2.84 (cold_bcs)
+     - 0.37 (cold_bcs)
      - 5
    * - recovery_us (us)
-     - 50.0 (cold_bcs)
-     - 6.5 (cold_bcs)
+     - 45.3 (ff_hot)
+     - 1.2 (tt)
      - 50
    * - leak_gain_uv_per_na (uV/nA)
      - 15.0 (ff_hot)
-     - 12.2 (ff_hot)
+     - 9.5 (ff_hot)
      - 15
    * - f21
-     - 19.5 (ss_cold)
+     - 25.2 (ss_cold)
      - 102 (ss_cold)
      - 10
    * - idd_ua (uA)
-     - 0.62
+     - 0.60
      - 0.63
      - 1.5
    * - area_um2 (um2)
-     - 5,098
+     - 4,889
      - 11,370
      - 12,000
    * - leakage_ratio
-     - 191 (ff_hot)
+     - 200 (ff_hot)
      - 171 (ff_hot)
      - 10
 
 The hand-sized circuit meets every constraint, and the engine reaches the
-same constraints with less than half of the area, mostly by a C2 of 1.98 pF
+same constraints with less than half of the area, mostly by a C2 of 1.79 pF
 in place of 7.97 pF. Its point sits on several bounds at once. The small C2
-makes (19) bind at cold_bcs, where C2 is 10 % low, and the slow recovery from
-the larger undershoot binds the recovery row. The engine's margins are the
-ones that the specification names, the factor lambda = 2 on (14), half of the
-vfp_single limit for (19), and 75 % of the leak_gain_loop and supply_current
-limits. No further margin is kept, so a point on a bound is only as good as
-the model at that bound.
+makes (19) with the C_E budget bind at cold_bcs, where C2 is 10 % low, the
+amplifier's pole binds there too, and the leakage gain binds at ff_hot. The
+engine's margins are the ones that the specification names, half of the
+vfp_single limit for (19) with the 2.4 fF budget, lambda = 2 on a discharge
+that the limiter does not bound, and 75 % of the leak_gain_loop and
+supply_current limits. No further margin is kept, so a point on a bound is
+only as good as the model at that bound. The hand-sized circuit's undershoot
+lies inside the 0.5 mV band, so its recovery is the shaper pulse's own tail.
 
-The model's supply current and area are estimates. At tt the model gives
-0.63 uA for the hand-sized circuit, and the op bench measures 0.695 uA, so the
-model is 9 % low. For the engine's own point it gives 0.62 uA, where the op
-bench measures 0.735 uA on the generated block, 18 % more. The model takes the
-output current from g0 as g0 n V_T, which gives 101 nA at the engine's g0,
-where the output device at 0.7 V works in moderate inversion and carries
-156 nA in each of the two output branches. That accounts for 110 nA of the
-113 nA gap. The device sizing predicts 0.742 uA from the tables, and the
+The model's supply current and area are estimates. For the engine's point it
+gives 0.60 uA, where the op bench measures 0.702 uA at tt on the generated
+block, 17 % more. The model takes the output current from g0 as g0 n V_T,
+while the output device at 0.7 V works in moderate inversion and carries more
+than that. The device sizing predicts 0.710 uA from the tables, and the
 engine's supply row keeps 25 % of the limit in hand, so neither gap threatens
-the row.
-The area is 3,000 um2 for the fixed parts plus the MIM area of C1 and C2 with
-50 % for packing. The drawn LP stage of the generated block takes 4,071 um2 of
-the 5,098 um2 that the model gives for the whole block, so the area estimate
-stays untested until the whole block is drawn.
+the row. The area is 3,000 um2 for the fixed parts plus the MIM area of C1 and
+C2 with 50 % for packing. The drawn LP stage of the generated block takes
+4,743 um2 of the 4,889 um2 that the model gives for the whole block, which
+leaves 146 um2 for every other stage, so the estimate is likely low and the
+area estimate stays untested until the whole block is drawn.
 
 The two optimisers
 ------------------

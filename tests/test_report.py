@@ -262,6 +262,17 @@ def test_loop_leak_and_pulse_benches_are_compared_where_they_ran(case, capsys):
         assert (measured["tt"], ratio["tt"]) == (measured_text, ratio_text), label
         assert ratio["ss_cold"] == "no ratio, not predicted"
 
+    # Find the same ratios in the summary, one row a figure
+    summary = {row[0]: row[1:] for row in tables(text)["Measured over predicted"][1:]}
+    assert list(summary) == [
+        "pulse.vfp_mv / vfp_mv", "pulse.vfp_large_mv / vfp_large_mv", "pulse.recovery_us / recovery_us",
+        "loop.pm_deg / pm_deg", "loop.ugf_khz / ugf_khz", "leak.gain_uv_per_na / gain_uv_per_na",
+        "pulse.nl_slew_v_per_us / k_v_per_us", "op.idd_ua / idd_ua",
+    ]
+    for _, label, _, ratio_text in expected:
+        row = next(cells for name, cells in summary.items() if name.startswith(label.split()[1] + " "))
+        assert row[0] == ratio_text, label
+
 
 def test_bench_not_built_yet_says_so(case, capsys):
     edit_report(case, lambda data: data["checks"]["spec"]["items"].append(
