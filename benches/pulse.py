@@ -98,12 +98,18 @@ def undershoot(wave, start, passed=PASSED_FRACTION):
     The large pulse's figure needs no recovery, and without a limiter its
     return can outlast the window. The lowest point counts as passed once
     SENSE has come back up by the fraction passed of the undershoot before
-    the end of the window.
+    the end of the window. SENSE that ends more than BAND_V above its baseline
+    never came back from the pulse, and fails.
     """
     first = last_before(wave, start)
     baseline = wave.sense[first]
     peak_index = max(range(first + 1, len(wave.times)), key=lambda index: wave.sense[index])
     lowest_index = min(range(peak_index, len(wave.times)), key=lambda index: wave.sense[index])
+    if wave.sense[-1] - baseline > BAND_V:
+        raise FigureError(
+            f"{wave.name}: SENSE ends {(wave.sense[-1] - baseline) * 1e3:.4g} mV above its baseline, "
+            f"so it never comes back from the pulse"
+        )
     depth = baseline - wave.sense[lowest_index]
     rise = max(wave.sense[lowest_index:]) - wave.sense[lowest_index]
     if depth > 0 and rise < passed * depth:

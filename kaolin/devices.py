@@ -53,9 +53,9 @@ LP_BIAS_LENGTH = 1.0
 # Step of the NL follower's source over which its gain is read, in V
 SOURCE_STEP = 0.05
 
-# Read node E's device capacitance with E near V_LP, where the limiter holds it
-# during a discharge, at the tables' lowest drain voltage.
-E_DRAIN_V = 0.1
+# Lowest drain voltage of the device tables
+LEAST_DRAIN_V = 0.1
+
 
 # Figures of the engine's loop and pulse model, by the names that the benches print
 LOOP_FIGURES = {
@@ -635,21 +635,30 @@ def predict_levels(spec, data, sizing, corner):
     return figures, nodes
 
 
-def node_e_capacitance(circuit, nodes, i_lp):
-    """Return the device capacitance at node E, the drains of M1 and of M0's top device, in F."""
+def node_e_capacitance(circuit, nodes, i_lp, shift):
+    """Return node E's capacitance to fixed nodes and M1's gate-drain capacitance, in F.
+
+    E swings from V_E0 to V_LP, so both drains are read half way, or at the
+    tables' lowest drain voltage where the shift is small. M0's gate
+    N_R holds still and counts as fixed. M1's drain junction goes to its own
+    well at V_LP, and its charge leaves C2 only as E falls back through M0
+    after V_LP has passed its lowest point, so it is left out. M1's gate-drain
+    overlap also takes V_NL's fall.
+    """
     devices = circuit.devices
-    follower = circuit.bias("lp_follower", i_lp, vds=E_DRAIN_V)
-    limiter = circuit.lookup("limiter", vgs=nodes["v_nr"] - nodes["v_s"], vds=E_DRAIN_V, vsb=nodes["v_s"])
+    drain = max(shift / 2, LEAST_DRAIN_V)
+    follower = circuit.bias("lp_follower", i_lp, vds=drain)
+    limiter = circuit.lookup("limiter", vgs=nodes["v_nr"] - nodes["v_s"], vds=drain, vsb=nodes["v_s"])
     follower_width = devices["lp_follower"].w * devices["lp_follower"].copies
     limiter_width = devices["limiter"].w * devices["limiter"].copies
-    return follower.cdd_per_w * follower_width + limiter.cdd_per_w * limiter_width
+    return limiter.cdd_per_w * limiter_width, follower.cgd_per_w * follower_width
 
 
-def predict_corner(spec, data, sizing, corner, wiring=0.0):
+def predict_corner(spec, data, sizing, corner):
     """Return the predicted figures of the sized block at one corner, with its slew rate and mismatch sigmas.
 
-    Node E carries the capacitance of its devices from the tables plus wiring
-    in F, which is zero for the schematic that the benches simulate.
+    Node E carries the capacitance of its devices only, since the schematic
+    that the benches simulate has no wiring.
     """
     figures, nodes = predict_levels(spec, data, sizing, corner)
     circuit = Circuit(data, corner, sizing.devices)
@@ -658,8 +667,9 @@ def predict_corner(spec, data, sizing, corner, wiring=0.0):
     figures["k_v_per_us"] = figures["i_nl_na"] * 1e-9 / c1 * 1e-6
     figures["c1_pf"] = c1 * 1e12
     figures["c2_pf"] = sizing.capacitors["c2"].capacitance(per_area, per_perimeter) * 1e12
-    c_e = node_e_capacitance(circuit, nodes, figures["i_lp_pa"] * 1e-12) + wiring
+    c_e, c_miller = node_e_capacitance(circuit, nodes, figures["i_lp_pa"] * 1e-12, figures["lp_shift_v"])
     figures["c_e_ff"] = c_e * 1e15
+    figures["c_miller_ff"] = c_miller * 1e15
 
     # Add the Pelgrom sums of the offset and of ln(I_M0/I_LP)
     devices = sizing.devices
@@ -682,6 +692,8 @@ def predict_corner(spec, data, sizing, corner, wiring=0.0):
         nl_gain=figures["nl_gain"],
         lp_gain=figures["lp_gain"],
         limit_ratio=figures["limit_ratio"],
+        c_miller=c_miller,
+        swing=nodes["v_amp"] - nodes["v_x"],
     )
     for row in model.figure_rows(spec, corner, values, model.constraint_bounds(spec)):
         if row.figure in LOOP_FIGURES:

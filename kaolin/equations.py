@@ -245,6 +245,58 @@ def amplified_discharge_time(height, k, order, tau, tau_amp):
     return brentq(gap, y_peak, upper, xtol=t_peak * 1e-14)
 
 
+def clipped_discharge(height, swing, k, order, tau, tau_amp):
+    """Return t_dis and the fall of V_NL when the amplifier's swing is clipped at swing, both at V_NL
+
+    The amplifier's output holds at its floor while the pulse would drive it
+    further, and from the time t2 at which height*h(t) falls back to swing it
+    relaxes through its pole as a first-order system started there. V_NL slews
+    at K, and stops where the output comes back up through it. Where V_NL
+    reaches the floor before t2, it waits there until t2.
+    """
+    height = check_positive("height", height)
+    swing = check_positive("swing", swing)
+    k = check_positive("k", k)
+    tau = check_positive("tau", tau)
+    tau_amp = check_positive("tau_amp", tau_amp)
+    t_peak = peak_time(order, tau)
+    y_peak = amplified_peak_time(order, tau, tau_amp)
+    if height * _amplified(y_peak, order, tau, tau_amp) <= swing:
+        t_dis = amplified_discharge_time(height, k, order, tau, tau_amp)
+        return t_dis, k * t_dis
+
+    # Find where the pulse lets the output leave its floor
+    def drive(t):
+        return height * response(t, order, tau) - swing
+
+    upper = 2.0 * t_peak
+    for _ in range(BRACKET_STEPS):
+        if drive(upper) < 0:
+            break
+        upper *= 2.0
+    else:
+        raise ValueError(f"the pulse holds the amplifier at its floor past {upper:.6g} s")
+    release = brentq(drive, t_peak, upper, xtol=t_peak * 1e-12)
+    if k * release >= swing:
+        return release, swing
+
+    # Solve the relaxing output against the ramp after the release
+    excess = height * _amplified(release, order, tau, tau_amp) - swing
+
+    def gap(t):
+        return height * _amplified(t, order, tau, tau_amp) - excess * math.exp(-(t - release) / tau_amp) - k * t
+
+    upper = 2.0 * release
+    for _ in range(BRACKET_STEPS):
+        if gap(upper) < 0:
+            break
+        upper *= 2.0
+    else:
+        raise ValueError(f"no crossing found before {upper:.6g} s")
+    t_dis = brentq(gap, release, upper, xtol=t_peak * 1e-14)
+    return t_dis, k * t_dis
+
+
 # Recovery after the undershoot
 
 def memory_time(v_p, level, order, tau, tau_amp):
@@ -287,20 +339,21 @@ def tail_time(v_p, band, order, tau):
     return brentq(gap, t_peak, upper, xtol=t_peak * 1e-12) - t_peak
 
 
-def return_time(vfp, band, omega_u, x_per_volt):
+def return_time(vfp, band, slew, x_per_volt):
     """Time for SENSE to come back from vfp into the band while M1 leaves sub-threshold cut-off
 
-    x_per_volt is the NL follower's gain times A_AMP over n*V_T of M1. Far
-    above the band this is the linear return of (13) at H(0)*g0*I_LP/C2, and
-    near it one pole at the loop's unity-gain frequency omega_u.
+    SENSE rises at slew (1 - e^(-x V)), with slew the H(0)*g0*I_LP/C2 of (13)
+    and x_per_volt the NL follower's gain times A_AMP over n*V_T of M1. Far
+    above the band this is the linear return of (13), and near it one pole
+    at slew times x_per_volt.
     """
     vfp = check_positive("vfp", vfp)
     band = check_positive("band", band)
-    omega_u = check_positive("omega_u", omega_u)
+    slew = check_positive("slew", slew)
     x_per_volt = check_positive("x_per_volt", x_per_volt)
     if vfp <= band:
         return 0.0
-    return (log_expm1(x_per_volt * vfp) - log_expm1(x_per_volt * band)) / omega_u
+    return (log_expm1(x_per_volt * vfp) - log_expm1(x_per_volt * band)) / (slew * x_per_volt)
 
 
 def log_expm1(x):

@@ -243,7 +243,12 @@ def corner_rows(spec, point, corner, bounds, i_out):
 
 @dataclass(frozen=True)
 class CornerValues:
-    """The loop's quantities at one corner in SI units, as designed or as the sized devices realise them."""
+    """The loop's quantities at one corner in SI units, as designed or as the sized devices realise them.
+
+    c_e is node E's capacitance to a fixed node, and c_miller M1's gate-drain
+    capacitance, which V_NL's fall charges too. swing is how far V_AMP can
+    fall before the amplifier clips, or None where it is not known.
+    """
 
     a_amp: float
     g0: float
@@ -256,6 +261,8 @@ class CornerValues:
     nl_gain: float
     lp_gain: float
     limit_ratio: float
+    c_miller: float = 0.0
+    swing: float | None = None
 
     @property
     def followers(self):
@@ -312,8 +319,9 @@ def figure_rows(spec, corner, values, bounds):
     rows.append(Row("condition_22", "condition_22", name, unlimited["left"], unlimited["right"], "max", "", constraint=False))
 
     # Recovery from the single pulse's peak, through the amplifier's memory of the pulse and M1's return
+    slew = spec.h0 * g0 * i_lp / c2
     x_per_volt = a_amp * values.nl_gain / n_vt_p
-    recovery = recovery_time(spec, SINGLE_PULSE_NOISE_MULTIPLE * spec.noise, single["vfp"], tau_amp, omega_u, x_per_volt)
+    recovery = recovery_time(spec, SINGLE_PULSE_NOISE_MULTIPLE * spec.noise, single["vfp"], tau_amp, slew, x_per_volt)
     rows.append(Row("recovery", "recovery_us", name, recovery, bounds["recovery"], "max", "us"))
 
     # Closed-loop leakage gain, in the units of both limits rows
@@ -335,35 +343,42 @@ def discharge_time(a_amp, height, k, order, tau):
 
 
 @lru_cache(maxsize=1024)
-def amplified_discharge_time(height, k, order, tau, tau_amp):
-    """Return t_dis of (16) with the amplifier's pole, or nan where the slope already reaches the swing."""
+def discharge(height, swing, k, order, tau, tau_amp):
+    """Return t_dis of (16) with the amplifier's pole and its clipped swing, and V_NL's fall, or nans."""
     try:
-        return equations.amplified_discharge_time(height, k, order, tau, tau_amp)
+        if swing is None:
+            t_dis = equations.amplified_discharge_time(height, k, order, tau, tau_amp)
+            return t_dis, k * t_dis
+        return equations.clipped_discharge(height, swing, k, order, tau, tau_amp)
     except ValueError:
-        return math.nan
+        return math.nan, math.nan
 
 
 def pulse(spec, values, v_p, k, g0, n_vt, lam, tau_amp):
     """Return t_dis, t_max, the charge taken from C2 and the undershoot of one pulse of height v_p at SENSE.
 
     V_NL slews at K until the amplifier's output, which follows the shaper
-    through its own pole and reaches V_NL through the NL follower, comes back
-    up to it. The charge is the lesser of the free discharge of (11), which
-    lambda stretches for its fall, and what the limiter lets through.
+    through its own pole, clips at its swing and reaches V_NL through the NL
+    follower, comes back up to it. The charge is the lesser of the free
+    discharge of (11) over V_NL's fall, which lambda stretches for its end,
+    and what the limiter lets through. M1's gate-drain capacitance takes the
+    shift of E and V_NL's fall together.
     """
     height = values.a_amp * values.nl_gain * v_p
-    t_dis = amplified_discharge_time(height, k, spec.order, spec.tau, tau_amp)
+    swing = None if values.swing is None else values.nl_gain * values.swing
+    t_dis, fall = discharge(height, swing, k, spec.order, spec.tau, tau_amp)
     if math.isnan(t_dis):
         return {"t_dis": math.nan, "t_max": math.nan, "charge": math.nan, "vfp": math.nan}
-    t_max = equations.limit_time(k, values.i_lp, values.c_e, values.shift, n_vt)
-    free = lam * equations.discharge_charge(t_dis, k, values.i_lp, n_vt)
-    held = equations.limited_charge(values.c_e, values.shift, values.limit_ratio, values.i_lp, t_dis)
+    c_e = values.c_e + values.c_miller * (1 + fall / values.shift)
+    t_max = equations.limit_time(k, values.i_lp, c_e, values.shift, n_vt)
+    free = lam * equations.discharge_charge(fall / k, k, values.i_lp, n_vt)
+    held = equations.limited_charge(c_e, values.shift, values.limit_ratio, values.i_lp, t_dis)
     charge = min(free, held)
     vfp = spec.h0 * g0 * charge / values.c2
     return {"t_dis": t_dis, "t_max": t_max, "charge": charge, "vfp": vfp}
 
 
-def recovery_time(spec, v_p, vfp, tau_amp, omega_u, x_per_volt):
+def recovery_time(spec, v_p, vfp, tau_amp, slew, x_per_volt):
     """Return the time from the pulse's peak until SENSE stays within RECOVERY_BAND of the baseline.
 
     An undershoot inside the band leaves only the shaper pulse's own tail.
@@ -375,7 +390,7 @@ def recovery_time(spec, v_p, vfp, tau_amp, omega_u, x_per_volt):
     if vfp <= RECOVERY_BAND:
         return equations.tail_time(v_p, RECOVERY_BAND, spec.order, spec.tau)
     memory = equations.memory_time(v_p, vfp, spec.order, spec.tau, tau_amp) - peak_time(spec.order, spec.tau)
-    return memory + equations.return_time(vfp, RECOVERY_BAND, omega_u, x_per_volt)
+    return memory + equations.return_time(vfp, RECOVERY_BAND, slew, x_per_volt)
 
 
 def open_loop_undershoot(spec, values, t_dis, k, g0, n_vt, lam, f21):

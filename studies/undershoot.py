@@ -22,18 +22,22 @@ WORK = ROOT / "build" / "studies" / "undershoot"
 CASES = ROOT / "tests" / "cases" / "undershoot"
 SIZES = ROOT / "cells" / "blh.sizes.json"
 CORNERS = ("tt", "ss_cold", "ff_hot", "cold_bcs")
-COMMAND = "python studies/undershoot.py"
+COMMAND = ".venv/bin/python studies/undershoot.py"
 
 # Runs of each corner
-# Each pulse runs on the block as it is, with 2 fF more on node E, and with
-# M1's drain moved from E to V_S so that nothing limits the discharge.
+# Each pulse runs on the block as it is, with 2 fF more from node E to VSS,
+# and with M1's drain moved from E to V_S so that nothing limits the
+# discharge. The 20 mV pulse also runs with 2 fF from E to V_LP and from E to
+# V_NL, which tell what M1's drain junction and gate-drain overlap take.
 EXTRA_CAPACITANCE = 2e-15
+RISE_WINDOW = 4e-6
 WINDOW = "100u"
 OPEN_WINDOW = "120u"
 BAND_V = 0.5e-3
 PULSES = ("single", "large")
 PULSE_START = 20e-6
 VECTORS = "v(SENSE) v(xdut.v_nl) v(xdut.v_lp) v(xdut.e) v(xdut.v_amp)"
+EXTRAS = {"c2": "extra_e", "lp": "extra_lp", "nl": "extra_nl"}
 EXCERPT_STEP = 0.1e-6
 EXCERPT_END = 8e-6
 DIGITS = 6
@@ -57,11 +61,17 @@ def signoff_decks(corners):
 
 
 def control(runs):
-    """Return a control section that runs each (file, charge, extra, window) from the operating point."""
+    """Return a control section that runs each (file, charge, extra, window) from the operating point.
+
+    extra names the capacitor that the run sets to EXTRA_CAPACITANCE, or None.
+    """
     lines = [".control", "set num_threads=1", "optran 1 1 1 0 0 0", "set wr_singlescale", "set wr_vecnames"]
     for output, charge, extra, window in runs:
-        lines += [f"alterparam charge = $&charge_{charge}", f"alterparam extra_e = {extra}", "reset",
-                  f"tran 20n {window}", f"wrdata {output} {VECTORS}"]
+        lines.append(f"alterparam charge = $&charge_{charge}")
+        for parameter in EXTRAS.values():
+            value = f"{EXTRA_CAPACITANCE:g}" if parameter == extra else "0"
+            lines.append(f"alterparam {parameter} = {value}")
+        lines += ["reset", f"tran 20n {window}", f"wrdata {output} {VECTORS}"]
     return "\n".join(lines + [".endc"])
 
 
@@ -69,17 +79,21 @@ def variant(corner, cells_edit, runs):
     """Return the deck text of one variant of a corner's pulse deck."""
     deck = (DECKS / corner / "run.sp").read_text()
     cells = cells_edit((DECKS / corner / "cells.spice").read_text())
-    deck = deck.replace(".include cells.spice", cells + "\n.param extra_e=0")
+    # Hand the 20 mV charge to the control section too, which the bench's deck
+    # leaves out, since the bench runs that pulse first on the parameter's default.
+    parameters = "\n.param " + " ".join(f"{name}=0" for name in EXTRAS.values())
+    deck = deck.replace(".include cells.spice", cells + parameters + "\n.csparam charge_single = {charge_single}")
     start, end = deck.index(".control"), deck.index(".endc") + len(".endc")
     return deck[:start] + control(runs) + deck[end:]
 
 
 def with_extra_capacitance(cells):
-    """Add a capacitor from E to VSS inside the blh subcircuit."""
+    """Add capacitors from E to VSS, to V_LP and to V_NL inside the blh subcircuit."""
     marker = "\n.ends blh"
     if marker not in cells:
         raise StudyError("the cells hold no .ends blh")
-    return cells.replace(marker, "\nCextra E VSS {extra_e}" + marker, 1)
+    added = "\nCextra E VSS {extra_e}\nCextra_lp E V_LP {extra_lp}\nCextra_nl E V_NL {extra_nl}"
+    return cells.replace(marker, added + marker, 1)
 
 
 def with_m1_on_v_s(cells):
@@ -93,9 +107,9 @@ def with_m1_on_v_s(cells):
 def run_corner(corner, pdk_root):
     """Run both variants of one corner and return the folder."""
     folder = WORK / corner
-    limited = [(f"{pulse}_{extra}.txt", pulse, value, WINDOW)
-               for pulse in PULSES for extra, value in (("c0", "0"), ("c2", f"{EXTRA_CAPACITANCE:g}"))]
-    free = [(f"{pulse}_open.txt", pulse, "0", OPEN_WINDOW) for pulse in PULSES]
+    limited = [(f"{pulse}_{run}.txt", pulse, EXTRAS.get(run), WINDOW) for pulse in PULSES for run in ("c0", "c2")]
+    limited += [(f"single_{run}.txt", "single", EXTRAS[run], WINDOW) for run in ("lp", "nl")]
+    free = [(f"{pulse}_open.txt", pulse, None, OPEN_WINDOW) for pulse in PULSES]
     print(f"undershoot: {corner}: running the limited and the open deck", flush=True)
     ngspice.run(folder / "limited", variant(corner, with_extra_capacitance, limited), pdk_root,
                 outputs=[run[0] for run in limited])
@@ -116,9 +130,10 @@ def measure(path, settles=True):
     """Return the figures of one pulse: undershoot, drop of V_LP, shift, E's closest approach and V_NL's fall.
 
     A run that settles also gives its recovery, the time from the peak until
-    SENSE stays within BAND_V of the baseline.
+    SENSE stays within BAND_V of the baseline, and the mean rise of V_LP over
+    RISE_WINDOW from the lowest SENSE.
     """
-    time, sense, v_nl, v_lp, e, _ = read_wave(path)
+    time, sense, v_nl, v_lp, e, v_amp = read_wave(path)
     start = np.searchsorted(time, PULSE_START) - 1
     peak = start + np.argmax(sense[start:])
     lowest = peak + np.argmin(sense[peak:])
@@ -132,12 +147,15 @@ def measure(path, settles=True):
         "nl_fall_v": v_nl[start] - v_nl[nl_low],
         "nl_low_us": (time[nl_low] - PULSE_START) * 1e6,
         "lp_low_us": (time[lp_low] - PULSE_START) * 1e6,
+        "amp_swing_v": v_amp[start] - np.min(v_amp[start:]),
     }
     if settles:
         outside = np.nonzero(np.abs(sense[peak:] - sense[start]) > BAND_V)[0]
         if not len(outside) or peak + outside[-1] + 1 >= len(time):
             raise StudyError(f"{path.name}: SENSE does not settle within the band before the end of the run")
         figures["recovery_us"] = (time[peak + outside[-1] + 1] - time[peak]) * 1e6
+        later = np.interp(time[lowest] + RISE_WINDOW, time, v_lp)
+        figures["lp_rise_mv_per_us"] = (later - v_lp[lowest]) / RISE_WINDOW * 1e-3
     return figures
 
 
@@ -156,14 +174,14 @@ def excerpt(path):
 def write_case(corner, folder):
     """Write the corner's figures as name = number lines into CASES."""
     lines = [f"* Undershoot study at {corner}, schematic level, made by {COMMAND}",
-             f"* on the block of {SIZES.relative_to(ROOT)}, which tests/cases/undershoot/blh.sizes.json copies."]
-    for pulse in PULSES:
-        for run in ("c0", "c2", "open"):
-            if run == "open":
-                figures = measure(folder / "open" / f"{pulse}_{run}.txt", settles=False)
-            else:
-                figures = measure(folder / "limited" / f"{pulse}_{run}.txt")
-            lines += [f"{pulse}_{run}_{name} = {value:.{DIGITS}g}" for name, value in figures.items()]
+             "* on the block of tests/cases/undershoot/blh.sizes.json, a copy of the sizes file that it ran."]
+    runs = [(pulse, run) for pulse in PULSES for run in ("c0", "c2", "open")] + [("single", "lp"), ("single", "nl")]
+    for pulse, run in runs:
+        if run == "open":
+            figures = measure(folder / "open" / f"{pulse}_{run}.txt", settles=False)
+        else:
+            figures = measure(folder / "limited" / f"{pulse}_{run}.txt")
+        lines += [f"{pulse}_{run}_{name} = {value:.{DIGITS}g}" for name, value in figures.items()]
     lines.append(f"extra_e_ff = {EXTRA_CAPACITANCE * 1e15:g}")
     (CASES / f"{corner}.txt").write_text("\n".join(lines) + "\n")
     print(f"undershoot: wrote {(CASES / f'{corner}.txt').relative_to(ROOT)}", flush=True)

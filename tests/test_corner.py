@@ -282,3 +282,30 @@ def test_refuses_a_garbled_sizes_file(tmp_path, monkeypatch, capsys):
     set_corner(monkeypatch, "tt", write_netlist(tmp_path, signoff_form(rendered())))
     status, out, err = predict(capsys, sizes)
     refused(status, out, err, "garbled JSON")
+
+
+# Ratio goals
+
+BENCHES = {
+    "vfp_mv": "pulse.vfp_mv", "vfp_large_mv": "pulse.vfp_large_mv", "recovery_us": "pulse.recovery_us",
+    "pm_deg": "loop.pm_deg", "ugf_khz": "loop.ugf_khz", "gain_uv_per_na": "leak.gain_uv_per_na",
+    "nl_slew_v_per_us": "pulse.nl_slew_v_per_us", "idd_ua": "op.idd_ua",
+}
+
+
+def test_every_ratio_goal_is_its_bench_over_kaolin_at_one_corner():
+    ratios = tomllib.loads((ROOT / "signoff" / "blh.ratios.toml").read_text())
+    rows = {row["name"]: row for row in ratios["spec"]}
+    goals = {goal["figure"]: goal for goal in ratios["goal"]}
+    corners = list(signoff_corners())
+    assert len(goals) == len(BENCHES) * len(corners)
+    for name, bench in BENCHES.items():
+        for corner in corners:
+            measured, predicted = f"measured_{name}_{corner}", f"predicted_{name}_{corner}"
+            goal = goals[f"ratio_{name}_{corner}"]
+            print(f"ratio_{name}_{corner} = {goal['value']}")
+            assert goal["value"] == f"spec.{measured}.schematic / spec.{predicted}.schematic"
+            assert (goal["min"], goal["max"]) == (0.67, 1.5)
+            assert rows[measured]["figure"] == bench and rows[measured]["corners"] == [corner]
+            assert rows[predicted]["figure"] == f"kaolin.{name}" and rows[predicted]["corners"] == [corner]
+            assert rows[measured]["stretch"] and rows[predicted]["stretch"]

@@ -307,29 +307,84 @@ def test_limited_charge_holds_nothing_below_a_limit_of_i_lp():
 # Recovery after the undershoot
 
 def test_return_time_is_13_far_above_the_band():
-    slope = 50.0
-    omega_u = 1e5
-    value = equations.return_time(0.1, 0.08, omega_u, slope * 1e3)
-    target = 0.02 * slope * 1e3 / omega_u
-    print(f"return from 100 to 80 mV {value * 1e6:.4f} us, straight climb {target * 1e6:.4f} us")
+    slew = 0.05e3
+    value = equations.return_time(0.1, 0.08, slew, 50e3)
+    target = 0.02 / slew
+    print(f"return from 100 to 80 mV {value * 1e6:.4f} us, straight climb at (13) {target * 1e6:.4f} us")
     assert value == pytest.approx(target, rel=1e-9)
 
 
 def test_return_time_is_one_pole_near_the_band():
-    omega_u = 1e5
-    value = equations.return_time(0.6e-3, 0.5e-3, omega_u, 1.0)
-    target = math.log(0.6 / 0.5) / omega_u
+    slew, x_per_volt = 0.05e3, 2.0
+    value = equations.return_time(0.6e-3, 0.5e-3, slew, x_per_volt)
+    target = math.log(0.6 / 0.5) / (slew * x_per_volt)
     print(f"return from 0.6 to 0.5 mV {value * 1e6:.4f} us, one pole {target * 1e6:.4f} us")
     assert value == pytest.approx(target, rel=1e-3)
 
 
 def test_return_time_is_zero_inside_the_band_and_grows_in_both_orders():
-    inside = equations.return_time(0.5e-3, 0.5e-3, 1e5, 1000.0)
-    near = equations.return_time(0.6e-3, 0.5e-3, 1e5, 1000.0)
-    far = equations.return_time(0.9e-3, 0.5e-3, 1e5, 1000.0)
+    inside = equations.return_time(0.5e-3, 0.5e-3, 50.0, 1000.0)
+    near = equations.return_time(0.6e-3, 0.5e-3, 50.0, 1000.0)
+    far = equations.return_time(0.9e-3, 0.5e-3, 50.0, 1000.0)
     print(f"return from the band {inside}, from 0.6 mV {near * 1e6:.3f} us, from 0.9 mV {far * 1e6:.3f} us")
     assert inside == 0.0
     assert near < far
+
+
+def test_return_time_does_not_overflow_far_above_the_band():
+    value = equations.return_time(0.3, 0.5e-3, 50.0, 2650.0)
+    target = (0.3 - 0.5e-3) / 50.0
+    print(f"return from 300 mV {value * 1e3:.4f} ms, straight climb {target * 1e3:.4f} ms")
+    assert value == pytest.approx(target, rel=1e-3)
+
+
+# Clipped amplifier in (16)
+
+def test_clipped_discharge_without_clipping_is_the_amplified_one():
+    height, tau_amp, k = 1.3, 1.6e-6, 0.08e6
+    t_dis, fall = equations.clipped_discharge(height, 10.0, k, ORDER, TAU, tau_amp)
+    target = equations.amplified_discharge_time(height, k, ORDER, TAU, tau_amp)
+    print(f"t_dis with a swing of 10 V {t_dis * 1e6:.6f} us, unclipped {target * 1e6:.6f} us")
+    assert t_dis == pytest.approx(target, rel=1e-12)
+    assert fall == pytest.approx(k * target, rel=1e-12)
+
+
+def test_clipped_discharge_meets_the_relaxing_output():
+    height, swing, tau_amp, k = 60.0, 0.45, 1.6e-6, 0.1e6
+    t_dis, fall = equations.clipped_discharge(height, swing, k, ORDER, TAU, tau_amp)
+    release = brentq(lambda t: height * shaper.response(t, ORDER, TAU) - swing, shaper.peak_time(ORDER, TAU), 20e-6)
+    excess = height * equations.amplified_response(release, ORDER, TAU, tau_amp) - swing
+    output = height * equations.amplified_response(t_dis, ORDER, TAU, tau_amp) - excess * math.exp(-(t_dis - release) / tau_amp)
+    print(f"release {release * 1e6:.4f} us, t_dis {t_dis * 1e6:.4f} us, output {output:.6f} V, K t {k * t_dis:.6f} V")
+    assert t_dis > release
+    assert output == pytest.approx(k * t_dis, rel=1e-9)
+    assert fall == pytest.approx(k * t_dis, rel=1e-12)
+    assert t_dis < equations.amplified_discharge_time(height, k, ORDER, TAU, tau_amp)
+
+
+def test_clipped_discharge_waits_at_the_floor_until_the_release():
+    height, swing, tau_amp, k = 60.0, 0.1, 1.6e-6, 0.1e6
+    t_dis, fall = equations.clipped_discharge(height, swing, k, ORDER, TAU, tau_amp)
+    target = brentq(lambda t: height * shaper.response(t, ORDER, TAU) - swing, shaper.peak_time(ORDER, TAU), 20e-6)
+    print(f"V_NL reaches the 0.1 V floor at {swing / k * 1e6:.3f} us and waits until {t_dis * 1e6:.4f} us")
+    assert t_dis == pytest.approx(target, rel=1e-9)
+    assert fall == swing
+
+
+def test_clipped_discharge_grows_with_the_swing_in_both_orders():
+    low = equations.clipped_discharge(60.0, 0.3, 0.1e6, ORDER, TAU, 1.6e-6)
+    high = equations.clipped_discharge(60.0, 0.5, 0.1e6, ORDER, TAU, 1.6e-6)
+    print(f"t_dis with a 0.3 V swing {low[0] * 1e6:.4f} us, with 0.5 V {high[0] * 1e6:.4f} us")
+    assert low[0] < high[0]
+    assert low[1] < high[1]
+
+
+@pytest.mark.parametrize("name", ["height", "swing", "k", "tau", "tau_amp"])
+def test_clipped_discharge_refuses_a_garbled_argument(name):
+    arguments = dict(height=60.0, swing=0.45, k=0.1e6, order=ORDER, tau=TAU, tau_amp=1.6e-6)
+    arguments[name] = -1.0
+    with pytest.raises(ValueError, match=name):
+        equations.clipped_discharge(**arguments)
 
 
 def test_memory_time_falls_to_the_level_after_the_peak():

@@ -139,6 +139,16 @@ def test_large_undershoot_needs_half_its_depth_back_before_the_end(rise, passed)
             undershoot(wave(sense), START)
 
 
+@pytest.mark.parametrize("end, returns", [(1.0004, True), (1.0006, False)])
+def test_large_pulse_that_never_comes_back_down_fails(end, returns):
+    sense = [1.0] * 21 + [2.0, 1.5, end]
+    if returns:
+        assert undershoot(wave(sense), START)["undershoot"] == pytest.approx(1.0 - end)
+    else:
+        with pytest.raises(FigureError, match="never comes back"):
+            undershoot(wave(sense), START)
+
+
 def test_large_undershoot_still_falling_at_the_end_fails():
     sense = [1.0] * 21 + [2.0, 1.0, 0.995, 0.99]
     with pytest.raises(FigureError, match="may not have passed"):

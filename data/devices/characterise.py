@@ -287,6 +287,7 @@ def sweep_rows(device, corner, vds, vectors):
         gate = quantities["cgg"] + quantities["cgsol"] + quantities["cgdol"] + quantities["lp_cgbov"]
         cgg = np.abs(gate).sum(axis=0)
         cdd = np.abs(quantities["cdd"][-1] + quantities["cgdol"][-1] + quantities["cjd"][-1])
+        cgd = np.abs(quantities["cgdol"][-1])
 
         label = f"{device} {corner.name} W {curve.width:g} L {curve.length:g} x{curve.stack} V_SB {curve.vsb:g} V_DS {vds:g}"
         if np.any(current <= 0):
@@ -297,7 +298,8 @@ def sweep_rows(device, corner, vds, vectors):
 
         keep = slice(None, None, KEEP_EVERY)
         for values in zip(vgs[keep], id_per_w[keep], gm_id[keep], (gds / current)[keep],
-                          (1 / (thermal * gm_id))[keep], (cgg / curve.width)[keep], (cdd / curve.width)[keep]):
+                          (1 / (thermal * gm_id))[keep], (cgg / curve.width)[keep], (cdd / curve.width)[keep],
+                          (cgd / curve.width)[keep]):
             rows.append((curve.width, curve.length, curve.stack, curve.vsb, vds) + tuple(values))
     return rows, max(errors)
 
