@@ -739,7 +739,7 @@ corners. The script fails, and prints nothing, when SENSE is still outside
 the 0.5 mV band at the end of the window or has been inside it for less than
 100 us, 11 of the slowest tail time constants.
 
-From the run of ``signoff run signoff/blh.toml`` at commit cc4c264, the
+From the run of ``signoff run signoff/blh.toml`` at commit 08dd30a, on the
 present design point, at schematic level, with Kaolin's predictions from the
 sizes file:
 
@@ -759,10 +759,10 @@ sizes file:
      - 0.65
      - at most 5
    * - Kaolin's vfp_mv (mV)
-     - 0.65
-     - 0.59
-     - 0.75
-     - 0.72
+     - 0.58
+     - 0.51
+     - 0.66
+     - 0.62
      -
    * - vfp_large_mv (mV)
      - 0.72
@@ -771,10 +771,10 @@ sizes file:
      - 0.76
      - at most 5
    * - Kaolin's vfp_large_mv (mV)
-     - 0.92
-     - 0.78
-     - 1.15
-     - 0.95
+     - 0.63
+     - 0.56
+     - 0.77
+     - 0.68
      -
    * - recovery_us (us)
      - 9.1
@@ -783,10 +783,10 @@ sizes file:
      - 8.0
      - at most 50 (stretch)
    * - Kaolin's recovery_us (us)
-     - 8.8
+     - 7.0
+     - 4.1
+     - 9.5
      - 6.1
-     - 11.3
-     - 7.8
      -
    * - peak_ratio
      - 1.0011
@@ -855,13 +855,13 @@ ff_hot decks in which the output source has its own diode and its own copy of
 IBIAS moved vfp_mv from 0.619 to 0.621 mV and vfp_large_mv from 0.707 to
 0.709 mV at tt, and by under 0.4 % at ff_hot. Later stand-alone runs of
 copies of the pulse decks, with PB held at its operating point by a source,
-cut vfp_mv by 8.3 to 9.3 % at every corner. The two runs disagree, this is not
+cut vfp_mv by 8.3 to 9.3 % at every corner. The two runs disagree. This is not
 resolved, and neither run is committed. During the rise of the 1 V pulse
 PB moves by 0.1 mV and FB's current dips by 0.2 nA, which lifts SENSE rather
 than lowering it. During the undershoot FB's current rises by g0 times the drop
 of V_LP, with or without the separate bias, and V_LP drops by the charge that
-fills node E, as (19) assumes. The path is negligible, and the circuit keeps
-its shared bias.
+fills node E, as (19) assumes. On those runs the path looked negligible, and
+the circuit keeps its shared bias.
 
 The undershoot model
 --------------------
@@ -872,7 +872,7 @@ Baseline Holder in Readout Circuits for Radiation Detectors" closely. It took
 t_dis from (16), the current of (11) or (18), the specification's C_E budget
 of 2.4 fF and lambda of 2, and it put the recovery at H(0) g0 I_LP/C2. On the
 earlier point it lay 1.6 to 5.7 times above the pulse bench for both
-undershoots and 0.2 to 1.1 times the bench for the recovery. This section
+undershoots, and its recovery lay 0.91 to 5.0 times the bench's. This section
 gives the cause of each gap, the run that isolates it, and the term that
 replaced it.
 
@@ -881,100 +881,132 @@ The undershoot study
 
 ``studies/undershoot.py`` isolates the terms. It runs ``signoff sim
 signoff/blh.toml pulse --schematic`` for the decks, then at every corner runs
-both pulses three ways: as the bench does, with 2 fF more from E to VSS, and
-with M1's drain moved from E to V_S as the fault m0_shorted does, so that
-nothing limits the discharge. It runs ngspice through ``kaolin/ngspice.py``,
-one thread a run, and writes the figures of each run into
+both pulses as the bench does, with 2 fF more from E to VSS, and with M1's
+drain moved from E to V_S as the fault m0_shorted does, so that nothing limits
+the discharge. The 20 mV pulse also runs with 2 fF from E to V_LP and with
+2 fF from E to V_NL. The study runs ngspice through ``kaolin/ngspice.py``, one
+thread a run, and writes the figures of each run into
 ``tests/cases/undershoot/CORNER.txt``, together with a copy of the sizes file
-and an excerpt of V_AMP and V_NL after the 20 mV pulse at tt. Run it with
+that it ran and an excerpt of V_AMP and V_NL after the 20 mV pulse at tt. Run
+it with
 
 .. code-block:: console
 
    $ .venv/bin/python studies/undershoot.py --jobs 2
 
-It takes about a minute on eight cores. Its undershoot without extra
-capacitance equals the pulse bench's vfp_mv, 0.6248 mV at tt in both.
+It takes about 75 s with two jobs. Its undershoot without extra capacitance
+equals the pulse bench's vfp_mv, 0.6248 mV at tt in both.
 ``tests/test_undershoot.py`` holds each term below to the study's cases. The
-figures here are from the study at commit cc4c264.
+figures here are from the study at commit 08dd30a, on the present point.
 
 The sequence of a discharge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A pulse at SENSE drives V_AMP down through the amplifier's output pole. V_NL
-follows it through the NL follower until V_AMP falls faster than K = I_NL/C1,
-then falls at K while the follower is cut off, and stops where V_AMP, times the
-follower's gain, comes back up to it. While V_NL falls, M1's current grows
-as (11) says and fills node E. M0 leaves triode as soon as E rises and then
-carries its saturated current, about twice I_LP. E reaches V_LP within 0.04 to
-0.7 mV at every corner and on both pulses, so the limiter engages even on the
-20 mV pulse. C2 loses the charge that fills E and M0's excess current until
-V_NL stops falling. The feedback current then steps by g0 times the drop of
-V_LP, and SENSE undershoots by H(0) times that step. It returns as C2 charges
-again through M2.
+A pulse at SENSE drives V_AMP down through the amplifier's output pole, and
+on the 1 V pulse V_AMP clips. V_NL follows V_AMP through the NL follower until
+V_AMP falls faster than K = I_NL/C1, then falls at K while the follower is cut
+off, and stops where V_AMP, times the follower's gain, comes back up to it.
+While V_NL falls, M1's current grows as (11) says and fills node E. M0 leaves
+triode as soon as E rises and then carries its saturated current, about twice
+I_LP. E reaches V_LP within 0.04 to 0.7 mV at every corner and on both pulses,
+so the limiter engages even on the 20 mV pulse. C2 loses the charge that fills
+E and M0's excess current until V_NL stops falling. The feedback current then
+steps by g0 times the drop of V_LP, and SENSE undershoots by H(0) times that
+step. It returns as C2 charges again through M2 and M1 comes out of cut-off.
 
 t_dis
 ~~~~~
 
-(16) sets V_AMP to A_AMP V_P h(t), as if the amplifier had no pole. The
-amplifier's output pole lies at (I_tail/2)/(n V_T A_AMP C_load), which the
-engine already uses for the loop's lag, and its time constant is 1.1 to
-2.2 us, longer than the shaper's peaking time of 0.5 us. V_AMP in the study
-follows A_AMP V_P h(t) through that pole to within 49 mV of its 0.5 V swing at
-tt over the first 8 us, while (16)'s V_AMP has already returned by 1.5 us. Kaolin now solves (16)
-with h(t) through the pole in closed form (``amplified_response``) and with the
-NL follower's gain in the swing. For the 20 mV pulse K t_dis is 0.19 to
-0.25 V, against 0.14 to 0.22 V of measured fall of V_NL and 0.12 to 0.17 V
-from (16). The amplifier clips near 0.4 V of swing at ss_cold and cold_bcs,
-which one pole does not model, so V_NL falls there 25 % less than the model
-says.
+(16) sets V_AMP to A_AMP V_P h(t), as if the amplifier had no pole. Its output
+pole lies at (I_tail/2)/(n V_T A_AMP C_load), which the engine already uses
+for the loop's lag, and its time constant is 1.1 to 2.2 us, longer than the
+shaper's peaking time of 0.5 us. V_AMP in the study follows A_AMP V_P h(t)
+through that pole to within 49 mV of its 0.5 V swing at tt over the first
+8 us, while (16)'s V_AMP has already returned by 1.5 us. Kaolin now solves
+(16) with h(t) through the pole in closed form (``amplified_response``), with
+the NL follower's gain in the swing.
+
+V_AMP cannot fall below V_X, the mirror load's source. On the 1 V pulse it
+falls by 0.62, 0.43, 0.80 and 0.43 V at tt, ss_cold, ff_hot and cold_bcs,
+within 3 % of V_AMP less V_X from the device tables. Kaolin therefore holds
+the amplifier's output at that floor while the pulse would drive it further,
+and from the time the pulse lets it go it relaxes through its pole
+(``clipped_discharge``). t_dis of the 1 V pulse then lies within 4 % of the
+time at which V_NL is lowest at every corner, 2.5 to 3.3 us, where the
+unclipped pole gave 5.3 to 7.9 us. For the 20 mV pulse K t_dis is 0.18 to
+0.25 V, against 0.14 to 0.22 V of measured fall of V_NL, since Kaolin's K
+lies 7 to 11 % above the bench's slew.
 
 The charge and C_E
 ~~~~~~~~~~~~~~~~~~
 
-2 fF more on E takes 0.97 to 0.98 times 2 fF times V_LP0 - V_E0 from C2 at
-every corner, which holds the charge of (17). The schematic has no wiring on
-E, so its C_E is the drain capacitance of M1 and of M0's top device. Kaolin
-now reads it from the device tables at E close to V_LP, 0.63 to 0.64 fF, in
-place of the specification's budget of 2.4 fF, which holds wiring too. The
-charge that C2 loses is
+2 fF more from E to VSS takes 0.97 to 0.98 times 2 fF times V_LP0 - V_E0 from
+C2 at every corner, which holds the charge of (17). 2 fF from E to V_NL takes
+0.91 to 0.94 times 2 fF times the shift and V_NL's fall together, as a Miller
+capacitance does. 2 fF from E to V_LP takes 0.38 to 0.42 times what 2 fF to
+VSS takes, by the time V_LP is lowest. Such a capacitance returns to V_LP
+what M1 puts into it while E rises, and takes its charge from C2 only as E
+falls back through M0 afterwards.
 
-  Q = C_E (V_LP0 - V_E0) + (r - 1) I_LP t_dis,
+The schematic has no wiring on E. Kaolin therefore takes C_E from the device
+tables, which now hold each device's gate-drain overlap, as M0's drain
+capacitance, 0.44 to 0.45 fF, plus M1's gate-drain overlap of 0.054 to
+0.058 fF with the fall of V_NL added to the shift. It leaves M1's drain
+junction to its own well out, since that charge leaves C2 after the lowest
+point of V_LP. The charge that C2 loses is
 
-with r the limit ratio of M0, or lambda times the integral of (11) until
-t_dis where that is less, when the limiter does not engage. The second term is
-M0's excess current over the whole discharge. It fits the study, and is not
-derived further.
+::
+
+   Q = (C_E + C_GD1 (1 + fall/shift)) (V_LP0 - V_E0) + (r - 1) I_LP t_dis
+
+with r the limit ratio of M0, or lambda times the integral of (11) over V_NL's
+fall where that is less, when the limiter does not engage. The last term is
+M0's excess current over the discharge. The study's charge lies 1.05 to 1.19
+times Q on both pulses. The M0 term fits the 20 mV pulse, but the 1 V pulse
+takes 1.6 to 2.2 times more than the term adds over the 20 mV pulse, so the
+term is an estimate, and at cold_bcs a listed miss.
 
 Lambda
 ~~~~~~
 
 With the limiter, the undershoot is H(0) g0 times the drop of V_LP, 0.96 to
 1.02 times it at every corner and on both pulses, so no lambda of 2 applies.
-Without the
-limiter, the charge over the integral of (11) until V_NL's measured fall ends
-is 2.3 to 2.7 for the 20 mV pulse and 1.5 to 1.9 for the 1 V pulse. The
-specification's lambda of 2, which Kaolin keeps for a discharge that the
-limiter does not bound, lies inside that range, like the paper's 1.6.
+Without the limiter, the charge over the integral of (11) until V_NL's
+measured fall ends is 2.3 to 2.7 for the 20 mV pulse and 1.5 to 1.9 for the
+1 V pulse. The specification's lambda of 2, which Kaolin keeps for a discharge
+that the limiter does not bound, lies inside that range, like the paper's 1.6.
+This decides the question of the listed miss kaolin:engine:lambda for the
+engine. What stays on the list is the loop model of Fig. 2 in
+``kaolin/loopsim.py``, which gives 0.92.
 
 Recovery
 ~~~~~~~~
 
-(13) assumes that M1 is cut off while C2 recharges, so that SENSE climbs at
-H(0) g0 I_LP/C2. Near the band M1 conducts again, and the return slows to one
-pole at the loop's unity-gain frequency omega_u. Both follow from M1's
-sub-threshold current,
+(13) assumes that M1 is cut off while C2 recharges, so that V_LP climbs at
+I_LP/C2. In the 4 us after the lowest SENSE, V_LP climbs at 0.13 to 0.24
+times I_LP/C2 at every corner, so M1 is not cut off. Near the band M1 conducts
+again, and SENSE rises as H(0) g0 (I_LP/C2)(1 - e^(-x V)) from M1's
+sub-threshold current, with x = A_AMP G_NL/(n V_T) for M1. The time from V_fp
+to the band is then
 
-  t_return = ln((e^(x V_fp) - 1)/(e^(x V_band) - 1))/omega_u,
+::
 
-with x = A_AMP G_NL/(n V_T) for M1. SENSE also stays low until the amplifier's
-memory of the pulse, V_P h(t) through its pole, has fallen to V_fp. Kaolin
-adds that time, less the peaking time, to t_return, and where V_fp lies
-inside the 0.5 mV band it takes the shaper pulse's own tail. With the
-measured undershoot the formula gives 0.92 to 1.19 times the study's recovery
-for the bench's undershoot of 0.54 to 0.75 mV, and 1.00 to 1.04 times for 1.9
-to 2.5 mV with 2 fF more on E. The recovery is steep near the band, about
-30 us per mV, so the prediction's 10 % excess in vfp_mv at ss_cold gives
-0.71 times in the recovery there.
+   t_return = ln((e^(x V_fp) - 1)/(e^(x V_band) - 1)) / (x H(0) g0 I_LP/C2)
+
+which is the linear climb of (13) far above the band and one pole near it.
+SENSE also stays low until the amplifier's memory of the pulse, V_P h(t)
+through its pole, has fallen to V_fp. Kaolin adds that time, less the peaking
+time, to t_return, and where V_fp lies inside the 0.5 mV band it takes the
+shaper pulse's own tail. With the measured undershoot the formula gives 0.83
+to 1.08 times the study's recovery for the bench's undershoot of 0.54 to
+0.75 mV, and 0.94 to 0.98 times for 1.9 to 2.5 mV with 2 fF more on E. M1's
+drain junction, which the formula leaves out, takes its charge from C2 during
+the return and slows it.
+
+The recovery is steep near the band. Between 0.55 and 0.75 mV it moves by
+about 20 us per mV, and where the undershoot falls inside the band it drops
+to the pulse's own tail of 1.2 us. A small error in vfp_mv therefore moves the
+recovery's ratio far more than the undershoot's.
 
 Kaolin against the benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -986,8 +1018,8 @@ that differs from it instance by instance, so that a prediction is never set
 against another circuit. ``signoff/blh.ratios.toml`` gives each figure a
 stretch row per corner for the prediction and for the bench, since a goal sees
 only the worst value of a row over its corners, and a goal holds measured
-over predicted within 0.67 and 1.5. From the run at commit cc4c264, at
-schematic level:
+over predicted within 0.67 and 1.5. From the run of ``signoff run
+signoff/blh.toml`` at commit 08dd30a, at schematic level:
 
 .. list-table:: Measured over predicted
    :header-rows: 1
@@ -998,20 +1030,20 @@ schematic level:
      - ff_hot
      - cold_bcs
    * - vfp_mv
-     - 0.96
-     - 0.90
-     - 1.01
-     - 0.91
+     - 1.08
+     - 1.04
+     - 1.14
+     - 1.05
    * - vfp_large_mv
-     - 0.78
-     - 0.79
-     - 0.79
-     - 0.80
+     - 1.14
+     - 1.10
+     - 1.19
+     - 1.12
    * - recovery_us
-     - 1.03
-     - 0.71
-     - 1.13
-     - 1.02
+     - 1.31
+     - 1.04
+     - 1.34
+     - 1.31
    * - pm_deg
      - 1.05
      - 1.04
@@ -1039,22 +1071,23 @@ schematic level:
      - 1.00
 
 Every ratio lies inside 0.67 to 1.5, so every goal carries those bounds. The
-large undershoot lies 20 % under its prediction at every corner, since the
-amplifier clips on the 1 V pulse and holds V_NL low for about 3 us, where the
-one-pole model holds it for 6 to 9 us. The recovery at ss_cold stands nearest
-a bound, for the reason above.
+undershoots lie 4 to 19 % above Kaolin's prediction, mostly from the charge,
+and the recovery, which the undershoot's error steepens, 4 to 34 %.
 
 A new design point
 ------------------
 
 With the mended model, Kaolin's undershoot and recovery constraints no longer
-bound the old point, and the optimiser ran g0 and I_LP to the bottoms of their
-ranges, 0.55 uS and 1 pA. There the output nMOS would be narrower than the
-0.3 um that the kit allows at V_LP = 0.7 V, and M1 would carry less current
-than the device tables hold at ff_hot, where the drain leakage into V_LP is
-about 3.5 pA. The specification therefore starts g0 at 1.1 uS and I_LP at
-20 pA, and it takes the follower gains that the loop bench measures, 0.78 and
-0.98, in place of 0.85 and 0.7. ``make`` then gives the present point.
+bound the old point. On the model of commit 15bf0aa, ``make`` ran I_LP to the
+bottom of its range, 1 pA, and g0 down to 0.55 uS, and the sizing refused the
+point. There the output nMOS would be narrower than the 0.3 um that the kit
+allows at V_LP = 0.7 V, and M1 would carry less current than the device
+tables hold at ff_hot. At ff_hot M1 carries 22.8 pA and M2 19.2 pA in an
+operating point of the earlier block, a stand-alone run that is not
+committed, so about 3.5 pA of drain leakage reaches V_LP there. The
+specification therefore starts g0 at 1.1 uS and I_LP at 20 pA, and it takes
+the follower gains that the loop bench measures, 0.78 and 0.98, in place of
+0.85 and 0.7. ``make`` then gives the present point.
 
 .. list-table:: Earlier and present design point
    :header-rows: 1
@@ -1091,9 +1124,10 @@ about 3.5 pA. The specification therefore starts g0 at 1.1 uS and I_LP at
      - 0.60
 
 The table below gives each bench's worst figure over the four corners at
-schematic level, from the run at commit 5a2d94c for the earlier point and
-from the run at commit cc4c264 for the present one. The present point meets
-every row that the earlier one met.
+schematic level. The earlier point's figures come from a run of ``signoff
+run signoff/blh.toml --only spec,goals`` on its netlist, sha256
+fddabc43d1cd, at commit 9211ee2, and the present point's from the run at
+commit 08dd30a. The present point meets every row that the earlier one met.
 
 .. list-table:: Worst figure of each row
    :header-rows: 1
@@ -1102,6 +1136,10 @@ every row that the earlier one met.
      - Earlier
      - Present
      - Limit
+   * - leak_gain (mV/nA)
+     - 0.0089
+     - 0.0098
+     - at most 5
    * - leak_gain_loop (uV/nA)
      - 8.86
      - 9.84
@@ -1146,6 +1184,18 @@ every row that the earlier one met.
      - 0.247
      - 0.248
      - 0.2 to 0.4
+   * - amp_balance (V)
+     - 0.344
+     - 0.348
+     - within 0.5
+   * - headroom_tail (V)
+     - 0.641
+     - 0.641
+     - at least 0
+   * - headroom_load (V)
+     - 0.225
+     - 0.227
+     - at least 0
    * - headroom_m1 (V)
      - 0.047
      - 0.048
@@ -1158,6 +1208,10 @@ every row that the earlier one met.
      - 0.470
      - 0.467
      - at most 1
+   * - dc_point_sense (mV)
+     - 4.2e-7
+     - 1.5e-7
+     - at most 0.1
    * - dc_point_nodes (mV)
      - 0.0115
      - 0.0116
@@ -1171,9 +1225,19 @@ The MIM area falls, but the LP stage's layout grows, since the script places
 C2's one square unit beside the devices rather than two smaller units in a
 row. The smaller C1 raises K by 17 %, which still lies 38 % under its limit.
 The realised A_AMP is the same, since the amplifier's lengths come in steps of
-1, 2 and 4 um and both designed gains round to the same pair, so the design
-point's own leakage gain, 13.3 uV/nA at tt, lies 38 % above the leak bench,
-while the sizes file lies within 6 %.
+1, 2 and 4 um and both designed gains round to the same pair.
+
+The design point's own figures, which ``kaolin predict build/design/blh.point.json``
+prints and the optimiser sizes against, still lie far from the benches. Its
+leakage gain at ff_hot, the bound that holds the point, is 15.0 uV/nA against
+the bench's 9.70, 1.55 times, mostly because the sizing realises A_AMP at
+83.5 where the point asks for 59.3. Its undershoots of 2.05 to 2.84 mV and
+recoveries of 36 to 44 us take the specification's C_E budget of 2.4 fF, which
+holds the wiring of the laid-out block, while the schematic that the benches
+simulate has 0.5 fF on E. Its unity-gain frequency at ff_hot is 8.5 kHz
+against 15.8 kHz. The ratio goals hold the sizes file's predictions, which
+take the realised devices, and the design point's gaps stand on the pending
+list.
 
 Planted faults
 --------------
@@ -1542,7 +1606,7 @@ and the extracted C_E of the LP stage, and its figures come from
      - 1.24 fF
 
 Each figure below is the one of least margin over the four corners, with the
-corner in brackets, from the engine's model at commit 5e5ec2d.
+corner in brackets, from the engine's model at commit 08dd30a.
 
 .. list-table::
    :header-rows: 1
@@ -1576,7 +1640,7 @@ corner in brackets, from the engine's model at commit 5e5ec2d.
      - 0.37 (cold_bcs)
      - 5
    * - recovery_us (us)
-     - 45.3 (ff_hot)
+     - 44.4 (ff_hot)
      - 1.2 (tt)
      - 50
    * - leak_gain_uv_per_na (uV/nA)
