@@ -1564,7 +1564,8 @@ least area, then least supply current, that meets every constraint below.
 
 The model also shows, without using them as constraints, the undershoot with
 no limiter and both sides of (22) in its corrected form, with n V_T in the
-denominator. The limits of each row are read from ``signoff/blh.limits.toml``
+denominator. Both take t_dis from the paper's own (16), as (22) is written,
+and not from the amplified one that the undershoot rows use. The limits of each row are read from ``signoff/blh.limits.toml``
 and the margins from the specification.
 
 The table below gives the engine's point for the default specification beside

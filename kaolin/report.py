@@ -270,7 +270,7 @@ POINT_NAMES = {
     "a_amp": "A_AMP",
     "g0": "g0",
     "shift": "V_LP0 - V_E0",
-    "c_e": "C_E",
+    "c_e": "C_E of the design point",
 }
 
 
