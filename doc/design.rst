@@ -10,10 +10,11 @@ commit ``cells/blh.sizes.json`` and ``cells/blh.spice``.
 
 The block was designed again at commit cc4c264, after Kaolin's undershoot and
 recovery model was mended. "A new design point" sets the two points side by
-side. The sections from "Operating point" to "Mismatch", and "Review runs",
-give figures of the earlier point, each with the run that made it, unless they
-say otherwise. ``doc/report.rst`` gives every figure of the present point at
-every corner.
+side. The section "Devices", the sections from "Operating point" to
+"Mismatch", "Review runs" and "Against the hand-sized circuit" give figures of
+the earlier point, each with the run that made it, unless they say otherwise.
+The report "BLH predictions and measurements" gives every figure of the
+present point at every corner.
 
 The block
 ---------
@@ -51,6 +52,12 @@ for Radiation Detectors", Section II.A and Fig. 9(b).
    * - ``bias``
      - bias
      - IBIAS diode and the mirrors for every stage.
+
+The sink and source currents in the table are those of the earlier point at
+tt, from the op bench in the run of ``.ci/run`` on a clean clone at commit
+7eaa686. The gains come from the same run. For the present point,
+``signoff sim signoff/blh.toml op --corner C --schematic`` at ss_cold and
+ff_hot at commit 41b154e gives the same gains.
 
 The loop is negative feedback. A rise of SENSE lowers V_AMP, V_NL and V_LP,
 so the output nMOS carries less and FB sources more current into the shaper
@@ -100,10 +107,10 @@ Devices
 Kaolin sizes every device from the characterisation tables in
 ``data/devices`` at tt, following the rules below, and writes the sizes to
 ``cells/blh.sizes.json``. Every device is a kit device (sg13_hv_nmos,
-sg13_hv_pmos or cap_cmim), and no subcircuit instance carries m=. The sizes are
-those of the default specification. The currents come from the op bench at tt
-in the run of ``.ci/run`` on a clean clone at commit 7eaa686, read from the
-kit's PSP model at the first operating point.
+sg13_hv_pmos or cap_cmim), and no subcircuit instance carries m=. The sizes
+below are those of the earlier design point. The currents come from the op
+bench at tt in the run of ``.ci/run`` on a clean clone at commit 7eaa686, read
+from the kit's PSP model at the first operating point.
 
 .. list-table::
    :header-rows: 1
@@ -249,11 +256,11 @@ shift of 0.25 V at tt leaves a predicted 0.019 V of headroom on M1 at ss_cold,
 so the range now starts at 0.28 V.
 
 ``doc/report.rst`` sets each predicted figure beside its measurement at every
-corner. In the run named above the supply current and I_LP lie within 1 % of
-the predictions, the levels and headroom within 11 mV, and the offset sigma and
-the limiter's spread are 7 to 14 % above them. ``tests/test_devices.py``
-compares the predictions at tt with the op bench figures of the same netlist,
-kept in ``tests/cases/devices/measured.txt``.
+corner. In the run at commit 7eaa686 the supply current and I_LP lie within
+1 % of the predictions, the levels and headroom within 11 mV, and the offset
+sigma and the limiter's spread are 7 to 14 % above them.
+``tests/test_devices.py`` compares the predictions at tt with the op bench
+figures of the same netlist, kept in ``tests/cases/devices/measured.txt``.
 
 Device tables
 -------------
@@ -319,9 +326,9 @@ V_LP and E at the operating V_LP, so that M1 carries nothing, and reads M0's
 saturated current against I_LP.
 
 These values come from ``signoff run signoff/blh.toml`` at schematic level,
-in the run of ``.ci/run`` named above. The corner cold_bcs is the ss_cold
-transistors and supply with the bcs passives, and gives the same DC levels as
-ss_cold.
+in the run of ``.ci/run`` on a clean clone at commit 7eaa686. The corner
+cold_bcs is the ss_cold transistors and supply with the bcs passives, and
+gives the same DC levels as ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -397,9 +404,11 @@ model's own saturation voltage (vdss) at the first operating point of each
 corner. The largest vdss of any current source or output device was 0.163 V
 at tt, 0.142 V at ss_cold and 0.183 V at ff_hot, each in the output nMOS.
 These values come from copies of the tt, ss_cold and ff_hot op decks of the run
-named above, run with ngspice after a ``show all`` line. The copies are not
-committed, because the device names that they probe change once the block is
-extracted.
+of ``.ci/run`` on a clean clone at commit d5de759, run with ngspice after a
+``show all`` line. That run's netlist held the earlier point as sized before
+the three passes of "Devices", with a 0.7 um output nMOS at 164 nA. The copies
+are not committed, because the device names that they probe change once the
+block is extracted.
 
 At ff_hot the op bench measures 22.8 pA into V_LP, against 19.1 pA at tt. Part
 of the rise is drain leakage of M2 and the boost source, which the tables hold,
@@ -461,11 +470,12 @@ point moves by less than 0.02 mV on every node.
      - 3.1e-5
 
 The values come from ``signoff sim signoff/blh.toml dcpoint --corner C
---schematic``, and the gmin 1e-12 S column from the same command on a copy of
-the configuration with the ``options`` line emptied. At ff_hot the largest
-drift with gmin of 1e-15 S is 0.0115 mV on ``xstart.boost_lp``. A stand-alone
-ngspice run of a copy of the ff_hot op deck, with the transient's last point
-set against the operating point node by node, gave 0.0116 mV there.
+--schematic`` at commit 5a2d94c, and the gmin 1e-12 S column from the same
+command on a copy of the configuration with the ``options`` line emptied. At
+ff_hot the largest drift with gmin of 1e-15 S is 0.0115 mV on
+``xstart.boost_lp``. A stand-alone ngspice run of a copy of the ff_hot op deck,
+with the transient's last point set against the operating point node by node,
+gave 0.0116 mV there.
 
 Start-up
 --------
@@ -480,7 +490,8 @@ and in normal operation every start-up path is off.
 
 The startup bench, ``benches/startup.sp``, ramps VDD, REF and IBIAS from zero
 in 10 us with uic, and ``benches/settle.py`` reports the last time at which
-SENSE lies more than 2 mV from its operating point. From the run named above:
+SENSE lies more than 2 mV from its operating point. From the run of
+``.ci/run`` on a clean clone at commit 7eaa686:
 
 .. list-table::
    :header-rows: 1
@@ -501,14 +512,14 @@ SENSE lies more than 2 mV from its operating point. From the run named above:
      - 0.41
      - 5.6
 
-The project row startup holds settle_ms to 1 ms at every corner. A copy of the
-tt deck that also wrote the inner nodes shows the sequence. The pre-charge holds
-V_LP at the replica's 0.710 V until V_TMR crosses the inverter's threshold at
-about 0.26 ms, 2.8 mV above the operating V_LP of 0.707 V, and SENSE then
-comes within 2 mV at 0.34 ms. The supply current peaks at 1.4 us, while VDD is
-still near 0.45 V and the bench already holds FB at 1.2 V. The cause of that
-peak within the block was not traced further. The hand-sized block peaked at
-1.98 uA at tt.
+The project row startup holds settle_ms to 1 ms at every corner. A copy of
+that run's tt deck that also wrote the inner nodes shows the sequence. The
+pre-charge holds V_LP at the replica's 0.710 V until V_TMR crosses the
+inverter's threshold at about 0.26 ms, 2.8 mV above the operating V_LP of
+0.707 V, and SENSE then comes within 2 mV at 0.34 ms. The supply current
+peaks at 1.4 us, while VDD is still near 0.45 V and the bench already holds FB
+at 1.2 V. The cause of that peak within the block was not traced further. The
+hand-sized block peaked at 1.98 uA at tt.
 
 Leakage gain
 ------------
@@ -1201,7 +1212,7 @@ commit 08dd30a. The present point meets every row that the earlier one met.
      - 0.048
      - at least 0
    * - headroom_nl_sink (V)
-     - 0.118
+     - 0.117
      - 0.117
      - at least 0
    * - startup (ms)
@@ -1221,9 +1232,9 @@ commit 08dd30a. The present point meets every row that the earlier one met.
      - 1.0011
      - 0.98 to 1.02
 
-The MIM area falls, but the LP stage's layout grows, since the script places
-C2's one square unit beside the devices rather than two smaller units in a
-row. The smaller C1 raises K by 17 %, which still lies 38 % under its limit.
+The MIM area falls, but the LP stage's layout grows, since the script lays
+C2 out over its shield as an array as square as its units allow, and the one
+34.5 um unit stands taller than the earlier row of two 25.6 um units. The smaller C1 raises K by 17 %, which still lies 38 % under its limit.
 The realised A_AMP is the same, since the amplifier's lengths come in steps of
 1, 2 and 4 um and both designed gains round to the same pair.
 
@@ -1292,7 +1303,8 @@ Mismatch
 --------
 
 The offset and limiter rows run 40 mismatch samples at tt, ss_cold and
-ff_hot with the kit's mismatch models. From the run named above:
+ff_hot with the kit's mismatch models. From the run of ``.ci/run`` on a clean
+clone at commit 7eaa686:
 
 .. list-table::
    :header-rows: 1
@@ -1335,6 +1347,9 @@ stays above 0, which is 6.0 sigma of the samples at ss_cold.
 Review runs
 -----------
 
+The runs below are of the earlier point, in the run of ``.ci/run`` on a clean
+clone at commit 7eaa686, apart from the shaper's test.
+
 .. list-table::
    :header-rows: 1
 
@@ -1369,9 +1384,10 @@ Against the hand-sized circuit
 
 The hand-sized netlist that came before the generated one is kept as
 ``tests/cases/hand_blh.spice``. Its figures come from
-``signoff run signoff/blh.toml`` at commit e4f80d6, the generated block's from
-the run named above. Both are at schematic level, and each figure is the worst
-over the corners, as signoff reports it.
+``signoff run signoff/blh.toml`` at commit e4f80d6, and those of the generated
+block at the earlier point from the run of ``.ci/run`` on a clean clone at
+commit 7eaa686. Both are at schematic level, and each figure is the worst over
+the corners, as signoff reports it.
 
 .. list-table::
    :header-rows: 1
@@ -1483,8 +1499,10 @@ source-shift diode sit in a VSS ptap ring at the bottom, with M0 and its
 replica side by side in the same orientation. Every port of ``lpstage`` and
 the inner net E are labelled on metal in the top cell.
 
-From ``signoff run signoff/blh.toml`` in the run named above, with the two
-C2 units of the default specification:
+The table below is of the present point, with its one C2 unit. It comes from
+``signoff run signoff/blh.toml --only drc,lvs,pex`` at commit 41b154e. The
+wiring on a net is the sum of the extracted capacitances on it in the netlist
+of pex, which ``signoff extract signoff/blh.toml lpstage`` also writes.
 
 .. list-table::
    :header-rows: 1
@@ -1498,11 +1516,11 @@ C2 units of the default specification:
    * - pex
      - passes
    * - lpstage.area_um2
-     - 4071
+     - 4743
    * - wiring on E
      - 0.91 fF, against a budget of 2 fF
    * - wiring on V_LP
-     - 115 fF, so C2 is about 2.09 pF in all
+     - 101 fF, so C2 is about 1.89 pF in all
 
 The layout was also drawn and passed DRC, LVS and extraction from the
 hand-sized netlist's sizes and from a test case with one 34 um C2 unit, a
@@ -1696,7 +1714,8 @@ scipy runs SLSQP from eight seeded starts in the logarithm of each variable,
 each start first stepped towards feasibility. optuna runs its TPE sampler with
 the specification's seed and 2000 trials, with the worst margin of each
 constraint set on its trial. ``make bench`` runs both on the default
-specification in one run. One run gave these figures.
+specification in one run. One run of ``make bench`` at commit 41b154e gave
+these figures.
 
 .. list-table::
    :header-rows: 1
@@ -1706,20 +1725,21 @@ specification in one run. One run gave these figures.
      - Evaluations
      - Objective
    * - scipy
-     - 4.5
-     - 3632
-     - 5160.5
+     - 4.7
+     - 2184
+     - 4949.2
    * - optuna
-     - 56.1
+     - 58.6
      - 2001
-     - 5885.8
+     - 5332.0
 
 The objective is the area in um2 plus 100 per uA of supply current. optuna
-ends 14.1 % above scipy, where ``tests/test_optimise.py`` asks for 5 %. Both
-points meet every constraint. Three further runs of the optuna search, each
-with one setting changed, came no closer than 7.6 %. They were run on the
-specification before its shift range moved from 0.25 to 0.28 V, when scipy's
-objective was 4948.2.
+ends 7.7 % above scipy, where ``tests/test_optimise.py`` asks for 5 %. Both
+points meet every constraint, as
+``.venv/bin/python -m kaolin design specs/blh_sg13g2.yaml`` shows with each
+optimiser at the same commit. Four further runs of the optuna search at the
+same commit, each a call of ``kaolin.optimise.design`` with one setting of the
+sampler changed in a script that is not committed, gave these objectives.
 
 .. list-table::
    :header-rows: 1
@@ -1728,23 +1748,23 @@ objective was 4948.2.
      - Objective
      - Above scipy
    * - 4000 trials
-     - 5325.8
-     - 7.6 %
+     - 5164.4
+     - 4.3 %
    * - univariate TPE
-     - 5364.5
-     - 8.4 %
+     - 5141.0
+     - 3.9 %
    * - 100 expected-improvement candidates
-     - 5806.4
-     - 17.3 %
+     - 5310.7
+     - 7.3 %
    * - 100 start-up trials
-     - 7638.3
-     - 54.4 %
+     - 5147.0
+     - 4.0 %
 
-TPE samples the space and does not follow a constraint's edge, while the
-least-area point lies where several constraints meet. The test that asks for
-5 % stays in ``tests/test_optimise.py`` as a listed miss, and the row
-kaolin:engine:optuna stands on the pending list. Use scipy, the default, for
-design work.
+Three of the four settings come within 5 % of scipy, but the default search
+ends short of the least-area point, which lies where several constraints meet.
+The test that asks for 5 % stays in ``tests/test_optimise.py`` as a listed
+miss, and the row kaolin:engine:optuna stands on the pending list. Use scipy,
+the default, for design work.
 
 The same run of ``make bench`` then timed the whole flow from the
 specification to a netlist, that is designing with scipy, sizing from the
@@ -1757,11 +1777,11 @@ tables and rendering, beside one op bench run at tt through
    * - Step
      - Wall time (s)
    * - design, size and render
-     - 13.6
+     - 10.7
    * - op bench at tt, one run
      - 4.5
 
-The flow takes 3.0 times as long as one op bench run. Most of the sizing time
+The flow takes 2.4 times as long as one op bench run. Most of the sizing time
 goes into the table look-ups of its three passes.
 
 Notes on the paper's equations

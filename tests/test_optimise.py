@@ -350,7 +350,7 @@ def test_hand_calculation_at_tt(default_spec, hand_prediction):
     assert k == pytest.approx(0.12375e6, rel=1e-9)
     check_row(hand_prediction, "k_slew", "tt", k, limit=0.15e6)
 
-    # Leakage gain through the amplifier, g0 and both followers, 10.77 uV/nA
+    # Leakage gain through the amplifier, g0 and both followers, 8.39 uV/nA
     leak = 1 / (a_amp * g0 * 0.78 * 0.98)
     check_row(hand_prediction, "leak_gain_loop", "tt", leak, limit=0.75 * 20e3)
     check_row(hand_prediction, "leak_gain", "tt", leak, limit=5e6)

@@ -122,22 +122,22 @@ This is part of `python -m kaolin design specs/blh_sg13g2.yaml`.
 Design point for specs/blh_sg13g2.yaml
 
   i_nl             10 nA
-  c1           0.1167 pF
-  i_lp           19.1 pA
-  c2            1.982 pF
-  a_amp         68.78
-  g0            1.837 uS
+  c1              0.1 pF
+  i_lp             20 pA
+  c2            1.789 pF
+  a_amp          59.3
+  g0            1.659 uS
   shift          0.28 V
   c_e      the spec's budget
 
 constraint       figure                 corner          value      bound     margin  margin %  unit   result
 ------------------------------------------------------------------------------------------------------------
-k_slew           k_v_per_us             tt            0.08571       0.15    0.06429     42.9%  V/us   pass
-phase_margin     pm_deg                 tt              81.68         60      21.68     36.1%  deg    pass
+k_slew           k_v_per_us             tt                0.1       0.15       0.05     33.3%  V/us   pass
+phase_margin     pm_deg                 tt              81.43         60      21.43     35.7%  deg    pass
 vfp19            vfp19_mv               tt               1.97        2.5     0.5299     21.2%  mV     pass
 ```
 
-`doc/design.rst` explains the figures, the design point and the prediction for the hand-sized circuit that came before it.
+The design notes, "BLH design notes", explain the figures, the design point and the prediction for the hand-sized circuit that came before it.
 
 ## Device sizing and the netlist
 
@@ -204,7 +204,7 @@ Every bench starts from the operating point that ngspice solves, and the dcpoint
 
 To run one bench while you work, use `signoff sim signoff/blh.toml BENCH --corner tt --schematic`. It prints every figure and leaves the deck and its log under `build/signoff/`.
 
-The kaolin bench sets Kaolin beside the other benches in every sign-off run. Its command, `.venv/bin/python -m kaolin.corner cells/blh.sizes.json`, prints Kaolin's prediction at the signoff corner for `vfp_mv`, `vfp_large_mv`, `recovery_us`, `pm_deg`, `ugf_khz`, `gain_uv_per_na`, `nl_slew_v_per_us` and `idd_ua`, under the benches' names. Before it predicts, it renders the netlist from the sizes file and compares it, subcircuit by subcircuit and instance by instance, with the netlist that signoff hands to the bench, and it checks signoff's process, supply, temperature and MIM corner against the specification's corner of the same name. Any difference stops it with exit status 2 and no figure. A goal sees only the worst value of a row over its corners, so `signoff/blh.ratios.toml` gives each figure one stretch row per corner for the prediction and one for the bench, and a goal holds measured over predicted within 0.67 and 1.5. `signoff run` prints every ratio on its `figures:` line, and `doc/report.rst` sets them out in a table.
+The kaolin bench sets Kaolin beside the other benches in every sign-off run. Its command, `.venv/bin/python -m kaolin.corner cells/blh.sizes.json`, prints Kaolin's prediction at the signoff corner for `vfp_mv`, `vfp_large_mv`, `recovery_us`, `pm_deg`, `ugf_khz`, `gain_uv_per_na`, `nl_slew_v_per_us` and `idd_ua`, under the benches' names. Before it predicts, it renders the netlist from the sizes file and compares it, subcircuit by subcircuit and instance by instance, with the netlist that signoff hands to the bench, and it checks signoff's process, supply, temperature and MIM corner against the specification's corner of the same name. Any difference stops it with exit status 2 and no figure. A goal sees only the worst value of a row over its corners, so `signoff/blh.ratios.toml` gives each figure one stretch row per corner for the prediction and one for the bench, and a goal holds measured over predicted within 0.67 and 1.5. `signoff run` prints every ratio on its `figures:` line, and the report "BLH predictions and measurements" sets them out in a table.
 
 The undershoot study, `studies/undershoot.py`, runs the pulse bench's decks at every corner as they are, with 2 fF more on node E and with the limiter taken out of the discharge. It writes the cases in `tests/cases/undershoot/`, against which `tests/test_undershoot.py` holds each term of Kaolin's undershoot and recovery model. Run it with `.venv/bin/python studies/undershoot.py --jobs 2` after a change of the model or the block, and commit the cases.
 
