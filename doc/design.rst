@@ -255,12 +255,13 @@ is refused with ``lp_shift_v at ss_cold: 0.188 V is 0.012 V below its least of
 shift of 0.25 V at tt leaves a predicted 0.019 V of headroom on M1 at ss_cold,
 so the range now starts at 0.28 V.
 
-``doc/report.rst`` sets each predicted figure beside its measurement at every
-corner. In the run at commit 7eaa686 the supply current and I_LP lie within
-1 % of the predictions, the levels and headroom within 11 mV, and the offset
-sigma and the limiter's spread are 7 to 14 % above them.
-``tests/test_devices.py`` compares the predictions at tt with the op bench
-figures of the same netlist, kept in ``tests/cases/devices/measured.txt``.
+The report "BLH predictions and measurements" sets each predicted figure beside
+its measurement at every corner. In the run at commit 7eaa686 the supply
+current and I_LP lie within 1 % of the predictions, the levels and headroom
+within 11 mV, and the offset sigma and the limiter's spread are 7 to 14 % above
+them. ``tests/test_devices.py`` compares the predictions at tt with the op
+bench figures of the same netlist, kept in
+``tests/cases/devices/measured.txt``.
 
 Device tables
 -------------
@@ -601,14 +602,15 @@ sources that are zero at DC, so the loop keeps its operating point. FB is a
 current output of high impedance, and the shaper holds its input at 1.2 V with
 an ideal source, so a voltage injection alone reads nothing there. The bench
 uses the loop-gain probe of "Striving for Small-Signal Stability" (IEEE
-Circuits and Devices Magazine, 2001), known as Tian's method. One AC run drives the series source Vprobe, a second drives
-the current source Iprobe into FB, and the loop gain T follows from the shaper
-input's voltage v_in in the first run and the current i_in into the shaper in
-the second, as 1 + T = 1/(i_in - v_in). T is positive at low frequency. On a
-deck of one transconductor with 1 MOhm on each side of the break, the formula
-gave the hand return ratio of 50, where current injection alone gave 101.
-``tests/test_loopgain.py`` runs that deck, ``tests/cases/loop/probe_check.sp``,
-with the bench's own loop-gain line put into it.
+Circuits and Devices Magazine, 2001), known as Tian's method. One AC run drives
+the series source Vprobe, a second drives the current source Iprobe into FB,
+and the loop gain T follows from the shaper input's voltage v_in in the first
+run and the current i_in into the shaper in the second, as 1 + T = 1/(i_in -
+v_in). T is positive at low frequency. On a deck of one transconductor with 1
+MOhm on each side of the break, the formula gave the hand return ratio of 50,
+where current injection alone gave 101. ``tests/test_loopgain.py`` runs that
+deck, ``tests/cases/loop/probe_check.sp``, with the bench's own loop-gain line
+put into it.
 
 Both runs sweep from 1 mHz to 100 MHz at 200 points per decade. The script
 ``benches/loopgain.py`` prints these figures.
@@ -825,18 +827,18 @@ vfp_large_mv, while Kaolin's model of that time predicted 1.19 to 3.15 mV and
 
 The time step is held at 20 ns over the whole transient, since ngspice has no
 largest step for one interval. At tt, halving it moves the peak from 19.991 to
-19.970 mV, by 0.11 %, and vfp_mv by 0.08 %. Tightening reltol from 1e-3 to
-1e-4 or 1e-7 moves the peak by under 0.15 %. The shaper alone, with the same
-charge and step, peaks at 19.963 mV, and the hand value is 19.939 mV, so the
-bench's peak agrees with both within 0.3 %. The deck holds a second shaper
-with the same charge and no BLH, and prints its peak as ``shaper_peak_mv``.
-The script prints the ratio of the two peaks as ``peak_ratio``, and the
-project row pulse_peak holds it between 0.98 and 1.02 at every corner. The signal source is
+19.970 mV, by 0.11 %, and vfp_mv by 0.08 %. Tightening reltol from 1e-3 to 1e-4
+or 1e-7 moves the peak by under 0.15 %. The shaper alone, with the same charge
+and step, peaks at 19.963 mV, and the hand value is 19.939 mV, so the bench's
+peak agrees with both within 0.3 %. The deck holds a second shaper with the
+same charge and no BLH, and prints its peak as ``shaper_peak_mv``. The script
+prints the ratio of the two peaks as ``peak_ratio``, and the project row
+pulse_peak holds it between 0.98 and 1.02 at every corner. The signal source is
 behavioural and sets no breakpoint, so the bench puts one at the start of the
 pulse with a dummy source. Without it a step straddles the start, and the peak
 reads 1.5 % high at a 5 ns step. These accuracy runs, like the other
-stand-alone runs of this section, are ngspice runs of copies of the signoff
-run decks with the kit's ``.spiceinit``, and they are not committed.
+stand-alone runs of this section, are ngspice runs of copies of the signoff run
+decks with the kit's ``.spiceinit``, and they are not committed.
 
 At tt the op point gives 9.49 nA in the NL sink and C1 is 0.1176 pF, so
 I_NL/C1 is 0.0807 V/us, against 0.0786 V/us measured. The 2.7 % is the rest of
@@ -844,21 +846,21 @@ the V_NL node, M1's gate and the follower's and the sink's junctions, about
 3 fF.
 
 The rest of this section was run on the earlier design point. Node E of the
-extracted LP stage, ``signoff extract signoff/blh.toml lpstage``, carries
-0.909 fF of wiring. The devices add 0.486 fF, read from the
-kit's PSP model at the operating point as the drain junction and gate-drain
-overlap capacitances of M1 and M0A, so C_E is 1.394 fF. With it, (19) gives
-1.144 mV at tt with the point's g0, C2 and shift. The schematic bench
-measures 0.619 mV, a factor of 1.85 under (19). The gap is mostly the wiring,
-which the schematic does not have. With the schematic's own C_E of 0.486 fF,
-(19) gives 0.400 mV, and the schematic bench lies 1.55 times above it for the
-20 mV pulse and 1.77 times for the 1 V pulse. With the extracted LP stage in place of the schematic
-one, in a copy of the tt deck whose ``cells.spice`` takes the ``lpstage``
-subcircuit from ``build/extracted/lpstage.spice``, the bench measures 1.199 mV for the 20 mV pulse
-and 1.367 mV for the 1 V pulse, 1.05 and 1.19 times (19), and at ff_hot 1.448
-and 1.735 mV. The undershoot rows stay on the pending list until the whole
-block is laid out, since the extracted figure is about twice the schematic
-one.
+extracted LP stage, ``signoff extract signoff/blh.toml lpstage``, carries 0.909
+fF of wiring. The devices add 0.486 fF, read from the kit's PSP model at the
+operating point as the drain junction and gate-drain overlap capacitances of M1
+and M0A, so C_E is 1.394 fF. With it, (19) gives 1.144 mV at tt with the
+point's g0, C2 and shift. The schematic bench measures 0.619 mV, a factor of
+1.85 under (19). The gap is mostly the wiring, which the schematic does not
+have. With the schematic's own C_E of 0.486 fF, (19) gives 0.400 mV, and the
+schematic bench lies 1.55 times above it for the 20 mV pulse and 1.77 times for
+the 1 V pulse. With the extracted LP stage in place of the schematic one, in a
+copy of the tt deck whose ``cells.spice`` takes the ``lpstage`` subcircuit from
+``build/extracted/lpstage.spice``, the bench measures 1.199 mV for the 20 mV
+pulse and 1.367 mV for the 1 V pulse, 1.05 and 1.19 times (19), and at ff_hot
+1.448 and 1.735 mV. The undershoot rows stay on the pending list until the
+whole block is laid out, since the extracted figure is about twice the
+schematic one.
 
 The bias line PB feeds both the amplifier's tail and the output source, so a
 large swing of SENSE could move FB's current through it. A copy of the tt and
@@ -883,7 +885,8 @@ Baseline Holder in Readout Circuits for Radiation Detectors" closely. It took
 t_dis from (16), the current of (11) or (18), the specification's C_E budget
 of 2.4 fF and lambda of 2, and it put the recovery at H(0) g0 I_LP/C2. On the
 earlier point it lay 1.6 to 5.7 times above the pulse bench for both
-undershoots, and its recovery lay 0.91 to 5.0 times the bench's. This section
+undershoots, and its recovery lay 0.91 to 5.0 times the bench's, in the
+report of the run on the earlier netlist, sha256 fddabc43d1cd. This section
 gives the cause of each gap, the run that isolates it, and the term that
 replaced it.
 
@@ -914,7 +917,8 @@ The sequence of a discharge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A pulse at SENSE drives V_AMP down through the amplifier's output pole, and
-on the 1 V pulse V_AMP clips. V_NL follows V_AMP through the NL follower until
+V_AMP clips on the 1 V pulse at every corner and on the 20 mV pulse at
+ss_cold and cold_bcs. V_NL follows V_AMP through the NL follower until
 V_AMP falls faster than K = I_NL/C1, then falls at K while the follower is cut
 off, and stops where V_AMP, times the follower's gain, comes back up to it.
 While V_NL falls, M1's current grows as (11) says and fills node E. M0 leaves
@@ -923,7 +927,8 @@ I_LP. E reaches V_LP within 0.04 to 0.7 mV at every corner and on both pulses,
 so the limiter engages even on the 20 mV pulse. C2 loses the charge that fills
 E and M0's excess current until V_NL stops falling. The feedback current then
 steps by g0 times the drop of V_LP, and SENSE undershoots by H(0) times that
-step. It returns as C2 charges again through M2 and M1 comes out of cut-off.
+step. It returns as C2 charges again through M2, against M1's sub-threshold
+current.
 
 t_dis
 ~~~~~
@@ -939,14 +944,17 @@ the NL follower's gain in the swing.
 
 V_AMP cannot fall below V_X, the mirror load's source. On the 1 V pulse it
 falls by 0.62, 0.43, 0.80 and 0.43 V at tt, ss_cold, ff_hot and cold_bcs,
-within 3 % of V_AMP less V_X from the device tables. Kaolin therefore holds
-the amplifier's output at that floor while the pulse would drive it further,
-and from the time the pulse lets it go it relaxes through its pole
+within 3 % of V_AMP less V_X from the device tables. At ss_cold and cold_bcs
+the 20 mV pulse reaches that floor too, 0.395 V of 0.417 V. Kaolin therefore
+holds the amplifier's output at that floor while the pulse would drive it
+further, and from the time the pulse lets it go it relaxes through its pole
 (``clipped_discharge``). t_dis of the 1 V pulse then lies within 4 % of the
 time at which V_NL is lowest at every corner, 2.5 to 3.3 us, where the
-unclipped pole gave 5.3 to 7.9 us. For the 20 mV pulse K t_dis is 0.18 to
-0.25 V, against 0.14 to 0.22 V of measured fall of V_NL, since Kaolin's K
-lies 7 to 11 % above the bench's slew.
+unclipped pole gave 5.3 to 7.9 us. For the 20 mV pulse K t_dis is 0.18 to 0.25
+V, against 0.14 to 0.22 V of measured fall of V_NL. Kaolin's K lies 7 to 11 %
+above the bench's slew, and V_NL follows V_AMP for a while before it slews,
+which the model's ramp from the pulse's start leaves out. The 20 mV pulse's
+t_dis lies 5 to 13 % short of the time at which V_NL is lowest.
 
 The charge and C_E
 ~~~~~~~~~~~~~~~~~~
@@ -954,17 +962,20 @@ The charge and C_E
 2 fF more from E to VSS takes 0.97 to 0.98 times 2 fF times V_LP0 - V_E0 from
 C2 at every corner, which holds the charge of (17). 2 fF from E to V_NL takes
 0.91 to 0.94 times 2 fF times the shift and V_NL's fall together, as a Miller
-capacitance does. 2 fF from E to V_LP takes 0.38 to 0.42 times what 2 fF to
-VSS takes, by the time V_LP is lowest. Such a capacitance returns to V_LP
-what M1 puts into it while E rises, and takes its charge from C2 only as E
-falls back through M0 afterwards.
+capacitance does. A capacitance from E to V_LP returns to V_LP what M1 puts
+into it while E rises, and takes its charge from C2 only as E falls back
+through M0 afterwards. With 2 fF there, E falls back so slowly that V_LP is
+lowest 21 to 25 us after the pulse rather than 2.2 to 2.8 us, and by then C2
+has lost 0.38 to 0.42 times what 2 fF to VSS takes, and SENSE undershoots
+1.06 to 1.45 mV.
 
 The schematic has no wiring on E. Kaolin therefore takes C_E from the device
 tables, which now hold each device's gate-drain overlap, as M0's drain
-capacitance, 0.44 to 0.45 fF, plus M1's gate-drain overlap of 0.054 to
-0.058 fF with the fall of V_NL added to the shift. It leaves M1's drain
-junction to its own well out, since that charge leaves C2 after the lowest
-point of V_LP. The charge that C2 loses is
+capacitance, 0.44 to 0.45 fF, plus M1's gate-drain overlap of 0.054 to 0.058 fF
+with the fall of V_NL added to the shift. It leaves M1's drain junction to its
+own well out, 0.12 to 0.13 fF, since in the schematic E has not started to fall
+back when V_LP is lowest. Wiring from E to V_LP in a layout would need the
+slower case above, which Kaolin does not model. The charge that C2 loses is
 
 ::
 
@@ -973,9 +984,13 @@ point of V_LP. The charge that C2 loses is
 with r the limit ratio of M0, or lambda times the integral of (11) over V_NL's
 fall where that is less, when the limiter does not engage. The last term is
 M0's excess current over the discharge. The study's charge lies 1.05 to 1.19
-times Q on both pulses. The M0 term fits the 20 mV pulse, but the 1 V pulse
-takes 1.6 to 2.2 times more than the term adds over the 20 mV pulse, so the
-term is an estimate, and at cold_bcs a listed miss.
+times Q on both pulses, so Kaolin's undershoot lies on the low side, the
+unsafe one for sizing. No run isolates the M0 term. After C_E (V_LP0 - V_E0)
+the 20 mV pulse leaves 0.048 to 0.077 fC, where the term gives 0.038 to
+0.050 fC, and the 1 V pulse takes 1.6 to 2.2 times more than the term adds
+over the 20 mV pulse. The term stops at t_dis, while V_LP is lowest 0.08 to
+0.30 us later, which explains less than half of that. The term is therefore an
+estimate, and at cold_bcs a listed miss.
 
 Lambda
 ~~~~~~
@@ -995,9 +1010,9 @@ Recovery
 
 (13) assumes that M1 is cut off while C2 recharges, so that V_LP climbs at
 I_LP/C2. In the 4 us after the lowest SENSE, V_LP climbs at 0.13 to 0.24
-times I_LP/C2 at every corner, so M1 is not cut off. Near the band M1 conducts
-again, and SENSE rises as H(0) g0 (I_LP/C2)(1 - e^(-x V)) from M1's
-sub-threshold current, with x = A_AMP G_NL/(n V_T) for M1. The time from V_fp
+times I_LP/C2 at every corner, so M1 still conducts. SENSE rises as
+H(0) g0 (I_LP/C2)(1 - e^(-x V)) from M1's sub-threshold current, with
+x = A_AMP G_NL/(n V_T) for M1. The time from V_fp
 to the band is then
 
 ::
@@ -1232,23 +1247,26 @@ commit 08dd30a. The present point meets every row that the earlier one met.
      - 1.0011
      - 0.98 to 1.02
 
-The MIM area falls, but the LP stage's layout grows, since the script lays
-C2 out over its shield as an array as square as its units allow, and the one
-34.5 um unit stands taller than the earlier row of two 25.6 um units. The smaller C1 raises K by 17 %, which still lies 38 % under its limit.
-The realised A_AMP is the same, since the amplifier's lengths come in steps of
-1, 2 and 4 um and both designed gains round to the same pair.
+The MIM area falls, but the LP stage's layout grows, since the script lays C2
+out over its shield as an array as square as its units allow, and the one 34.5
+um unit stands taller than the earlier row of two 25.6 um units. The smaller C1
+raises K by 17 %, which still lies 38 % under its limit. The realised A_AMP is
+the same, since the amplifier's lengths come in steps of 1, 2 and 4 um and both
+designed gains round to the same pair.
 
-The design point's own figures, which ``kaolin predict build/design/blh.point.json``
-prints and the optimiser sizes against, still lie far from the benches. Its
-leakage gain at ff_hot, the bound that holds the point, is 15.0 uV/nA against
-the bench's 9.70, 1.55 times, mostly because the sizing realises A_AMP at
-83.5 where the point asks for 59.3. Its undershoots of 2.05 to 2.84 mV and
-recoveries of 36 to 44 us take the specification's C_E budget of 2.4 fF, which
-holds the wiring of the laid-out block, while the schematic that the benches
-simulate has 0.5 fF on E. Its unity-gain frequency at ff_hot is 8.5 kHz
-against 15.8 kHz. The ratio goals hold the sizes file's predictions, which
-take the realised devices, and the design point's gaps stand on the pending
-list.
+The design point's own figures, which ``.venv/bin/python -m kaolin predict
+build/design/blh.point.json`` prints and the optimiser sizes against, still lie
+far from the benches. Its leakage gain at ff_hot, the bound that holds the
+point, is 15.0 uV/nA against the bench's 9.70, 1.55 times, mostly because the
+sizing realises A_AMP at 83.5 where the point asks for 59.3. Its undershoots of
+2.05 to 2.84 mV and recoveries of 36 to 44 us take the specification's C_E
+budget of 2.4 fF, which holds the wiring of the laid-out block, while Kaolin's
+C_E of the schematic that the benches simulate is 0.5 fF. The design point
+knows neither the amplifier's clip nor M1's overlap, which need the sized
+devices, so its 1 V pulse holds V_NL low for 4.6 to 5.9 us, and the limiter's
+row is judged against that. Its unity-gain frequency at ff_hot is 8.5 kHz
+against 15.8 kHz. The ratio goals hold the sizes file's predictions, which take
+the realised devices, and the design point's gaps stand on the pending list.
 
 Planted faults
 --------------
@@ -1580,11 +1598,12 @@ least area, then least supply current, that meets every constraint below.
      - I_LP over the 0.1 pA LP-node leakage of the specification
      - at least 10, at the hottest corner
 
-The model also shows, without using them as constraints, the undershoot with
-no limiter and both sides of (22) in its corrected form, with n V_T in the
-denominator. Both take t_dis from the paper's own (16), as (22) is written,
-and not from the amplified one that the undershoot rows use. The limits of each row are read from ``signoff/blh.limits.toml``
-and the margins from the specification.
+The model also shows, without using them as constraints, the undershoot with no
+limiter and both sides of (22) in its corrected form, with n V_T in the
+denominator. Both take t_dis from the paper's own (16), as (22) is written, and
+not from the amplified one that the undershoot rows use. The limits of each row
+are read from ``signoff/blh.limits.toml`` and the margins from the
+specification.
 
 The table below gives the engine's point for the default specification beside
 the hand-sized circuit. The engine's point comes from

@@ -362,6 +362,30 @@ def test_clipped_discharge_meets_the_relaxing_output():
     assert t_dis < equations.amplified_discharge_time(height, k, ORDER, TAU, tau_amp)
 
 
+def stepped_discharge(height, swing, k, tau_amp, step=1e-10, end=20e-6):
+    """Step a clamped one-pole output and a slewing V_NL, and return the time at which V_NL turns back up."""
+    output, v_nl, time = 0.0, 0.0, 0.0
+    decay = math.exp(-step / tau_amp)
+    while time < end:
+        time += step
+        drive = height * shaper.response(time, ORDER, TAU)
+        output = min(swing, drive + (output - drive) * decay)
+        fall = min(output, v_nl + k * step)
+        if time > shaper.peak_time(ORDER, TAU) and fall < v_nl:
+            return time
+        v_nl = fall
+    raise AssertionError("V_NL never turns back up")
+
+
+@pytest.mark.parametrize("height, swing", [(60.0, 0.45), (1.3, 0.3), (1.3, 10.0)])
+def test_clipped_discharge_matches_a_stepped_simulation(height, swing):
+    tau_amp, k = 1.6e-6, 0.1e6
+    t_dis, _ = equations.clipped_discharge(height, swing, k, ORDER, TAU, tau_amp)
+    target = stepped_discharge(height, swing, k, tau_amp)
+    print(f"height {height} V, swing {swing} V: t_dis {t_dis * 1e6:.4f} us, stepped {target * 1e6:.4f} us")
+    assert t_dis == pytest.approx(target, rel=0.03)
+
+
 def test_clipped_discharge_waits_at_the_floor_until_the_release():
     height, swing, tau_amp, k = 60.0, 0.1, 1.6e-6, 0.1e6
     t_dis, fall = equations.clipped_discharge(height, swing, k, ORDER, TAU, tau_amp)
