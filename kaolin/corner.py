@@ -9,7 +9,7 @@ from pathlib import Path
 
 import kaolin.netlist
 from kaolin import devices, model, tables
-from kaolin.cli import DEFAULT_TABLES, REFUSED
+from kaolin.cli import DEFAULT_TABLES, refuse, say
 from kaolin.spec import CAP_SPREAD, Reader, SpecError, load_spec
 
 # Figures that signoff compares with a bench, by Kaolin's name and the bench's name
@@ -239,17 +239,6 @@ def predict(spec, data, sizing, corner):
 
 
 # Command line
-
-def say(text):
-    """Print one progress line."""
-    print(f"kaolin: {text}", file=sys.stderr, flush=True)
-
-
-def refuse(text):
-    """Print an error line and return the exit status of a refused input."""
-    print(f"kaolin: error: {text}", file=sys.stderr, flush=True)
-    return REFUSED
-
 
 def build_parser():
     """Return the parser of the corner command."""

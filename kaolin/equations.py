@@ -45,6 +45,20 @@ def _result(values):
     return float(values) if np.ndim(values) == 0 else values
 
 
+def _falling_root(gap, start, xtol, failure):
+    """Return where gap falls through zero after start, doubling the bracket until gap is negative.
+
+    gap must be positive at start. failure is the message of the ValueError
+    when no bracket is found, with {upper} for the last end tried.
+    """
+    upper = 2.0 * start
+    for _ in range(BRACKET_STEPS):
+        if gap(upper) < 0:
+            return brentq(gap, start, upper, xtol=xtol)
+        upper *= 2.0
+    raise ValueError(failure.format(upper=upper))
+
+
 # Device physics
 
 def thermal_voltage(temperature_c):
@@ -141,15 +155,7 @@ def discharge_time(a_amp, v_p, k, order, tau):
         )
 
     # Extend the bracket until the ramp passes the falling pulse
-    upper = 2.0 * t_peak
-    for _ in range(BRACKET_STEPS):
-        if gap(upper) < 0:
-            break
-        upper *= 2.0
-    else:
-        raise ValueError(f"no crossing found before {upper:.6g} s")
-
-    return brentq(gap, t_peak, upper, xtol=t_peak * 1e-14)
+    return _falling_root(gap, t_peak, t_peak * 1e-14, "no crossing found before {upper:.6g} s")
 
 
 # Error amplifier's output pole
@@ -235,14 +241,7 @@ def amplified_discharge_time(height, k, order, tau, tau_amp):
         )
 
     # Extend the bracket until the ramp passes the falling swing
-    upper = 2.0 * y_peak
-    for _ in range(BRACKET_STEPS):
-        if gap(upper) < 0:
-            break
-        upper *= 2.0
-    else:
-        raise ValueError(f"no crossing found before {upper:.6g} s")
-    return brentq(gap, y_peak, upper, xtol=t_peak * 1e-14)
+    return _falling_root(gap, y_peak, t_peak * 1e-14, "no crossing found before {upper:.6g} s")
 
 
 def clipped_discharge(height, swing, k, order, tau, tau_amp):
@@ -269,14 +268,7 @@ def clipped_discharge(height, swing, k, order, tau, tau_amp):
     def drive(t):
         return height * response(t, order, tau) - swing
 
-    upper = 2.0 * t_peak
-    for _ in range(BRACKET_STEPS):
-        if drive(upper) < 0:
-            break
-        upper *= 2.0
-    else:
-        raise ValueError(f"the pulse holds the amplifier at its floor past {upper:.6g} s")
-    release = brentq(drive, t_peak, upper, xtol=t_peak * 1e-12)
+    release = _falling_root(drive, t_peak, t_peak * 1e-12, "the pulse holds the amplifier at its floor past {upper:.6g} s")
     if k * release >= swing:
         return release, swing
 
@@ -286,14 +278,7 @@ def clipped_discharge(height, swing, k, order, tau, tau_amp):
     def gap(t):
         return height * _amplified(t, order, tau, tau_amp) - excess * math.exp(-(t - release) / tau_amp) - k * t
 
-    upper = 2.0 * release
-    for _ in range(BRACKET_STEPS):
-        if gap(upper) < 0:
-            break
-        upper *= 2.0
-    else:
-        raise ValueError(f"no crossing found before {upper:.6g} s")
-    t_dis = brentq(gap, release, upper, xtol=t_peak * 1e-14)
+    t_dis = _falling_root(gap, release, t_peak * 1e-14, "no crossing found before {upper:.6g} s")
     return t_dis, k * t_dis
 
 
@@ -310,14 +295,7 @@ def memory_time(v_p, level, order, tau, tau_amp):
 
     if gap(t_peak) <= 0:
         return t_peak
-    upper = 2.0 * t_peak
-    for _ in range(BRACKET_STEPS):
-        if gap(upper) < 0:
-            break
-        upper *= 2.0
-    else:
-        raise ValueError(f"the amplified pulse stays above {level:.6g} V before {upper:.6g} s")
-    return brentq(gap, t_peak, upper, xtol=t_peak * 1e-12)
+    return _falling_root(gap, t_peak, t_peak * 1e-12, f"the amplified pulse stays above {level:.6g} V before {{upper:.6g}} s")
 
 
 def tail_time(v_p, band, order, tau):
@@ -331,12 +309,7 @@ def tail_time(v_p, band, order, tau):
     def gap(t):
         return v_p * response(t, order, tau) - band
 
-    upper = 2.0 * t_peak
-    for _ in range(BRACKET_STEPS):
-        if gap(upper) < 0:
-            break
-        upper *= 2.0
-    return brentq(gap, t_peak, upper, xtol=t_peak * 1e-12) - t_peak
+    return _falling_root(gap, t_peak, t_peak * 1e-12, f"the pulse stays above {band:.6g} V before {{upper:.6g}} s") - t_peak
 
 
 def return_time(vfp, band, slew, x_per_volt):

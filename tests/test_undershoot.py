@@ -74,10 +74,14 @@ def heights(spec):
     return {"single": model.SINGLE_PULSE_NOISE_MULTIPLE * spec.noise, "large": model.LARGE_PULSE}
 
 
+def pmos_n_vt(corner):
+    """Return n V_T of the pMOS devices at a corner."""
+    return corner.n_pmos * corner.thermal_voltage
+
+
 def amplifier_time(spec, values, corner):
     """Return the amplifier's output time constant as the engine takes it."""
-    n_vt_p = corner.n_pmos * corner.thermal_voltage
-    return values["a_amp"] * spec.amp_load * n_vt_p / (spec.amp_tail / 2)
+    return values["a_amp"] * spec.amp_load * pmos_n_vt(corner) / (spec.amp_tail / 2)
 
 
 def corner_values(values, levels):
@@ -95,7 +99,7 @@ def pulse_of(spec, predicted, nodes, corner, pulse):
     """Return the engine's pulse figures of one pulse at one corner."""
     values = predicted[corner]
     point = corner_of(spec, corner)
-    n_vt_p = point.n_pmos * point.thermal_voltage
+    n_vt_p = pmos_n_vt(point)
     return model.pulse(spec, corner_values(values, nodes[corner]), heights(spec)[pulse], values["k_v_per_us"] * 1e6,
                        values["g0_us"] * 1e-6, n_vt_p, spec.margins["lambda"], amplifier_time(spec, values, point))
 
@@ -240,7 +244,7 @@ def test_lambda_without_the_limiter_brackets_the_specification(corner, pulse, ca
     case = cases[corner]
     values = predicted[corner]
     point = corner_of(spec, corner)
-    n_vt_p = point.n_pmos * point.thermal_voltage
+    n_vt_p = pmos_n_vt(point)
     k = values["k_v_per_us"] * 1e6
     charge = case[f"{pulse}_open_lp_drop_mv"] * 1e-3 * values["c2_pf"] * 1e-12
     free = equations.discharge_charge(case[f"{pulse}_open_nl_fall_v"] / k, k, values["i_lp_pa"] * 1e-12, n_vt_p)
@@ -266,7 +270,7 @@ def test_recovery_from_the_measured_undershoot(corner, run, cases, predicted, sp
     case = cases[corner]
     values = predicted[corner]
     point = corner_of(spec, corner)
-    n_vt_p = point.n_pmos * point.thermal_voltage
+    n_vt_p = pmos_n_vt(point)
     slew = spec.h0 * values["g0_us"] * 1e-6 * values["i_lp_pa"] / values["c2_pf"]
     x_per_volt = values["a_amp"] * values["nl_gain"] / n_vt_p
     vfp = case[f"single_{run}_vfp_mv"] * 1e-3
