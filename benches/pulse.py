@@ -130,6 +130,21 @@ def crossing(times, values, level, first, last):
     raise FigureError(f"V_NL never falls through {level:.6g} V")
 
 
+def nl_fall(wave, start, reason):
+    """Return the index of the last sample before start, that of V_NL's lowest point after it, and V_NL's fall.
+
+    A fall under LEAST_FALL_V raises FigureError, which ends with reason.
+    """
+    first = last_before(wave, start)
+    lowest = min(range(first + 1, len(wave.times)), key=lambda index: wave.v_nl[index])
+    fall = wave.v_nl[first] - wave.v_nl[lowest]
+    if fall < LEAST_FALL_V:
+        raise FigureError(
+            f"{wave.name}: V_NL falls by {fall * 1e3:.4g} mV, less than {LEAST_FALL_V * 1e3:.3g} mV, so {reason}"
+        )
+    return first, lowest, fall
+
+
 def nl_slew(wave, start):
     """Return the mean fall rate of V_NL in V/s over the middle of its fall after start.
 
@@ -138,14 +153,8 @@ def nl_slew(wave, start):
     into the lowest point, where the NL follower is cut off and C1 discharges
     at I_NL alone.
     """
-    first = last_before(wave, start)
+    first, lowest_index, drop = nl_fall(wave, start, "it never slews")
     rest = wave.v_nl[first]
-    lowest_index = min(range(first + 1, len(wave.times)), key=lambda index: wave.v_nl[index])
-    drop = rest - wave.v_nl[lowest_index]
-    if drop < LEAST_FALL_V:
-        raise FigureError(
-            f"{wave.name}: V_NL falls by {drop * 1e3:.4g} mV, less than {LEAST_FALL_V * 1e3:.3g} mV, so it never slews"
-        )
 
     upper = rest - SLEW_FROM * drop
     lower = rest - SLEW_TO * drop

@@ -1268,6 +1268,410 @@ row is judged against that. Its unity-gain frequency at ff_hot is 8.5 kHz
 against 15.8 kHz. The ratio goals hold the sizes file's predictions, which take
 the realised devices, and the design point's gaps stand on the pending list.
 
+Pulse pairs
+-----------
+
+Section V.A of "Stability of the Baseline Holder in Readout Circuits for
+Radiation Detectors" finds that two noise pulses close together can take C2
+down much further than one, and (22) therefore sizes for a discharge of twice
+t_dis. The pair bench, ``benches/pair.sp`` with ``benches/pair.py``, puts two
+charges of 4.7 fC, each sized for a 20 mV peak, at the four spacings of its
+Fig. 15.
+
+The deck first runs one pulse from the operating point and measures, in its
+control script, the block's own timing at that corner. t_p is the time from
+the pulse start to the peak of SENSE. t_dis is the time to V_NL's lowest point,
+where the amplifier's output comes back up to V_NL and the slew at K ends, as in
+(16). T_rec is the recovery of the pulse bench, from the peak until SENSE stays
+within 0.5 mV of its baseline. From these it sets the start of the second pulse,
+rounded to 10 ns, and runs each pair from the operating point.
+
+.. list-table:: Spacings of the pair bench
+   :header-rows: 1
+
+   * - Pair
+     - Second pulse after the first
+     - Case of Fig. 15
+   * - close
+     - t_p / 2
+     - (a), the two form one pulse of 1.83 V_P
+   * - successive
+     - t_dis
+     - (b), V_NL falls on for up to a second t_dis
+   * - early
+     - t_dis + (t_p + T_rec - t_dis) / 3
+     - (c), inside the recovery
+   * - late
+     - t_dis + 2 (t_p + T_rec - t_dis) / 3
+     - (d), inside the recovery
+
+The close spacing puts the second pulse on the first one's rising edge. For
+the shaper's response, h(t) + h(t - 1.5 tau_SH) peaks at 1.827 times one pulse
+by hand, and the bench gives 36.518 over 19.991 mV, the same ratio. The
+recovery of Section II.B, with M1 cut off while C2 charges again, starts where
+V_NL stops falling and ends with the recovery of SENSE, so the early and late
+pairs split that interval into thirds. A spacing of t_p + T_rec / 3 would lie
+before t_dis at ss_cold, where T_rec is only 4.3 us. ``pair.py`` measures the
+single pulse again from its wave and fails unless the deck's timing and
+spacings agree with it.
+
+The table gives the pair bench at every corner, from ``signoff sim
+signoff/blh.toml pair --schematic --corner C`` on the netlist of commit
+d14ce94, the netlist of this point. Kaolin's figure is its undershoot for a
+discharge of 2 t_dis, from ``cells/blh.sizes.json``. Each corner takes 54 to
+57 s.
+
+.. list-table:: Pair undershoots in mV
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - cold_bcs
+   * - spacings close, successive, early, late (us)
+     - 0.25, 2.46, 4.84, 7.22
+     - 0.25, 2.20, 3.07, 3.93
+     - 0.25, 2.46, 6.03, 9.61
+     - 0.25, 2.04, 4.19, 6.33
+   * - single pulse
+     - 0.625
+     - 0.536
+     - 0.753
+     - 0.653
+   * - close
+     - 0.656
+     - 0.559
+     - 0.831
+     - 0.682
+   * - successive
+     - 0.826
+     - 0.698
+     - 1.018
+     - 0.839
+   * - early
+     - 0.891
+     - 0.722
+     - 1.173
+     - 0.933
+   * - late, the worst (vfp_mv)
+     - 1.005
+     - 0.756
+     - 1.306
+     - 1.063
+   * - Kaolin, 2 t_dis
+     - 0.747
+     - 0.666
+     - 0.853
+     - 0.802
+
+With the limiter in place the successive pair undershoots only 1.29 to 1.35
+times as far as one pulse. E comes within 0.22 to 0.67 mV of V_LP, so M0 holds
+the charge, and V_LP falls only 1.34 to 1.39 times as far while V_NL falls 1.70
+to 1.74 times as long. Kaolin's 2 t_dis predicts the successive pair within
+1.05 to 1.19, and the ratio goals hold that pair. In a stand-alone run of a copy
+of the tt deck with M1's drain on V_S, as the fault m0_shorted has it, the
+single pulse gave 6.39 mV and the successive pair 28.85 mV, 4.5 times, which is
+the paper's case (b).
+
+The paper ranks the pairs inside the recovery below the successive pair. Here
+they rank above it, and the late pair is the worst at every corner, 1.14 to
+1.53 times Kaolin's 2 t_dis. With the limiter the charge of each pulse is held
+near C_E times the shift, and a second pulse inside the recovery adds its own
+undershoot to what is left of the first, while C2 is still low. So for this
+block 2 t_dis is not the worst case that (22) takes it to be, and the gap stands
+on the pending list as kaolin:engine:pair_worst. The four spacings need not hold
+the worst spacing either. At tt a stand-alone run of a copy of the deck at 9.5
+us gave 1.067 mV against the late pair's 1.005 mV. The worst pair still lies
+3.8 to 6.6 times under the 5 mV of the stretch row vfp_pair.
+
+Noise at the baseline
+---------------------
+
+The undershoots that you see on a channel come from noise, not from one clean
+pulse. The noise bench, ``benches/noise.sp`` with ``benches/noise.py``, drives
+the shaper input with a gaussian current from a trrandom source that draws a
+new value every 20 ns, an eighth of tau_SH, and holds it. signoff's help says
+that trrandom repeats and trnoise does not, and ``tests/test_noise.py`` runs a
+short form of the deck twice with seed 1, which gives the same figures, log and
+wave, and once with seed 2, which gives other figures.
+
+The deck sizes the source itself. Before the transient it runs .noise at the
+operating point with the loop closed, on a 1 kOhm bench resistor whose thermal
+noise reaches FB by the same path as the trrandom current. It scales the
+resistor's part of the integral at SENSE to 10 mV, and sets the source's sigma
+from the one-sided density 2 sigma^2 t_s of a held sequence with step t_s. The
+band runs from one over the record to 1/(2 t_s), 25 MHz. At tt the density is
+4.121 pA/sqrt(Hz) and sigma 20.6 nA, and over the corners the density lies
+between 4.08 and 4.12 pA/sqrt(Hz). The .noise run also gives the other sources
+at SENSE at their own density. The shaper's resistors give 0.16 to 0.19 mV,
+almost all from its 3.16 MOhm, and the block's own devices 0.99 to 1.05 mV,
+most of it from the bias devices and the output pair. The transient holds none
+of these, only the trrandom current.
+
+The static case checks the source. A second copy of the shaper takes the same
+current, with the BLH's operating current at FB in place of the BLH, so that
+nothing moves but the noise. Its transient rms over the window, static_rms_mv,
+is set against the integral of a second .noise run on that copy over the same
+band, and the project row noise_static holds their ratio within 0.9 and 1.1.
+At tt the transient gives 9.756 mV against 9.745 mV from .noise, a ratio of
+1.0012, and H(0)^2 S times the shaper's noise bandwidth of 3/(32 tau_SH) gives
+9.763 mV by hand. Every corner runs with seed 1 and the copy is ideal, so the
+four corners show the same draw.
+
+The figures are taken over a window that starts after 600 tau_SH, about one
+and a half correlation times of V_LP's wander. ic_sigma_pa is the standard
+deviation of M1's drain current, the paper's I_d, read from its PSP instance,
+and ic_peak_na its peak less I_LP. baseline_rms_mv is the rms of SENSE.
+undershoot_mv is the largest rise of the second shaper's output less SENSE
+within 60 tau_SH. The noise is the same in both, so it cancels, and the span
+takes in one triangle's fall but not the slow wander of V_LP. A moving
+average of SENSE alone does not separate the triangles from the noise, since
+its deepest dip was the same with the BLH and without it. A 4 ms run at tt
+checked M1's current against C2 dV_LP/dt, with C2 of 1.7909 pF from the
+netlist and the kit's densities. Over the record the mean M1 current is 20.02
+pA against 19.97 pA from M2, and in single events the two differ by the
+displacement currents of M1's gate and drain, so the figure's scale and sign
+hold.
+
+The window is 3000 tau_SH. The length run was ``signoff sim signoff/blh.toml
+noise --schematic --corner C`` against the same with ``--at
+window_count=6000``, on the netlist of commit d14ce94. At 1500 tau_SH,
+ic_sigma_pa moved 10.2 % on doubling at tt with seed 1.
+
+.. list-table:: Noise bench, 3000 tau_SH against 6000
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - cold_bcs
+   * - ic_sigma_pa, 3000 tau_SH
+     - 47.51
+     - 45.27
+     - 54.21
+     - 50.02
+   * - ic_sigma_pa, 6000 tau_SH
+     - 47.78
+     - 46.21
+     - 54.41
+     - 51.01
+   * - change on doubling
+     - 0.6 %
+     - 2.1 %
+     - 0.4 %
+     - 2.0 %
+   * - ic_peak_na
+     - 0.379
+     - 0.369
+     - 0.419
+     - 0.436
+   * - baseline_rms_mv
+     - 9.86
+     - 9.79
+     - 9.85
+     - 9.76
+   * - undershoot_mv
+     - 1.32
+     - 1.28
+     - 1.59
+     - 1.48
+   * - wall time, 3000 tau_SH
+     - 59 s
+     - 58 s
+     - 59 s
+     - 60 s
+
+The stretch row ic_spread asks for at most 10 pA and the block gives 45 to 54
+pA, so it is missed at every corner and stands on the pending list. Ten mV
+rms at SENSE is 0.8 V rms at the amplifier's output, so the larger noise
+excursions clip the amplifier and let V_NL fall at K, and M1's current then
+rises as far as 19 times I_LP at tt, the peak above, while E charges. The
+spread is therefore set by how often the noise makes V_NL slew, far more than
+by I_LP itself. The Table II study below gives the figure on other blocks. baseline_rms_mv reads 1.4 to 2.5 % under the 10 mV that the
+linear sizing aims for, since the BLH is not linear under this noise. SENSE
+also sits 1.38 mV above the copy on average at tt, a shift that the noise
+itself brings. The undershoot depends on the 60 tau_SH span, from 0.78 mV at
+15 tau_SH to 2.14 mV at 240 tau_SH at tt.
+
+Table II on this block
+----------------------
+
+Table II of "Stability of the Baseline Holder in Readout Circuits for
+Radiation Detectors" gives the spread and the peak of the discharge current
+under transient noise for several A_AMP and I_NL, and with the current mirror.
+The study ``.venv/bin/python studies/table2.py --jobs 3`` runs the noise bench
+at tt on three blocks, each as sized and with M1's drain on V_S, as the fault
+m0_shorted has it, so that nothing limits the discharge. Two blocks come from
+copies of the default specification with A_AMP fixed at 40 and at 100, which
+Kaolin designs and sizes. The third is the present block. Kaolin's own
+amplifier lengths of 1 to 4 um realise no gain under about 72 at any corner,
+so the study's sizing also offers the kit's shortest devices, 0.4 um for the
+pair and 0.45 um for the load, and keeps the pair nearest the design gain as
+Kaolin does. The block of 40 then realises 42.9 at tt, with a pair of 0.4 um,
+and the block of 100 realises 101. The optimiser gives the block of 40 a g0 of
+2.46 uS and a C2 of 2.65 pF, and the block of 100 1.10 uS and 3.37 pF, since
+the leakage gain holds A_AMP g0.
+
+Each record is 12000 tau_SH, 2 ms, since with M1's drain on V_S the spread
+still moved by 42 % from 6000 to 12000 tau_SH, and each block runs with seeds
+1 and 2. The study writes ``studies/table2.txt``, and the table gives its means
+over the two seeds, with the peak as the greater of the two.
+
+.. list-table:: Discharge current under 10 mV rms of noise, tt, two seeds of 2 ms
+   :header-rows: 1
+
+   * - Block
+     - A_AMP realised
+     - Limiter
+     - sigma of I_d (pA)
+     - peak of I_d (nA)
+     - undershoot (mV)
+   * - A_AMP 40
+     - 42.9
+     - yes
+     - 51.8
+     - 0.38
+     - 1.67
+   * - A_AMP 40
+     - 42.9
+     - M0 shorted
+     - 287 (212 and 362)
+     - 20.6
+     - 33.6
+   * - present
+     - 83.5
+     - yes
+     - 48.3
+     - 0.38
+     - 1.34
+   * - present
+     - 83.5
+     - M0 shorted
+     - 263 (256 and 269)
+     - 14.3
+     - 24.4
+   * - A_AMP 100
+     - 101
+     - yes
+     - 47.4
+     - 0.37
+     - 0.70
+   * - A_AMP 100
+     - 101
+     - M0 shorted
+     - 539 (375 and 702)
+     - 33.0
+     - 20.2
+   * - Table II, A_AMP 100, I_NL 100 nA
+     - 100
+     - none
+     - 385
+     - 156.5
+     -
+   * - Table II, A_AMP 40, I_NL 100 nA
+     - 40
+     - none
+     - 102
+     - 7.9
+     -
+   * - Table II, A_AMP 100, current mirror
+     - 100
+     - mirror
+     - 138
+     - 8.9
+     -
+
+The paper's first trend is that a lower A_AMP gives a smaller spread. Without
+the limiter it holds between the two ends, 287 pA at 42.9 against 539 pA at
+101, but the present block of 83.5 gives 263 pA, under the block of 42.9, and
+the two seeds of the block of 40 lie 150 pA apart, so two seeds do not rank the
+blocks of 40 and 83.5. The blocks also differ in g0, C2 and I_LP, and not in
+A_AMP alone as in the paper. With the limiter the trend does not hold. The
+spread is 51.8 pA at 42.9, 48.3 pA at 83.5 and 47.4 pA at 101, within 10 % of
+each other and the wrong way round, since the limiter holds every discharge
+near C_E times the shift whatever the gain, and the block of 40 has more I_LP.
+
+The paper's second trend is that the current limit cuts the peak, with the
+mirror and the source shift together. It holds here, and more strongly. The
+limiter cuts the peak from 14 to 33 nA down to 0.37 to 0.38 nA, 38 to 89
+times, and the spread 5.4 to 11.4 times. The paper's mirror cut its peak 18
+times. The undershoot that the noise brings falls from 20 to 34 mV to 0.7 to
+1.7 mV, under the 5 mV limit of the single pulse. The spread with the limiter,
+47 to 52 pA, still lies above the 10 pA of ic_spread for every gain, so a lower
+A_AMP would not meet that stretch row. The peak without the limiter at A_AMP
+100 is 4.7 times under the paper's, since this block's K is 0.1 V/us
+against the paper's 0.2 V/us and I_LP is 20 pA.
+
+Event rate
+----------
+
+At a high event rate the baseline shifts by (5), -2 V_dd tau_P R_t K_a /
+A_AMP, where the paper gives no K_a. The rate bench, ``benches/rate.sp`` with
+``benches/rate.py``, applies 40 charges of 47.15 fC, each sized for a 200 mV
+peak, at 100 kHz from the operating point. The baseline of each pulse is SENSE
+at its start, the level that it starts from. The shift is the mean baseline of
+the last 10 pulses less the operating point, and the script fails unless that
+mean lies within 0.02 mV of the mean of the 10 before. The count comes from
+runs of 200 pulses, which give the same shift to five digits. At 30 pulses
+cold_bcs does not settle, and at 35 it does.
+
+.. list-table:: Baseline shift at 100 kHz
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - cold_bcs
+   * - shift_mv, downward
+     - 2.641
+     - 2.115
+     - 3.215
+     - 2.565
+   * - K_a from this corner
+     - 0.667
+     - 0.507
+     - 0.813
+     - 0.615
+   * - Kaolin with K_a of tt (mV)
+     - 2.641
+     - 2.786
+     - 2.644
+     - 2.786
+   * - bench over Kaolin
+     - 1.00
+     - 0.76
+     - 1.22
+     - 0.92
+
+These come from ``signoff sim signoff/blh.toml rate --schematic --corner C`` on
+the netlist of commit d14ce94, about 11 s a corner. K_a is fitted once at tt as
+shift times A_AMP over 2 V_dd tau_P R_t, with the realised A_AMP of 83.52 and
+tau_P of 3 tau_SH, and the specification records 0.667 with that run. Kaolin
+then predicts the other corners from their supply and realised gain. The ratio
+goals hold all four within 0.67 to 1.5. A second simulation at a 10 ns step,
+read by ngspice's meas, gave -2.6397 mV at tt against the script's -2.6407 mV,
+and H(0) g0 times V_LP's fall, 3.162 MOhm times 1.659 uS times 530.6 uV, gives
+2.78 mV.
+
+The shift does not arise as (5) says. Each 200 mV pulse clips the amplifier,
+and V_NL falls at K for about 3 us, 277 mV at tt. While V_NL lies below its
+resting level M1 discharges C2, held by M0, and M2 recharges it at I_LP. V_LP
+therefore steps down from pulse to pulse, and the output stage draws less
+current, until the lower baseline raises V_AMP and V_NL so far that only the
+last part of each fall takes I_LP times the period from C2. The shift times
+A_AMP follows V_NL's fall over the corners, from 152 mV for a fall of 205 mV
+at ss_cold to 292 mV for 356 mV at ff_hot, and the supply does not enter. Nor
+does the rate enter linearly. At tt the bench gives 0.59, 2.64
+and 4.33 mV at 50, 100 and 200 kHz, against 1.32, 2.64 and 5.28 mV from (5)
+with the fitted K_a, so a K_a fitted at 100 kHz holds at that rate only. This
+stands on the pending list as kaolin:engine:rate_scaling, with the 50 kHz case
+as a listed miss in ``tests/test_rate.py``. The baseline at the start of each
+pulse is the top of a sawtooth, and SENSE dips a further 0.37 to 0.49 mV below
+it 3.8 to 4.7 us after each pulse.
+
 Planted faults
 --------------
 
@@ -1316,6 +1720,48 @@ The two circuit faults rebuild ``cells/blh.spice`` from the patched template or
 sizes with ``python -m kaolin.netlist``. The layout script of the LP stage is
 not patched by m0_shorted yet, since no bench simulates the extracted block
 until the whole BLH is laid out, and this stands on the pending list.
+
+Survivors of the fault draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the last review a random draw of six mutants of ``cells/blh.spice`` ran
+against the project's rows and further benches, and two of them met every
+row. Both stand on the pending list as kaolin:draw rows. The runs below are
+``signoff sim`` at schematic level on copies of the present netlist of commit
+d14ce94, with the mutant's line removed or its C2 made 24.4 um square by a
+sed edit. No design was made weaker for them.
+
+.. list-table:: Survivors of the draw
+   :header-rows: 1
+
+   * - Mutant
+     - What it leaves out
+     - Effect on the present point
+     - Row that would catch it
+   * - XC2B
+     - the second unit of C2 of the earlier point
+     - The present point has one unit, so the nearest mutant is C2 at half
+       its area. The loop bench then gives 28.6 kHz at tt, twice the 15.0 kHz
+       of the block, and a phase margin of 69 deg, over its 60 deg limit.
+     - The ratio goal ratio_ugf_khz_tt holds the loop bench within 0.67 to 1.5
+       of Kaolin's prediction from the sizes file, and a ratio of 1.91 fails
+       it. It catches the mutant once the kaolin bench reads the extracted
+       block. Until then that bench refuses any netlist that the sizes file
+       does not render, which also fails the run.
+   * - XBRD
+     - one of the four boost legs of N_R in the start-up circuit
+     - The start-up bench's settle_ms moves from 0.341 to 0.344 ms at tt and
+       from 0.467 to 0.491 ms at ss_cold, far under its 1 ms limit.
+     - None without a window on settle_ms tighter than its spread over the
+       corners. The legs add little to the start-up, so their count is a
+       sizing question for the crossing study, which runs the start-up at
+       its slowest crossing.
+
+For a C2 unit left out of the layout, the proposed row is the one that
+already stands, ratio_ugf_khz at every corner, once the kaolin bench accepts
+the extracted block. It eases nothing, since it bounds the loop's unity-gain
+frequency about Kaolin's prediction on both sides rather than only the phase
+margin from below.
 
 Mismatch
 --------
@@ -1848,13 +2294,17 @@ benches were made on the earlier point and not repeated on the present one.
 The undershoot study runs at schematic level, with an ideal capacitor for the
 extra capacitance on E, and no mismatch samples. The bench kaolin predicts
 only for the schematic, since it refuses any netlist that the sizes file does
-not render, so it cannot run on an extracted block yet. The pair,
-noise and rate benches are not built, so the stretch rows vfp_pair, ic_spread
-and rate_shift are not measured. The loop, leak and pulse benches run only at
-the four corners of the configuration, with no mismatch samples. The crossing
+not render, so it cannot run on an extracted block yet. The pair, noise and
+rate benches run at schematic level at the four corners with no mismatch
+samples, the noise bench with one seed that every corner shares, and the noise
+bench reads M1's current from a device name that only the schematic holds.
+The stretch row ic_spread is missed at every corner. The Table II study ran at
+tt only, with two seeds. The loop, leak and pulse benches run only at the four
+corners of the configuration, with no mismatch samples. The crossing
 study has not been run, and of its crossings only cold_bcs is kept as a
 corner. The accuracy and hand-comparison runs of the three benches were made
 at tt, and at ff_hot where the text says so. The device tables were compared
 with a direct operating point at one grid point and one point between grid
 points only. The layout, the missing benches, the crossing study and the
-tables' interpolation error stand in ``signoff/pending``.
+tables' interpolation error stand in the pending list, with the gaps of the
+pair and rate predictions and the missed ic_spread.

@@ -22,6 +22,8 @@ FIGURES = {
     "gain_uv_per_na": "gain_uv_per_na",
     "k_v_per_us": "nl_slew_v_per_us",
     "idd_ua": "idd_ua",
+    "vfp_pair_mv": "vfp_pair_mv",
+    "shift_mv": "shift_mv",
 }
 
 # Variables that signoff sets for a command bench

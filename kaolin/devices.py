@@ -65,6 +65,8 @@ LOOP_FIGURES = {
     "vfp_mv": "vfp_mv",
     "vfp_large_mv": "vfp_large_mv",
     "recovery_us": "recovery_us",
+    "vfp_pair_mv": "vfp_pair_mv",
+    "shift_mv": "shift_mv",
 }
 
 # Devices whose drawn size the sizing keeps, as type, W, L, ng

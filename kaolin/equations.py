@@ -407,6 +407,17 @@ def limited_undershoot(h0, g0, c_e, c2, shift):
 
 # Design conditions
 
+def rate_shift(v_dd, t_peak, rate, k_a, a_amp):
+    """Return the magnitude of the baseline shift of (5) at an event rate, in volts.
+
+    The shift is downward, 2 V_dd tau_P R_t K_a / A_AMP, and K_a is fitted
+    to a bench since the paper does not give it.
+    """
+    for name, value in (("v_dd", v_dd), ("t_peak", t_peak), ("rate", rate), ("k_a", k_a), ("a_amp", a_amp)):
+        check_positive(name, value)
+    return 2 * v_dd * t_peak * rate * k_a / a_amp
+
+
 def stability_factor(k, h0, a_amp, g0, i_lp, c2):
     """Small-signal factor F = (I_NL/C1)/(H(0)*A_AMP*g0*I_LP/C2), (21)"""
     k = check_positive("k", k)

@@ -208,6 +208,8 @@ def constraint_bounds(spec):
         "vfp_single": limit_bound(spec, "vfp_single"),
         "vfp_large": limit_bound(spec, "vfp_large"),
         "recovery": limit_bound(spec, "recovery"),
+        "vfp_pair": limit_bound(spec, "vfp_pair"),
+        "rate_shift": limit_bound(spec, "rate_shift"),
         "leak_gain_loop": margins["leak_fraction"] * limit_bound(spec, "leak_gain_loop"),
         "leak_gain": limit_bound(spec, "leak_gain"),
         "supply_current": margins["supply_fraction"] * limit_bound(spec, "supply_current"),
@@ -312,6 +314,12 @@ def figure_rows(spec, corner, values, bounds):
     rows.append(Row("vfp_large", "vfp_large_mv", name, large["vfp"], bounds["vfp_large"], "max", "mV"))
     rows.append(Row("limiter_large", "t_max_large_us", name, large["t_max"], large["t_dis"], "max", "us"))
 
+    # Shown only, the pair of 2 V_P pulses back to back and the shift of (5) at the rate bench's event rate
+    pair = pulse(spec, values, SINGLE_PULSE_NOISE_MULTIPLE * spec.noise, k, g0, n_vt_p, lam, tau_amp, discharges=2)
+    rows.append(Row("vfp_pair", "vfp_pair_mv", name, pair["vfp"], bounds["vfp_pair"], "max", "mV", constraint=False))
+    shift = equations.rate_shift(corner.supply, peak_time(spec.order, spec.tau), spec.rate, spec.k_a, a_amp)
+    rows.append(Row("rate_shift", "shift_mv", name, shift, bounds["rate_shift"], "max", "mV", constraint=False))
+
     # Shown only, the undershoot without the limiter and both sides of the corrected (22)
     t_noise = discharge_time(a_amp, spec.noise, k, spec.order, spec.tau)
     unlimited = open_loop_undershoot(spec, values, t_noise, k, g0, n_vt_p, lam, f21)
@@ -354,7 +362,7 @@ def discharge(height, swing, k, order, tau, tau_amp):
         return math.nan, math.nan
 
 
-def pulse(spec, values, v_p, k, g0, n_vt, lam, tau_amp):
+def pulse(spec, values, v_p, k, g0, n_vt, lam, tau_amp, discharges=1):
     """Return t_dis, t_max, the charge taken from C2 and the undershoot of one pulse of height v_p at SENSE.
 
     V_NL slews at K until the amplifier's output, which follows the shaper
@@ -362,13 +370,16 @@ def pulse(spec, values, v_p, k, g0, n_vt, lam, tau_amp):
     follower, comes back up to it. The charge is the lesser of the free
     discharge of (11) over V_NL's fall, which lambda stretches for its end,
     and what the limiter lets through. M1's gate-drain capacitance takes the
-    shift of E and V_NL's fall together.
+    shift of E and V_NL's fall together. For discharges of 2, the pair of
+    Section V.A follows back to back, and V_NL falls for twice t_dis and twice
+    as far, as (22) takes for stability.
     """
     height = values.a_amp * values.nl_gain * v_p
     swing = None if values.swing is None else values.nl_gain * values.swing
     t_dis, fall = discharge(height, swing, k, spec.order, spec.tau, tau_amp)
     if math.isnan(t_dis):
         return {"t_dis": math.nan, "t_max": math.nan, "charge": math.nan, "vfp": math.nan}
+    t_dis, fall = discharges * t_dis, discharges * fall
     c_e = values.c_e + values.c_miller * (1 + fall / values.shift)
     t_max = equations.limit_time(k, values.i_lp, c_e, values.shift, n_vt)
     free = lam * equations.discharge_charge(fall / k, k, values.i_lp, n_vt)

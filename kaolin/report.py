@@ -204,12 +204,27 @@ GROUPS = (
                    measured_label="pulse.recovery_us", bench="pulse"),
         ),
     ),
+    Group(
+        "Pairs and rate",
+        "Pair undershoot and rate shift, measured over predicted",
+        "Kaolin predicts the pair undershoot for a discharge of 2 t_dis, which the pair bench's successive "
+        "pair makes, with its second pulse at t_dis. It predicts the rate shift from (5) with the K_a that "
+        "the specification records, fitted once at tt from the rate bench at 100 kHz.",
+        (
+            Figure("vfp_pair_mv", "vfp_successive_mv", BENCH, "mV", 2, RATIO,
+                   measured_label="pair.vfp_successive_mv", bench="pair"),
+            Figure("shift_mv", "shift_mv", BENCH, "mV", 2, RATIO, measured_label="rate.shift_mv", bench="rate"),
+        ),
+    ),
 )
 
 FIGURES = tuple(figure for group in GROUPS for figure in group.figures)
 
 # Figures of the summary, whose ratios signoff/blh.ratios.toml also holds as goals
-SUMMARY = ("vfp_mv", "vfp_large_mv", "recovery_us", "pm_deg", "ugf_khz", "gain_uv_per_na", "k_v_per_us", "idd_ua")
+SUMMARY = (
+    "vfp_mv", "vfp_large_mv", "recovery_us", "pm_deg", "ugf_khz", "gain_uv_per_na", "k_v_per_us", "idd_ua",
+    "vfp_pair_mv", "shift_mv",
+)
 PREDICTED_NAMES = frozenset(figure.predicted for figure in FIGURES)
 NOMINAL_NAMES = tuple(dict.fromkeys(figure.measured for figure in FIGURES if figure.method == NOMINAL))
 BENCH_NAMES = {

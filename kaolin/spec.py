@@ -16,7 +16,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # The kit's cornerCAP.lib scales cap_carea by 1.1 at wcs and 0.9 at bcs
 CAP_SPREAD = {None: 0.0, "typ": 0.0, "wcs": 0.10, "bcs": -0.10}
 
-# Rows of the limits file that Kaolin sizes to
+# Rows of the limits file that Kaolin sizes to or predicts against
 LIMIT_ROWS = (
     "supply_current",
     "area",
@@ -26,6 +26,8 @@ LIMIT_ROWS = (
     "leak_gain_loop",
     "phase_margin",
     "recovery",
+    "vfp_pair",
+    "rate_shift",
 )
 
 ZERO_CELSIUS = 273.15
@@ -33,7 +35,7 @@ ZERO_CELSIUS = 273.15
 # Sections and their keys
 TOP_KEYS = (
     "kit", "limits", "shaper", "supply", "ranges", "amplifier", "followers",
-    "bias", "c_e", "lp_leakage", "area", "margins", "sizing", "corners", "seeds",
+    "bias", "c_e", "lp_leakage", "rate", "area", "margins", "sizing", "corners", "seeds",
 )
 SHAPER_KEYS = ("h0", "tau", "order", "noise")
 RANGE_UNITS = {
@@ -48,6 +50,7 @@ RANGE_UNITS = {
 AMPLIFIER_KEYS = ("tail", "load")
 FOLLOWER_KEYS = ("nl_gain", "lp_gain")
 BIAS_KEYS = ("ibias", "fixed", "output_copies")
+RATE_KEYS = ("frequency", "k_a")
 AREA_KEYS = ("budget", "fixed", "mim_density", "mim_packing")
 MARGIN_UNITS = {
     "lambda": None,
@@ -145,6 +148,8 @@ class Spec:
     output_copies: int
     c_e: float
     lp_leakage: float
+    rate: float
+    k_a: float
     area_budget: float
     area_fixed: float
     mim_density: float
@@ -186,6 +191,7 @@ def load_spec(path):
     amplifier = reader.section(top["amplifier"], "amplifier", AMPLIFIER_KEYS)
     followers = reader.section(top["followers"], "followers", FOLLOWER_KEYS)
     bias = reader.section(top["bias"], "bias", BIAS_KEYS)
+    rate = reader.section(top["rate"], "rate", RATE_KEYS)
     fixed = {
         "amp_tail": reader.quantity(amplifier["tail"], "amplifier.tail", "A"),
         "amp_load": reader.quantity(amplifier["load"], "amplifier.load", "F"),
@@ -196,6 +202,8 @@ def load_spec(path):
         "output_copies": reader.count(bias["output_copies"], "bias.output_copies"),
         "c_e": reader.quantity(top["c_e"], "c_e", "F"),
         "lp_leakage": reader.quantity(top["lp_leakage"], "lp_leakage", "A"),
+        "rate": reader.quantity(rate["frequency"], "rate.frequency", "Hz"),
+        "k_a": reader.number(rate["k_a"], "rate.k_a"),
     }
 
     # Read the area and hold its budget within the limits file
@@ -351,14 +359,14 @@ class Reader:
             raise self.error("(yaml)", f"does not parse: {error}") from None
 
     def limits_path(self, value):
-        """Return the limits path, taken relative to the project root that holds specs/."""
+        """Return the limits path, a relative one taken from the specification's own folder."""
         if not isinstance(value, str) or not value.strip():
             raise self.error("limits", f"{value!r} is not a file path")
         limits = Path(value)
         if not limits.is_absolute():
-            limits = self.path.resolve().parent.parent / limits
+            limits = (self.path.resolve().parent / limits).resolve()
         if not limits.is_file():
-            raise self.error("limits", f"no limits file at {limits}")
+            raise self.error("limits", f"no limits file at {limits}, where a relative path is taken from the specification's own folder")
         return limits
 
     def section(self, data, key, names):

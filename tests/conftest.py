@@ -24,3 +24,10 @@ def replace_once(path, old, new):
     text = path.read_text()
     assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times in {path}"
     path.write_text(text.replace(old, new))
+
+
+def read_table(path):
+    """Return the rows of a whitespace table under its header line, each as a dict of strings, skipping * lines."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("*")]
+    header, *rows = lines
+    return [dict(zip(header, row)) for row in rows]

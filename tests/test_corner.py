@@ -290,6 +290,7 @@ BENCHES = {
     "vfp_mv": "pulse.vfp_mv", "vfp_large_mv": "pulse.vfp_large_mv", "recovery_us": "pulse.recovery_us",
     "pm_deg": "loop.pm_deg", "ugf_khz": "loop.ugf_khz", "gain_uv_per_na": "leak.gain_uv_per_na",
     "nl_slew_v_per_us": "pulse.nl_slew_v_per_us", "idd_ua": "op.idd_ua",
+    "vfp_pair_mv": "pair.vfp_successive_mv", "shift_mv": "rate.shift_mv",
 }
 
 

@@ -733,3 +733,27 @@ def test_loop_refuses_garbled_values(name, bad):
     print(f"Loop({name}={bad!r}) must be refused")
     with pytest.raises(ValueError):
         table_loop(**{name: bad})
+
+
+# Baseline shift of (5)
+
+def test_rate_shift_by_hand():
+    # 2 * 3.3 V * 0.5 us * 100 kHz * 1.2 / 80 = 4.95 mV
+    shift = equations.rate_shift(3.3, 0.5e-6, 100e3, 1.2, 80.0)
+    print(f"shift {shift * 1e3:.4f} mV")
+    assert shift == pytest.approx(4.95e-3, rel=1e-12)
+
+
+def test_rate_shift_falls_with_the_gain_and_rises_with_the_rate():
+    base = equations.rate_shift(3.3, 0.5e-6, 100e3, 1.0, 80.0)
+    assert equations.rate_shift(3.3, 0.5e-6, 100e3, 1.0, 160.0) == pytest.approx(base / 2, rel=1e-12)
+    assert equations.rate_shift(3.3, 0.5e-6, 200e3, 1.0, 80.0) == pytest.approx(base * 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("argument", ["v_dd", "t_peak", "rate", "k_a", "a_amp"])
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, "1"])
+def test_rate_shift_refuses_a_value_that_is_not_positive(argument, value):
+    arguments = {"v_dd": 3.3, "t_peak": 0.5e-6, "rate": 100e3, "k_a": 1.0, "a_amp": 80.0}
+    arguments[argument] = value
+    with pytest.raises(ValueError, match=argument):
+        equations.rate_shift(**arguments)

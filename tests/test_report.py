@@ -239,6 +239,8 @@ def test_loop_leak_and_pulse_benches_are_compared_where_they_ran(case, capsys):
         ("loop", STAGES, "pm_deg = 7.2000000000e+01\nugf_khz = 1.2500000000e+01\ngain_db = 4.9e+01\n"),
         ("leak", "gain_mv_per_na = 8.8000000000e-03\ngain_uv_per_na = 8.8000000000e+00\n", None),
         ("pulse", "", "vfp_mv = 3.0e+00\nvfp_large_mv = 2.0e+00\nrecovery_us = 2.6e+01\nnl_slew_v_per_us = 1.0e-01\n"),
+        ("pair", "", "vfp_mv = 1.2e+00\nvfp_successive_mv = 9.0e-01\n"),
+        ("rate", "", "shift_mv = 3.0e+00\n"),
     ]:
         folder = spec / bench / "tt"
         folder.mkdir(parents=True)
@@ -248,7 +250,8 @@ def test_loop_leak_and_pulse_benches_are_compared_where_they_ran(case, capsys):
     status, _, text = generate(case, capsys)
     assert status == 0
 
-    # Take 72/80 = 0.90, 12.5/10 = 1.25, 8.8/11 = 0.80, 3.0/1.2 = 2.50, 2.0/4.0 = 0.50 and 26/13 = 2.00
+    # Take 72/80 = 0.90, 12.5/10 = 1.25, 8.8/11 = 0.80, 3.0/1.2 = 2.50, 2.0/4.0 = 0.50, 26/13 = 2.00,
+    # 0.9/1.0 = 0.90 and 3.0/2.5 = 1.20
     expected = [
         ("Loop gain, measured over predicted", "measured loop.pm_deg (deg)", "72.0", "0.90"),
         ("Loop gain, measured over predicted", "measured loop.ugf_khz (kHz)", "12.50", "1.25"),
@@ -256,6 +259,8 @@ def test_loop_leak_and_pulse_benches_are_compared_where_they_ran(case, capsys):
         ("Undershoot and recovery, measured over predicted", "measured pulse.vfp_mv (mV)", "3.00", "2.50"),
         ("Undershoot and recovery, measured over predicted", "measured pulse.vfp_large_mv (mV)", "2.00", "0.50"),
         ("Undershoot and recovery, measured over predicted", "measured pulse.recovery_us (us)", "26.0", "2.00"),
+        ("Pair undershoot and rate shift, measured over predicted", "measured pair.vfp_successive_mv (mV)", "0.90", "0.90"),
+        ("Pair undershoot and rate shift, measured over predicted", "measured rate.shift_mv (mV)", "3.00", "1.20"),
     ]
     for caption, label, measured_text, ratio_text in expected:
         _, measured, ratio = block(text, caption, label)
@@ -268,6 +273,7 @@ def test_loop_leak_and_pulse_benches_are_compared_where_they_ran(case, capsys):
         "pulse.vfp_mv / vfp_mv", "pulse.vfp_large_mv / vfp_large_mv", "pulse.recovery_us / recovery_us",
         "loop.pm_deg / pm_deg", "loop.ugf_khz / ugf_khz", "leak.gain_uv_per_na / gain_uv_per_na",
         "pulse.nl_slew_v_per_us / k_v_per_us", "op.idd_ua / idd_ua",
+        "pair.vfp_successive_mv / vfp_pair_mv", "rate.shift_mv / shift_mv",
     ]
     for _, label, _, ratio_text in expected:
         row = next(cells for name, cells in summary.items() if name.startswith(label.split()[1] + " "))

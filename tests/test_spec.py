@@ -193,6 +193,9 @@ def test_repeated_yaml_key_fails(project):
     "bias.output_copies",
     "c_e",
     "lp_leakage",
+    "rate",
+    "rate.frequency",
+    "rate.k_a",
     "area.mim_density",
     "margins.lambda",
     "margins.leakage_ratio",
@@ -223,6 +226,7 @@ def test_missing_key_fails(project, key):
     ("corners[0].voltage", "3.3 V"),
     ("corners[3].res", "wcs"),
     ("seeds.noise", 3),
+    ("rate.height", "200 mV"),
 ])
 def test_unknown_key_fails(project, key, value):
     spec_path, _ = project
@@ -234,6 +238,7 @@ def test_unknown_key_fails(project, key, value):
     ("shaper", "130 dB"),
     ("ranges", ["1 pF", "2 pF"]),
     ("margins", 2),
+    ("rate", "100 kHz"),
     ("corners[1]", "ss_cold"),
     ("seeds", 1),
 ])
@@ -254,6 +259,8 @@ def test_section_that_is_no_mapping_fails(project, key, value):
     ("supply", "1e999 V"),
     ("shaper.h0", "1e9 dB"),
     ("c_e", "2,4 fF"),
+    ("rate.frequency", "100 kV"),
+    ("rate.k_a", "one"),
     ("ranges.g0", ["0.5 uS", "x uS"]),
     ("ranges.a_amp", [40, "lots"]),
     ("margins.lambda", ".nan"),
@@ -331,6 +338,8 @@ POSITIVE = [
     ("shaper.h0", "0 ohm", "-1 Mohm"),
     ("shaper.tau", "0 ns", "-167 ns"),
     ("shaper.noise", "0 mV", "-10 mV"),
+    ("rate.frequency", "0 kHz", "-100 kHz"),
+    ("rate.k_a", 0, -1.0),
     ("supply", "0 V", "-3.3 V"),
     ("amplifier.tail", "0 nA", "-200 nA"),
     ("amplifier.load", "0 fF", "-50 fF"),
@@ -563,10 +572,33 @@ def test_missing_limits_file_fails(project):
     expect_error(spec_path, "limits", "no limits file")
 
 
-def test_limits_path_from_project_root(project):
+def test_relative_limits_path_not_from_project_root(project):
     spec_path, _ = project
-    edit_spec(spec_path, "limits", "blh.limits.toml")
-    expect_error(spec_path, "limits", "no limits file")
+    edit_spec(spec_path, "limits", "signoff/blh.limits.toml")
+    expect_error(spec_path, "limits", "taken from the specification's own folder")
+
+
+def test_spec_kept_elsewhere_reads_limits_beside_it(tmp_path):
+    folder = tmp_path / "detector" / "front_end"
+    folder.mkdir(parents=True)
+    spec_path = folder / "channel.yaml"
+    shutil.copy(DEFAULT_SPEC, spec_path)
+    shutil.copy(DEFAULT_LIMITS, folder / "channel.limits.toml")
+    edit_spec(spec_path, "limits", "channel.limits.toml")
+    print(f"loading {spec_path}")
+    assert load_spec(spec_path).limits_path == str((folder / "channel.limits.toml").resolve())
+
+
+def test_spec_kept_elsewhere_reads_limits_above_it(tmp_path):
+    (tmp_path / "detector" / "specs").mkdir(parents=True)
+    (tmp_path / "detector" / "limits").mkdir()
+    spec_path = tmp_path / "detector" / "specs" / "channel.yaml"
+    limits = tmp_path / "detector" / "limits" / "blh.limits.toml"
+    shutil.copy(DEFAULT_SPEC, spec_path)
+    shutil.copy(DEFAULT_LIMITS, limits)
+    edit_spec(spec_path, "limits", "../limits/blh.limits.toml")
+    print(f"loading {spec_path}")
+    assert Path(load_spec(spec_path).limits_path).resolve() == limits.resolve()
 
 
 @pytest.mark.parametrize("name", LIMIT_ROWS)

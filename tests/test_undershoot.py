@@ -304,6 +304,25 @@ def test_pulse_takes_the_lesser_charge_in_both_orders(spec, c_e, bound):
     assert (held < free) == (bound == "limiter")
 
 
+# Pair of pulses back to back
+
+def test_pair_takes_twice_t_dis_and_twice_the_fall(spec):
+    values = model.CornerValues(a_amp=80.0, g0=1.7e-6, i_nl=10e-9, c1=0.1e-12, i_lp=20e-12, c2=1.8e-12, shift=0.28,
+                                c_e=0.45e-15, nl_gain=0.78, lp_gain=0.98, limit_ratio=2.0, c_miller=0.06e-15, swing=0.7)
+    n_vt = 1.52 * 0.02585
+    single = model.pulse(spec, values, 20e-3, 0.1e6, 1.7e-6, n_vt, 2.0, 1.6e-6)
+    pair = model.pulse(spec, values, 20e-3, 0.1e6, 1.7e-6, n_vt, 2.0, 1.6e-6, discharges=2)
+    _, fall = model.discharge(80.0 * 0.78 * 20e-3, 0.78 * 0.7, 0.1e6, spec.order, spec.tau, 1.6e-6)
+    c_e = 0.45e-15 + 0.06e-15 * (1 + 2 * fall / 0.28)
+    held = equations.limited_charge(c_e, 0.28, 2.0, 20e-12, 2 * single["t_dis"])
+    print(f"single {single['vfp'] * 1e3:.4f} mV over {single['t_dis'] * 1e6:.3f} us, "
+          f"pair {pair['vfp'] * 1e3:.4f} mV over {pair['t_dis'] * 1e6:.3f} us, held {held * 1e15:.4f} fC")
+    assert pair["t_dis"] == pytest.approx(2 * single["t_dis"], rel=1e-12)
+    assert pair["charge"] == pytest.approx(held, rel=1e-12)
+    assert pair["vfp"] == pytest.approx(spec.h0 * 1.7e-6 * held / 1.8e-12, rel=1e-12)
+    assert single["vfp"] < pair["vfp"] < 2 * single["vfp"]
+
+
 # Study measurement
 
 def write_wave(path, rows):

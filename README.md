@@ -103,7 +103,7 @@ Kaolin evaluates the large-signal analysis of "Stability of the Baseline Holder 
 
 `design` writes `build/design/blh.point.json` unless you give `--out FILE`. It uses scipy unless you give `--optimiser optuna`, which runs optuna's TPE sampler with the specification's fixed seed. Both `design` and `predict` print each predicted figure at each corner against its bound, with the margin. A point file is either the JSON that `design` writes or a YAML file of quantities with units, such as `specs/hand_point.yaml` for the hand-sized netlist.
 
-The specification holds the shaper, the supply, the search ranges, the fixed parts of the block, the margins that Kaolin sizes to, the corners and the seeds. The limits themselves are read from `signoff/blh.limits.toml`. A specification with a missing, unknown or garbled key, or a value without its unit, stops Kaolin with status 2. The message names the file and the key, and nothing is written. Where no point meets every constraint, Kaolin names each constraint that fails at the best point found and by how much, and also exits with status 2.
+The specification holds the shaper, the supply, the search ranges, the fixed parts of the block, the event rate of the rate bench with the K_a of (5) fitted to it, the margins that Kaolin sizes to, the corners and the seeds. The limits themselves are read from the file that its `limits` key names, `signoff/blh.limits.toml` for the default specification. A relative path there is taken from the specification's own folder, so you can keep a specification and its limits file beside your own project, and the default one reads `../signoff/blh.limits.toml`. A specification with a missing, unknown or garbled key, or a value without its unit, stops Kaolin with status 2. The message names the file and the key, and nothing is written. Where no point meets every constraint, Kaolin names each constraint that fails at the best point found and by how much, and also exits with status 2.
 
 This is the start of `python -m kaolin paper`.
 
@@ -198,13 +198,35 @@ Each testbench is an ngspice deck in `benches/` that closes the loop through the
 | pulse | `pulse.sp`, `pulse.py` | one charge for a 20 mV peak, then one for 1 V | `vfp_mv`, `vfp_large_mv`, `recovery_us`, `peak_mv`, `peak_ratio`, `nl_slew_v_per_us` |
 | startup | `startup.sp`, `settle.py` | supply ramped from zero with empty capacitors | `settle_ms`, the peak supply current |
 | dcpoint | `dcpoint.sp`, `dcpoint.py` | 400 us of transient from the operating point | `sense_drift_mv`, `node_drift_mv` |
-| kaolin | `python -m kaolin.corner` | none, it simulates nothing | Kaolin's prediction of eight figures of the op, leak, loop and pulse benches |
+| pair | `pair.sp`, `pair.py` | one charge for a 20 mV peak, then two such charges at each of four spacings taken from it | `vfp_mv`, the undershoot of each pair, the spacings, `t_dis_us`, the ratios to the single pulse |
+| noise | `noise.sp`, `noise.py` | held gaussian current at the shaper input, sized for 10 mV rms at SENSE | `ic_sigma_pa`, `ic_peak_na`, `baseline_rms_mv`, `undershoot_mv`, `static_rms_mv`, `static_ratio`, the noise at SENSE by source |
+| rate | `rate.sp`, `rate.py` | 40 charges for a 200 mV peak at 100 kHz | `shift_mv`, `shift_signed_mv`, `settle_mv` |
+| kaolin | `python -m kaolin.corner` | none, it simulates nothing | Kaolin's prediction of ten figures of the op, leak, loop, pulse, pair and rate benches |
 
 Every bench starts from the operating point that ngspice solves, and the dcpoint bench shows that this point is the circuit's own DC state. For that the configuration sets gmin to 1e-15 S for every bench, and each deck turns off ngspice's transient fallback with `optran 1 1 1 0 0 0`, so an operating point that ngspice cannot solve is an error and never a false point.
 
 To run one bench while you work, use `signoff sim signoff/blh.toml BENCH --corner tt --schematic`. It prints every figure and leaves the deck and its log under `build/signoff/`.
 
-The kaolin bench sets Kaolin beside the other benches in every sign-off run. Its command, `.venv/bin/python -m kaolin.corner cells/blh.sizes.json`, prints Kaolin's prediction at the signoff corner for `vfp_mv`, `vfp_large_mv`, `recovery_us`, `pm_deg`, `ugf_khz`, `gain_uv_per_na`, `nl_slew_v_per_us` and `idd_ua`, under the benches' names. Before it predicts, it renders the netlist from the sizes file and compares it, subcircuit by subcircuit and instance by instance, with the netlist that signoff hands to the bench, and it checks signoff's process, supply, temperature and MIM corner against the specification's corner of the same name. Any difference stops it with exit status 2 and no figure. A goal sees only the worst value of a row over its corners, so `signoff/blh.ratios.toml` gives each figure one stretch row per corner for the prediction and one for the bench, and a goal holds measured over predicted within 0.67 and 1.5. `signoff run` prints every ratio on its `figures:` line, and the report "BLH predictions and measurements" sets them out in a table.
+The kaolin bench sets Kaolin beside the other benches in every sign-off run. Its command, `.venv/bin/python -m kaolin.corner cells/blh.sizes.json`, prints Kaolin's prediction at the signoff corner for `vfp_mv`, `vfp_large_mv`, `recovery_us`, `pm_deg`, `ugf_khz`, `gain_uv_per_na`, `nl_slew_v_per_us` and `idd_ua`, under the benches' names, and `vfp_pair_mv` and `shift_mv` for the pair and rate benches. Before it predicts, it renders the netlist from the sizes file and compares it, subcircuit by subcircuit and instance by instance, with the netlist that signoff hands to the bench, and it checks signoff's process, supply, temperature and MIM corner against the specification's corner of the same name. Any difference stops it with exit status 2 and no figure. A goal sees only the worst value of a row over its corners, so `signoff/blh.ratios.toml` gives each figure one stretch row per corner for the prediction and one for the bench, and a goal holds measured over predicted within 0.67 and 1.5. `signoff run` prints every ratio on its `figures:` line, and the report "BLH predictions and measurements" sets them out in a table.
+
+The pair bench first runs one 20 mV pulse and measures, in its control script, the peak time t_p, t_dis, the time from the pulse start to the lowest point of V_NL, and the recovery. From them it sets the spacing of a second, equal pulse for the four cases of Fig. 15 of "Stability of the Baseline Holder in Readout Circuits for Radiation Detectors". The close pair starts the second pulse at t_p/2 and the successive pair at t_dis. The early and late pairs start it one third and two thirds of the way from t_dis to the end of the recovery, where C2 charges again with M1 cut off. Each spacing is rounded to 10 ns, and each pair runs from the operating point. `pair.py` measures the single pulse again from its wave and fails unless the deck's timing agrees. It prints the largest undershoot of the four pairs as `vfp_mv`, which the stretch row vfp_pair reads. Kaolin's prediction for a discharge of 2 t_dis stands beside the successive pair in the ratio goals.
+
+The noise bench repeats the transient noise simulations of "Stability of the Baseline Holder in Readout Circuits for Radiation Detectors" (Section IV.B and Table II). A trrandom source draws a new gaussian current every 20 ns and holds it, and it repeats for the same seed, which a test shows. Before the transient, the deck runs .noise at the operating point with the loop closed on a bench resistor whose thermal noise reaches FB by the same path, and it scales the source so that SENSE carries 10 mV rms over the band that the record resolves. It also prints the noise that the shaper's resistors and the block's own devices give at SENSE. A second shaper takes the same current, with the BLH's operating current in place of the BLH. The figures are these.
+
+| Figure | Meaning |
+| --- | --- |
+| `ic_sigma_pa` | standard deviation of M1's drain current over the window |
+| `ic_peak_na` | largest M1 drain current in the window, less I_LP at the operating point |
+| `baseline_rms_mv` | rms of SENSE about its mean |
+| `undershoot_mv` | largest rise of the second shaper's output minus SENSE within 60 tau_SH, which is the deepest triangle that the BLH adds below the noise |
+| `static_rms_mv` | rms of the second shaper's output |
+| `static_ratio` | `static_rms_mv` over that shaper's .noise integral, `held_noise_mv`, which the project row noise_static holds within 0.9 and 1.1 |
+
+The record settles for 600 tau_SH and is then measured for `window_count` shaper time constants, 3000 by default. To double the window, add `--at window_count=6000` to `signoff sim`. Every corner runs with signoff's seed, so each corner sees the same sequence of noise values.
+
+The rate bench applies 40 charges for a 200 mV peak at 100 kHz. The baseline of each pulse is SENSE at its start, and `shift_mv` is the mean baseline of the last 10 pulses less the operating point, as a magnitude, with its sign in `shift_signed_mv`. `rate.py` fails unless that mean lies within 0.02 mV of the mean of the 10 pulses before. Kaolin predicts the shift from (5) with the K_a that the specification records, fitted once at tt from this bench.
+
+The Table II study, `studies/table2.py`, runs the noise bench at tt on blocks that Kaolin sizes with A_AMP fixed at 40 and at 100, and on the present block, each with the limiter and with M1's drain on V_S as in the fault m0_shorted. It writes `studies/table2.txt`. Run it with `.venv/bin/python studies/table2.py --jobs 3`, outside CI, since its twelve records of 2 ms took 22 minutes with three jobs.
 
 The undershoot study, `studies/undershoot.py`, runs the pulse bench's decks at every corner as they are, with 2 fF more on node E and with the limiter taken out of the discharge. It writes the cases in `tests/cases/undershoot/`, against which `tests/test_undershoot.py` holds each term of Kaolin's undershoot and recovery model. Run it with `.venv/bin/python studies/undershoot.py --jobs 2` after a change of the model or the block, and commit the cases.
 
