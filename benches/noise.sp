@@ -64,8 +64,8 @@ let held_current_pa = -i(v.xsh.vhold)*1e12
 let i_lp_pa = @n.xdut.xlp.xm1.nsg13_hv_pmos[ids]*1e12
 print held_current_pa i_lp_pa
 
-* Read Rnoise's temperature, since ngspice-45 adds an instance temp= to the
-* circuit's in the resistor's noise.
+* Take Rnoise's temperature from the device, since in ngspice-45 an instance
+* temp= is added to the circuit's temperature in the resistor's noise.
 let bench_density = 4*1.380649e-23*(@rnoise[temp] + 273.15)/1k
 
 * Integrate over the band that the record resolves, from one over the

@@ -1307,7 +1307,8 @@ rounded to 10 ns, and runs each pair from the operating point.
 
 The close spacing puts the second pulse on the first one's rising edge. For
 the shaper's response, h(t) + h(t - 1.5 tau_SH) peaks at 1.827 times one pulse
-by hand, and the bench gives 36.518 over 19.991 mV, the same ratio. The
+as a hand calculation, and the bench gives 36.518 over 19.991 mV, the same
+ratio. The
 recovery of Section II.B, with M1 cut off while C2 charges again, starts where
 V_NL stops falling and ends with the recovery of SENSE, so the early and late
 pairs split that interval into thirds. A spacing of t_p + T_rec / 3 would lie
@@ -1416,18 +1417,25 @@ is set against the integral of a second .noise run on that copy over the same
 band, and the project row noise_static holds their ratio within 0.9 and 1.1.
 At tt the transient gives 9.756 mV against 9.745 mV from .noise, a ratio of
 1.0012, and H(0)^2 S times the shaper's noise bandwidth of 3/(32 tau_SH) gives
-9.763 mV by hand. Every corner runs with seed 1 and the copy is ideal, so the
-four corners show the same draw.
+9.763 mV as a hand calculation. Every corner runs with seed 1 and the copy is
+ideal, so the four corners show the same draw. Since the ratio scales with the
+source, it cannot show a source sized wrongly, and the row noise_level below
+holds the level at SENSE for that.
 
-The figures are taken over a window that starts after 600 tau_SH, about one
-and a half correlation times of V_LP's wander. ic_sigma_pa is the standard
-deviation of M1's drain current, the paper's I_d, read from its PSP instance,
-and ic_peak_na its peak less I_LP. baseline_rms_mv is the rms of SENSE.
-undershoot_mv is the largest rise of the second shaper's output less SENSE
-within 60 tau_SH. The noise is the same in both, so it cancels, and the span
-takes in one triangle's fall but not the slow wander of V_LP. A moving
-average of SENSE alone does not separate the triangles from the noise, since
-its deepest dip was the same with the BLH and without it. A 4 ms run at tt
+The figures are taken over a window that starts after 600 tau_SH, 100 us.
+ic_sigma_pa is the standard deviation of M1's drain current, the paper's I_d,
+read from its PSP instance, and ic_peak_na its peak less I_LP.
+baseline_rms_mv is the rms of SENSE. undershoot_mv is the largest rise of the
+second shaper's output less SENSE within 60 tau_SH. The copy has no loop, so
+that difference holds the loop's removal of the noise below its unity-gain
+frequency as well as the BLH's triangles. In runs of the bench at tt with
+``--at target_rms=0.1m``, where nothing slews, the figure is 0.087 mV, 0.87 of
+the rms, and with ``--at target_rms=1m`` it is 0.83 of the rms, while at 10 mV
+it is 1.32 mV, 0.13 of the rms. The figure therefore mixes the linear loop and
+the triangles in shares that it does not separate, and this stands on the
+pending list as kaolin:bench:noise_undershoot. In stand-alone runs of copies
+of the deck at tt, not committed, a moving average of SENSE alone gave the
+same deepest dip with the BLH and without it. A 4 ms run at tt
 checked M1's current against C2 dV_LP/dt, with C2 of 1.7909 pF from the
 netlist and the kit's densities. Over the record the mean M1 current is 20.02
 pA against 19.97 pA from M2, and in single events the two differ by the
@@ -1437,7 +1445,8 @@ hold.
 The window is 3000 tau_SH. The length run was ``signoff sim signoff/blh.toml
 noise --schematic --corner C`` against the same with ``--at
 window_count=6000``, on the netlist of commit d14ce94. At 1500 tau_SH,
-ic_sigma_pa moved 10.2 % on doubling at tt with seed 1.
+ic_sigma_pa moved 10.2 % on doubling at tt with seed 1, in a stand-alone run of
+a copy of the deck, not committed.
 
 .. list-table:: Noise bench, 3000 tau_SH against 6000
    :header-rows: 1
@@ -1484,16 +1493,25 @@ ic_sigma_pa moved 10.2 % on doubling at tt with seed 1.
      - 60 s
 
 The stretch row ic_spread asks for at most 10 pA and the block gives 45 to 54
-pA, so it is missed at every corner and stands on the pending list. Ten mV
-rms at SENSE is 0.8 V rms at the amplifier's output, so the larger noise
-excursions clip the amplifier and let V_NL fall at K, and M1's current then
-rises as far as 19 times I_LP at tt, the peak above, while E charges. The
-spread is therefore set by how often the noise makes V_NL slew, far more than
-by I_LP itself. The Table II study below gives the figure on other blocks. baseline_rms_mv reads 1.4 to 2.5 % under the 10 mV that the
-linear sizing aims for, since the BLH is not linear under this noise. SENSE
+pA, so it is missed at every corner and stands on the pending list. It is
+missed well before the noise makes anything slew. At tt the bench gives 1.53
+pA with ``--at target_rms=0.1m`` and 16.8 pA with ``--at target_rms=1m``,
+nearly in proportion, so the row would already fail at about 0.6 mV rms, where
+M1's current follows V_NL linearly. At 10 mV rms, 0.8 V rms at the
+amplifier's output, the larger excursions clip the amplifier and let V_NL fall
+at K, M1's current rises as far as 19 times I_LP, the peak above, while E
+charges, and the spread grows only 2.8 times for ten times the noise. The Table
+II study below gives the figure on other blocks.
+
+baseline_rms_mv reads 1.4 to 2.4 % under the 10 mV that the linear sizing aims
+for. At 0.1 mV rms, where the loop is linear, it already reads 0.8 % low, so
+the BLH's non-linearity explains only part of it. The project row noise_level
+holds baseline_rms_mv within 9 and 11 mV, so that a source sized wrongly fails,
+since the static ratio scales with the same source and cannot show it. SENSE
 also sits 1.38 mV above the copy on average at tt, a shift that the noise
 itself brings. The undershoot depends on the 60 tau_SH span, from 0.78 mV at
-15 tau_SH to 2.14 mV at 240 tau_SH at tt.
+15 tau_SH to 2.14 mV at 240 tau_SH at tt, in stand-alone runs of copies of the
+deck, not committed.
 
 Table II on this block
 ----------------------
@@ -1515,7 +1533,8 @@ and the block of 100 realises 101. The optimiser gives the block of 40 a g0 of
 the leakage gain holds A_AMP g0.
 
 Each record is 12000 tau_SH, 2 ms, since with M1's drain on V_S the spread
-still moved by 42 % from 6000 to 12000 tau_SH, and each block runs with seeds
+still moved by 42 % from 6000 to 12000 tau_SH in stand-alone runs of copies of
+the deck at tt with seed 1, not committed, and each block runs with seeds
 1 and 2. The study writes ``studies/table2.txt``, and the table gives its means
 over the two seeds, with the peak as the greater of the two.
 
@@ -1597,12 +1616,15 @@ The paper's second trend is that the current limit cuts the peak, with the
 mirror and the source shift together. It holds here, and more strongly. The
 limiter cuts the peak from 14 to 33 nA down to 0.37 to 0.38 nA, 38 to 89
 times, and the spread 5.4 to 11.4 times. The paper's mirror cut its peak 18
-times. The undershoot that the noise brings falls from 20 to 34 mV to 0.7 to
-1.7 mV, under the 5 mV limit of the single pulse. The spread with the limiter,
+times. undershoot_mv falls from 20 to 34 mV to 0.7 to 1.7 mV, though with the
+limiter in place that figure holds the loop's linear response as well as the
+triangles, as the noise bench's section says. The spread with the limiter,
 47 to 52 pA, still lies above the 10 pA of ic_spread for every gain, so a lower
 A_AMP would not meet that stretch row. The peak without the limiter at A_AMP
-100 is 4.7 times under the paper's, since this block's K is 0.1 V/us
-against the paper's 0.2 V/us and I_LP is 20 pA.
+100 is 4.7 times under the paper's. This block's K is 0.1 V/us against the
+paper's 0.2 V/us, which by (14) lowers the peak, while its I_LP of 20 pA
+against 16.62 pA raises it. The paper's records also run 10 times 5 ms against
+2 times 2 ms here, and the greatest of a record grows with its length.
 
 Event rate
 ----------
@@ -1632,9 +1654,9 @@ cold_bcs does not settle, and at 35 it does.
      - 2.565
    * - K_a from this corner
      - 0.667
-     - 0.507
-     - 0.813
-     - 0.615
+     - 0.506
+     - 0.811
+     - 0.614
    * - Kaolin with K_a of tt (mV)
      - 2.641
      - 2.786
@@ -1652,7 +1674,8 @@ shift times A_AMP over 2 V_dd tau_P R_t, with the realised A_AMP of 83.52 and
 tau_P of 3 tau_SH, and the specification records 0.667 with that run. Kaolin
 then predicts the other corners from their supply and realised gain. The ratio
 goals hold all four within 0.67 to 1.5. A second simulation at a 10 ns step,
-read by ngspice's meas, gave -2.6397 mV at tt against the script's -2.6407 mV,
+a stand-alone run of a copy of the deck read by ngspice's meas and not
+committed, gave -2.6397 mV at tt against the script's -2.6407 mV,
 and H(0) g0 times V_LP's fall, 3.162 MOhm times 1.659 uS times 530.6 uV, gives
 2.78 mV.
 
@@ -1745,19 +1768,21 @@ sed edit. No design was made weaker for them.
        of the block, and a phase margin of 69 deg, over its 60 deg limit.
      - The ratio goal ratio_ugf_khz_tt holds the loop bench within 0.67 to 1.5
        of Kaolin's prediction from the sizes file, and a ratio of 1.91 fails
-       it. It catches the mutant once the kaolin bench reads the extracted
-       block. Until then that bench refuses any netlist that the sizes file
-       does not render, which also fails the run.
+       it, once the kaolin bench reads the extracted block.
    * - XBRD
      - one of the four boost legs of N_R in the start-up circuit
      - The start-up bench's settle_ms moves from 0.341 to 0.344 ms at tt and
        from 0.467 to 0.491 ms at ss_cold, far under its 1 ms limit.
-     - None without a window on settle_ms tighter than its spread over the
-       corners. The legs add little to the start-up, so their count is a
-       sizing question for the crossing study, which runs the start-up at
-       its slowest crossing.
+     - No figure of a bench, short of a window on settle_ms tighter than its
+       spread over the corners. The legs add little to the start-up, so their
+       count is a sizing question for the crossing study, which runs the
+       start-up at its slowest crossing.
 
-For a C2 unit left out of the layout, the proposed row is the one that
+On the schematic today, the kaolin bench refuses any netlist that the sizes
+file does not render, so the run of either mutant fails there, on that
+refusal and not on a figure. A mutant of the layout will pass that bench once
+it reads the extracted block. For a C2 unit left out of the layout, the
+proposed row is the one that
 already stands, ratio_ugf_khz at every corner, once the kaolin bench accepts
 the extracted block. It eases nothing, since it bounds the loop's unity-gain
 frequency about Kaolin's prediction on both sides rather than only the phase
@@ -2266,8 +2291,10 @@ with these differences, each of which the tests show.
   engine's icmax_ratio.
 - (18) gives I_Cmax1 = 10.5 nA at the Table I values, where the text states
   5 nA. The engine prints both.
-- The conditions of (20) are evaluated without their last line, the shift of
-  the rate, which needs V_DD, R_t and K_a that the paper does not give.
+- The conditions of (20) are evaluated in ``kaolin/equations.py`` without
+  their second line, the shift of the rate. The engine takes that shift from
+  (5) with a K_a fitted to the rate bench, since the paper gives none (Event
+  rate).
 - (22) as printed lacks n in its denominator. The engine takes the corrected
   form with n V_T, derived from (14) and (21) in the tests.
 
@@ -2302,9 +2329,12 @@ The stretch row ic_spread is missed at every corner. The Table II study ran at
 tt only, with two seeds. The loop, leak and pulse benches run only at the four
 corners of the configuration, with no mismatch samples. The crossing
 study has not been run, and of its crossings only cold_bcs is kept as a
-corner. The accuracy and hand-comparison runs of the three benches were made
+corner. A run of ``.ci/run`` on a clean clone at commit 5ddb00e, with an empty
+HOME and pinned to two cores by ``taskset -c 0,1``, ended with exit status 0 in
+644 s, against the 60 minutes that CI allows. The accuracy and
+hand-comparison runs of the three benches were made
 at tt, and at ff_hot where the text says so. The device tables were compared
 with a direct operating point at one grid point and one point between grid
-points only. The layout, the missing benches, the crossing study and the
+points only. The layout, the views, the test-pulse clock, the crossing study and the
 tables' interpolation error stand in the pending list, with the gaps of the
 pair and rate predictions and the missed ic_spread.

@@ -207,8 +207,8 @@ GROUPS = (
     Group(
         "Pairs and rate",
         "Pair undershoot and rate shift, measured over predicted",
-        "Kaolin predicts the pair undershoot for a discharge of 2 t_dis, which the pair bench's successive "
-        "pair makes, with its second pulse at t_dis. It predicts the rate shift from (5) with the K_a that "
+        "Kaolin predicts the pair undershoot for a discharge of 2 t_dis. The pair bench's successive pair, "
+        "with its second pulse at t_dis, stands for it, though its V_NL falls for 1.7 t_dis. It predicts the rate shift from (5) with the K_a that "
         "the specification records, fitted once at tt from the rate bench at 100 kHz.",
         (
             Figure("vfp_pair_mv", "vfp_successive_mv", BENCH, "mV", 2, RATIO,

@@ -35,8 +35,8 @@ FIGURES = ("ic_sigma_pa", "ic_peak_na", "baseline_rms_mv", "undershoot_mv")
 
 # Length of each record in shaper time constants
 # The bench's 3000 tau_SH holds ic_sigma_pa of the limited block to 2 % on
-# doubling, but with M1's drain on V_S it still moves 42 % from 6000 to 12000
-# tau_SH, so the study runs 12000 for every block.
+# doubling, but with M1's drain on V_S it still moved 42 % from 6000 to 12000
+# tau_SH at tt in stand-alone runs, so the study runs 12000 for every block.
 WINDOW_COUNT = 12000
 
 # Amplifier lengths of the study's sizing

@@ -1,5 +1,6 @@
 """Transient noise measurement tests"""
 
+import math
 import os
 import re
 import shutil
@@ -22,6 +23,9 @@ NAMES = ["ic_sigma_pa", "ic_peak_na", "baseline_rms_mv", "undershoot_mv", "stati
 # Bound of the stretch row ic_spread, and the bounds of the static ratio
 IC_SPREAD_MAX_PA = 10.0
 STATIC_RATIO_LIMITS = (0.9, 1.1)
+
+# Bounds of the project row noise_level on baseline_rms_mv
+NOISE_LEVEL_LIMITS = (9.0, 11.0)
 
 # Known case, from tests/cases/noise/make_cases.py
 SAMPLES = 60
@@ -122,6 +126,39 @@ def test_static_ratio_just_inside_and_past_each_bound(cases, ratio, inside):
     assert figures["static_ratio"] == pytest.approx(ratio, rel=1e-9)
     low, high = STATIC_RATIO_LIMITS
     assert (low <= figures["static_ratio"] <= high) == inside
+
+
+@pytest.mark.parametrize("rms_mv, inside", [(8.99, False), (9.01, True), (10.99, True), (11.01, False)])
+def test_baseline_rms_just_inside_and_past_the_noise_level_row(cases, rms_mv, inside):
+    folder = cases / "known"
+    set_column(folder, 1, alternating(1.0, rms_mv * 1e-3))
+    figures = figures_of(folder)
+    assert figures["baseline_rms_mv"] == pytest.approx(rms_mv, rel=1e-9)
+    low, high = NOISE_LEVEL_LIMITS
+    assert (low <= figures["baseline_rms_mv"] <= high) == inside
+
+
+def test_every_sample_of_the_window_counts(cases):
+    # Half the window swings 4 pA and half 12 pA, so the whole gives sqrt((16 + 144)/2) = 8.944 pA
+    folder = cases / "known"
+    half = SAMPLES // 2
+    current = alternating(20e-12, 4e-12, half) + alternating(20e-12, 12e-12, SAMPLES - half)
+    set_column(folder, 3, current)
+    figures = figures_of(folder)
+    assert figures["ic_sigma_pa"] == pytest.approx(80 ** 0.5, rel=1e-9)
+
+
+# Linear loop without triangles
+
+@pytest.mark.xfail(strict=True, reason="listed miss kaolin:bench:noise_undershoot: the loop's linear removal of slow noise reads as an undershoot")
+def test_slow_linear_difference_is_no_undershoot():
+    # The copy minus SENSE swings 1 mV with a period of 80 us, as the loop removes noise below its unity-gain frequency
+    count = 20000
+    held = [1.0] * count
+    sense = [1.0 - 1e-3 * math.sin(2 * math.pi * index / 400) for index in range(count)]
+    figure = undershoot(wave(sense, held), 60 * 167e-9)
+    print(f"undershoot of a slow 1 mV difference without a triangle: {figure * 1e3:.4g} mV")
+    assert figure < 0.1e-3
 
 
 # Greatest in both orders

@@ -113,7 +113,7 @@ def test_known_waves_give_their_figures(cases):
         "e_gap_mv": 0.2,
     }
     for name, value in expected.items():
-        print(f"{name}: {figures[name]:.6g}, by hand {value}")
+        print(f"{name}: {figures[name]:.6g}, hand value {value}")
         assert figures[name] == pytest.approx(value, rel=1e-6), name
 
 

@@ -339,3 +339,19 @@ def test_kaolin_shift_follows_the_event_rate(period_us):
     ratio = measured / predicted
     print(f"period {period_us:g} us: bench {measured:.4g} mV, (5) with K_a from 10 us {predicted:.4g} mV, ratio {ratio:.3f}")
     assert RATIO_BOUNDS[0] <= ratio <= RATIO_BOUNDS[1]
+
+
+# Lead-in through the whole measurement
+
+@pytest.mark.parametrize("offset_mv, passes", [(0.099, True), (0.101, False), (-0.101, False)])
+def test_lead_in_that_moves_fails_the_run(tmp_path, offset_mv, passes):
+    run = write_run(tmp_path / "run", settled_run(2.0))
+    lines = (run / "rate_wave.txt").read_text().splitlines()
+    lines.insert(2, f" {START / 2:.10e} {REFERENCE + offset_mv * 1e-3:.10e} 0.46 0.708 0.42")
+    (run / "rate_wave.txt").write_text("\n".join(lines) + "\n")
+    print(f"SENSE moves {offset_mv} mV in the lead-in")
+    if passes:
+        assert rate_figures(run)["shift_mv"] == pytest.approx(2.0, abs=1e-9)
+    else:
+        with pytest.raises(FigureError, match="does not start from the operating point"):
+            rate_figures(run)

@@ -209,7 +209,7 @@ To run one bench while you work, use `signoff sim signoff/blh.toml BENCH --corne
 
 The kaolin bench sets Kaolin beside the other benches in every sign-off run. Its command, `.venv/bin/python -m kaolin.corner cells/blh.sizes.json`, prints Kaolin's prediction at the signoff corner for `vfp_mv`, `vfp_large_mv`, `recovery_us`, `pm_deg`, `ugf_khz`, `gain_uv_per_na`, `nl_slew_v_per_us` and `idd_ua`, under the benches' names, and `vfp_pair_mv` and `shift_mv` for the pair and rate benches. Before it predicts, it renders the netlist from the sizes file and compares it, subcircuit by subcircuit and instance by instance, with the netlist that signoff hands to the bench, and it checks signoff's process, supply, temperature and MIM corner against the specification's corner of the same name. Any difference stops it with exit status 2 and no figure. A goal sees only the worst value of a row over its corners, so `signoff/blh.ratios.toml` gives each figure one stretch row per corner for the prediction and one for the bench, and a goal holds measured over predicted within 0.67 and 1.5. `signoff run` prints every ratio on its `figures:` line, and the report "BLH predictions and measurements" sets them out in a table.
 
-The pair bench first runs one 20 mV pulse and measures, in its control script, the peak time t_p, t_dis, the time from the pulse start to the lowest point of V_NL, and the recovery. From them it sets the spacing of a second, equal pulse for the four cases of Fig. 15 of "Stability of the Baseline Holder in Readout Circuits for Radiation Detectors". The close pair starts the second pulse at t_p/2 and the successive pair at t_dis. The early and late pairs start it one third and two thirds of the way from t_dis to the end of the recovery, where C2 charges again with M1 cut off. Each spacing is rounded to 10 ns, and each pair runs from the operating point. `pair.py` measures the single pulse again from its wave and fails unless the deck's timing agrees. It prints the largest undershoot of the four pairs as `vfp_mv`, which the stretch row vfp_pair reads. Kaolin's prediction for a discharge of 2 t_dis stands beside the successive pair in the ratio goals.
+The pair bench first runs one 20 mV pulse and measures, in its control script, the peak time t_p, t_dis, the time from the pulse start to the lowest point of V_NL, and the recovery. From them it sets the spacing of a second, equal pulse for the four cases of Fig. 15 of "Stability of the Baseline Holder in Readout Circuits for Radiation Detectors". The close pair starts the second pulse at t_p/2 and the successive pair at t_dis. The early and late pairs start it one third and two thirds of the way from t_dis to the end of the recovery, where C2 charges again with M1 cut off. Each spacing is rounded to 10 ns, and each pair runs from the operating point. `pair.py` measures the single pulse again from its wave and fails unless the deck's timing agrees. It prints the largest undershoot of the four pairs as `vfp_mv`, which the stretch row vfp_pair reads. Kaolin's prediction for a discharge of 2 t_dis stands beside the successive pair in the ratio goals, though that pair's V_NL falls for 1.7 t_dis, and the worst pair lies up to 1.53 times above the prediction.
 
 The noise bench repeats the transient noise simulations of "Stability of the Baseline Holder in Readout Circuits for Radiation Detectors" (Section IV.B and Table II). A trrandom source draws a new gaussian current every 20 ns and holds it, and it repeats for the same seed, which a test shows. Before the transient, the deck runs .noise at the operating point with the loop closed on a bench resistor whose thermal noise reaches FB by the same path, and it scales the source so that SENSE carries 10 mV rms over the band that the record resolves. It also prints the noise that the shaper's resistors and the block's own devices give at SENSE. A second shaper takes the same current, with the BLH's operating current in place of the BLH. The figures are these.
 
@@ -217,8 +217,8 @@ The noise bench repeats the transient noise simulations of "Stability of the Bas
 | --- | --- |
 | `ic_sigma_pa` | standard deviation of M1's drain current over the window |
 | `ic_peak_na` | largest M1 drain current in the window, less I_LP at the operating point |
-| `baseline_rms_mv` | rms of SENSE about its mean |
-| `undershoot_mv` | largest rise of the second shaper's output minus SENSE within 60 tau_SH, which is the deepest triangle that the BLH adds below the noise |
+| `baseline_rms_mv` | rms of SENSE about its mean, which the project row noise_level holds within 9 and 11 mV |
+| `undershoot_mv` | largest rise of the second shaper's output minus SENSE within 60 tau_SH, which holds the BLH's triangles and the loop's linear removal of low-frequency noise together |
 | `static_rms_mv` | rms of the second shaper's output |
 | `static_ratio` | `static_rms_mv` over that shaper's .noise integral, `held_noise_mv`, which the project row noise_static holds within 0.9 and 1.1 |
 
