@@ -6,8 +6,10 @@ from collections import deque
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kaolin.figures import FigureError, read_columns, read_output, run_post  # noqa: E402
+from pulse import check_end  # noqa: E402
 
 WAVE_FILE = "noise_wave.txt"
 COLUMNS = 4
@@ -39,10 +41,7 @@ def check_window(wave, start, end, step):
         raise FigureError(
             f"{wave.name} starts at {wave.times[0] * 1e6:.6g} us, after the window's start at {start * 1e6:.6g} us"
         )
-    if wave.times[-1] < end - END_TOLERANCE_S:
-        raise FigureError(
-            f"{wave.name} ends at {wave.times[-1] * 1e6:.6g} us, before the window's end at {end * 1e6:.6g} us"
-        )
+    check_end(wave, end)
 
     # Count the samples, one for each noise step at least
     needed = int((end - start) / step * (1 - GRID_TOLERANCE)) + 1

@@ -11,6 +11,7 @@ from pulse import (  # noqa: E402
     END_TOLERANCE_S,
     PASSED_FRACTION,
     check_end,
+    check_passed,
     last_before,
     nl_fall,
     read_wave,
@@ -45,13 +46,7 @@ def lowest_point(wave, start):
     first = last_before(wave, start)
     baseline = wave.sense[first]
     lowest = min(range(first + 1, len(wave.times)), key=lambda index: wave.sense[index])
-    depth = baseline - wave.sense[lowest]
-    rise = max(wave.sense[lowest:]) - wave.sense[lowest]
-    if depth > 0 and rise < PASSED_FRACTION * depth:
-        raise FigureError(
-            f"{wave.name}: SENSE rises only {rise * 1e3:.4g} mV from its lowest point, {depth * 1e3:.4g} mV below "
-            f"the baseline, before the end of the window, so the lowest point may not have passed"
-        )
+    check_passed(wave, lowest, baseline - wave.sense[lowest])
     return baseline, lowest
 
 

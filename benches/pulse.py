@@ -111,13 +111,18 @@ def undershoot(wave, start, passed=PASSED_FRACTION):
             f"so it never comes back from the pulse"
         )
     depth = baseline - wave.sense[lowest_index]
-    rise = max(wave.sense[lowest_index:]) - wave.sense[lowest_index]
+    check_passed(wave, lowest_index, depth, passed)
+    return {"baseline": baseline, "peak": wave.sense[peak_index] - baseline, "undershoot": depth}
+
+
+def check_passed(wave, lowest, depth, passed=PASSED_FRACTION):
+    """Raise FigureError unless SENSE rises from its lowest point by the fraction passed of depth before the end."""
+    rise = max(wave.sense[lowest:]) - wave.sense[lowest]
     if depth > 0 and rise < passed * depth:
         raise FigureError(
             f"{wave.name}: SENSE rises only {rise * 1e3:.4g} mV from its lowest point, {depth * 1e3:.4g} mV below "
             f"the baseline, before the end of the window, so the lowest point may not have passed"
         )
-    return {"baseline": baseline, "peak": wave.sense[peak_index] - baseline, "undershoot": depth}
 
 
 def crossing(times, values, level, first, last):
