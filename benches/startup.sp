@@ -28,6 +28,6 @@ tran 1u 3m 0 2u uic
 let idd = -i(Vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata startup_wave.txt v(SENSE) idd
+wrdata startup_wave.txt v(SENSE) idd v(VDD)
 .endc
 .end

@@ -478,11 +478,38 @@ ff_hot the largest drift with gmin of 1e-15 S is 0.0115 mV on
 with the transient's last point set against the operating point node by node,
 gave 0.0116 mV there.
 
+The crossing at sf, 3.0 V and -40 C showed two further faults of the DC
+point, both found by stand-alone ngspice runs of copies of the op deck there.
+First, the two boost sources then sat below their switches, and with the
+switches off the node between each pair floated at a balance of the two
+devices' leakage currents. The solver picked that node's value, and where
+Newton converged it gave ``xstart.boost_lp`` at 1.89 V against 2.78 V at the
+end of a 3 ms power-up. Kaolin's template now puts each switch between its
+source and the node that it feeds, so that an off switch leaves the source's
+drain at VDD, a state that the circuit defines. Second, the loop's
+conductances at that crossing fall below ngspice's default pivot tolerance of
+1e-13, the solver refuses them as pivots, and gmin and source stepping fail.
+With the mended netlist the nominal operating point converged, but 15 of 80
+mismatch samples of the op bench at sf and -40 C, at 3.0 V and 3.6 V, did
+not. On the present netlist, which the two kept corners below resized
+slightly, samples 10, 23 and 32 of 40 at 3.0 V still fail. The ``[spice]`` options of ``signoff/blh.toml`` set ``pivtol=1e-18``,
+and all 80 converged. Raising gmin to 1e-14 S or 1e-13 S, lowering abstol to
+1e-14 A, raising the iteration limits, or a nodeset of V_LP at 0.7 V left
+between 15 and 74 of them failing.
+
+``tests/test_dcpoint.py`` keeps the crossing as a case. A deck at sf, 3.0 V
+and -40 C checks that the operating point of ``cells/blh.spice`` lies within
+0.1 mV of the end of a power-up on SENSE and within 1 mV on the boost node,
+that the netlist before the mend leaves the boost node more than 0.5 V from
+it, and that mismatch sample 10 fails with the default pivot tolerance and
+converges with the configuration's options.
+
 Start-up
 --------
 
 At power-on C2, C1 and the timer capacitor start empty. The timer node V_TMR
-charges at about 1.2 nA into 0.25 pF. While it is below the inverter's
+charges at about 0.9 nA into 0.26 pF, 3.5 mV/us at tt in the stand-alone runs
+that "The supply at power-on" below describes. While it is below the inverter's
 threshold, PC closes XSW and XSWR, so V_LP follows the output replica V_REP and
 N_R gets a head start. While V_TMR is more than a threshold below VDD, XSBL and
 XSBR feed the boost sources, which raise I_LP and M0's limit. The replica's
@@ -519,8 +546,134 @@ pre-charge holds V_LP at the replica's 0.710 V until V_TMR crosses the
 inverter's threshold at about 0.26 ms, 2.8 mV above the operating V_LP of
 0.707 V, and SENSE then comes within 2 mV at 0.34 ms. The supply current
 peaks at 1.4 us, while VDD is still near 0.45 V and the bench already holds FB
-at 1.2 V. The cause of that peak within the block was not traced further. The
-hand-sized block peaked at 1.98 uA at tt.
+at 1.2 V. "The supply at power-on" below traces that peak to the bench's shaper.
+The hand-sized block peaked at 1.98 uA at tt.
+
+The supply at power-on
+~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench's supply current shows two events, and only the second
+belongs to the block. During the ramp the whole-wave peak, ``idd_peak_ua``,
+reaches 5 to 9 uA for about 0.7 us, and it comes from the bench. The
+behavioural shaper holds its input FB at 1.2 V by an ideal source from the
+first instant. While VDD lies below FB, the output source XMOP conducts from FB
+into VDD through its channel and its drain junction, up to 59 uA at tt. The
+shaper turns that current into SENSE, which has no supply rails in the bench
+and rises to 89 V at tt. Once VDD passes about 0.45 V the back-feed ends and
+SENSE falls at 87 V/us. The fall reaches VDD through the gate of the input
+device XMP1, whose channel is accumulated and whose well is VDD. Its gate
+capacitance, Cox W L = 4.97 fF/um2 x 5.48 um x 4 um = 109 fF, gives 9.5 uA at
+that rate. The simulation gives 9.4 uA into XMP1's well, less 2.4 uA that FB
+still feeds back through XMOP, so the supply reads 7.0 uA. In a chip SENSE
+stays within the shaper's supply, and a swing of 3.3 V in 1 us through the
+same 109 fF draws 0.36 uA. If the shaper's input can stand near 1.2 V before
+the block's VDD rises, however, XMOP feeds VDD from FB as in the bench.
+
+After the ramp the block's own start-up draw remains. While V_TMR crosses the
+threshold of the inverter XINP and XINN, both devices conduct, and their
+crowbar current adds to the operating current. The timer rises at 3.5 mV/us at
+tt, so the crossing is slow and the crowbar lasts about 0.17 ms at half
+height. The 10 um length of both devices keeps it near 1 uA. At the peak no
+other branch differs from its end current by more than 10 nA. The current
+density of the device tables at the two gate drives, with W/L of 0.6/10 for
+XINP and 0.3/10 for XINN, puts the peak where the two saturated currents are
+equal. It gives 1.17, 0.81 and 1.54 uA at V_TMR of 1.51, 1.41 and 1.61 V at tt,
+ss_cold and ff_hot, and the simulation gives 1.15, 0.78 and 1.52 uA in XINP at
+1.50, 1.39 and 1.60 V. The smaller of the two currents, integrated over V_TMR
+and divided by the timer's slope, gives 233, 183 and 286 pC of charge, against
+220, 169 and 272 pC in the simulation.
+
+``benches/settle.py`` prints that draw as ``idd_start_ua``, the greatest supply
+current from the first sample at which VDD is within 1 % of its end value,
+together with its time from the start of the ramp, ``idd_start_us``, and the
+charge drawn above the end current from that sample on, ``start_charge_pc``.
+The supply current includes the 100 nA that IBIAS takes.
+
+.. list-table:: Supply current at power-on
+   :header-rows: 1
+
+   * - Corner
+     - idd_peak_ua
+     - at (us)
+     - Branch
+     - idd_start_ua
+     - idd_start_us
+     - start_charge_pc
+     - Branch
+   * - tt
+     - 6.97
+     - 1.36
+     - XMP1's gate, from the bench's SENSE
+     - 1.85
+     - 263
+     - 220
+     - XINP and XINN crowbar
+   * - ss_cold
+     - 5.06
+     - 1.35
+     - XMP1's gate, from the bench's SENSE
+     - 1.48
+     - 411
+     - 169
+     - XINP and XINN crowbar
+   * - ff_hot
+     - 9.06
+     - 1.62
+     - XMP1's gate, from the bench's SENSE
+     - 2.23
+     - 185
+     - 272
+     - XINP and XINN crowbar
+   * - cold_bcs
+     - 5.09
+     - 1.33
+     - XMP1's gate, from the bench's SENSE
+     - 1.47
+     - 332
+     - 146
+     - XINP and XINN crowbar
+   * - ff, 3.6 V, -40 C
+     - 5.92
+     - 1.16
+     - XMP1's gate, from the bench's SENSE
+     - 2.75
+     - 407
+     - 644
+     - XINP and XINN crowbar
+
+The corner rows come from ``signoff sim signoff/blh.toml startup --schematic
+--corner C`` on the circuit of commit 4549752, with the deck's VDD column and
+the figures of ``benches/settle.py`` that this section describes. The branches
+come from stand-alone ngspice runs of copies of the tt, ss_cold and ff_hot run
+decks with a 0 V source on every VDD terminal of every device, for 30 us with
+steps of at most 5 ns (10 ns at ff_hot) and for the bench's 3 ms with its 2 us
+steps. The last row is a stand-alone run of a copy of the ff_hot deck with the
+kit's ff devices at 3.6 V and -40 C and typical passives, the crossing of the
+crossing study with the largest crowbar. At ff_hot the stand-alone run gave
+2.226 uA at 185.0 us and 271.7 pC, against the bench's 2.230 uA, 185.3 us and
+271.8 pC. None of these copies is committed.
+
+The draw matters little to one channel. Its peak lies at 1.5 to 2.2 uA at the
+corners against 0.70 uA in operation, it lasts about 0.2 ms and it takes 0.15
+to 0.27 nC. It passes the 2 uA of the supply row only at ff_hot, for 46 us with
+5 pC above 2 uA, and at the crossing ff, 3.6 V and -40 C, for 198 us with 73 pC
+above it. A supply shared by many channels that power on together sees the
+sum, since every channel's timer starts with the ramp and the crowbars
+coincide within the spread of the timers. For N channels it must deliver up to
+2.2 N uA at the corners and 2.75 N uA at that crossing for about 0.2 ms, three
+to four times the 0.70 N uA of operation. Where it is sized for the 2 N uA of
+the supply row, its decoupling must hold up at most 73 N pC. The spike during
+the ramp does not add to this, since it belongs to the bench.
+
+The project row startup_peak holds ``idd_start_ua`` to at most 4 uA, twice the
+2 uA per channel of the supply row. The block meets it with a margin of 1.8 at
+ff_hot and 1.46 at the crossing ff, 3.6 V and -40 C. A start-up that draws a
+crowbar fails it. With XINP and XINN at 1 um length, a copy of the tt deck
+draws 14.4 uA after the ramp. A path that the start-up leaves on fails it where
+it draws more than 3.3 uA above the operating current. A smaller path left on,
+such as a timer that stops at the inverter's threshold with 1.15 uA of crowbar,
+passes this row. The row does not judge ``idd_peak_ua``, which measures the
+bench's shaper.
 
 Leakage gain
 ------------
@@ -1788,12 +1941,1339 @@ the extracted block. It eases nothing, since it bounds the loop's unity-gain
 frequency about Kaolin's prediction on both sides rather than only the phase
 margin from below.
 
+Corners
+-------
+
+Sign-off runs every bench at the six corners of ``signoff/blh.toml``. Each
+corner sets the kit's MOS process corner, the supply, the temperature and,
+where it names them, the corners of the resistor and MIM capacitor models.
+The limits file gives the first three, and the configuration adds cold_bcs
+and the two crossings that the crossing study keeps, ff_cold and sf_hot. The
+specification holds all six, so that Kaolin sizes to them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and MIM
+   * - tt
+     - tt
+     - 3.3
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0
+     - -40
+     - wcs
+   * - ff_hot
+     - ff
+     - 3.6
+     - 85
+     - bcs
+   * - cold_bcs
+     - ss
+     - 3.0
+     - -40
+     - bcs
+   * - ff_cold
+     - ff
+     - 3.6
+     - -40
+     - typical
+   * - sf_hot
+     - sf
+     - 3.0
+     - 85
+     - typical
+
+ff_cold gives the largest supply current of the crossings and sf_hot the
+largest leakage gain, both rows that the engine sizes to, so both are kept.
+
+Crossings
+~~~~~~~~~
+
+The specification allows a supply of 3.0 to 3.6 V and a temperature of -40 to
+85 C at every process and MIM corner of the kit, and the first four corners
+hold only some of those crossings. The crossing study runs the op, loop, leak,
+pulse, startup, dcpoint, pair, rate and noise benches once at thirteen
+crossings, outside CI:
+
+- ss at 3.0 V and -40 C, with bcs and with wcs passives, which are cold_bcs
+  and ss_cold;
+- ff at 3.0 V and 85 C, with bcs and with wcs passives;
+- ff at 3.6 V and -40 C, with typical passives;
+- sf and fs at 3.0 V and 3.6 V, at -40 C and at 85 C, with typical passives.
+
+Run it from the project's root::
+
+    .venv/bin/python studies/crossings.py --jobs 4
+
+The script writes ``build/crossings/blh.toml``, the configuration with a
+corner added for each crossing that it lacks. A crossing that is already a
+corner, under any name, runs as that corner. It then runs each bench at each
+crossing with ``signoff sim build/crossings/blh.toml BENCH --schematic
+--corner C``, one run of one ngspice thread per worker, and writes the tables
+below and ``studies/crossings.txt``. ``--crossings`` takes a subset of the
+crossings, with commas between the names, and ``--no-run`` reads the runs in
+``build/crossings/runs`` again and rewrites both outputs. The script exits with
+status 1 when a run fails, when a crossing gives no value for a figure, or
+when a DC point check fails or exceeds its limit, and it writes its outputs
+first.
+
+The worst value of each figure follows its limit in the configuration. It is
+the greatest value for an upper limit, the least for a lower one, and the
+value farthest from the centre where the figure has both. For a figure
+without a limit the table gives the range.
+
+The DC point check compares the SENSE of each bench's operating point with
+SENSE at the end of the startup bench's 3 ms power-up from empty capacitors.
+The op and leak benches give SENSE as REF plus their offset, the loop and
+startup benches print it, the pulse bench's is the first sample of its 20 mV
+run, and the dcpoint bench's is in its operating-point raw file. The check
+allows 0.1 mV. The pair, rate and noise benches start from the same operating
+point as the pulse bench and give figures only.
+
+.. crossing table begins
+
+.. The lines up to the end marker are generated by studies/crossings.py.
+
+The tables below come from ``.venv/bin/python studies/crossings.py --jobs 2``
+on the netlist of commit 4549752, at schematic level. Each figure of the op
+bench that a row samples is also given as its statistic over the mismatch
+samples, and every other figure comes from one run. A figure that a crossing
+did not give reads failed.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+     - Corner
+   * - ss_cold
+     - ss
+     - 3.0
+     - -40
+     - wcs
+     - ss_cold
+   * - cold_bcs
+     - ss
+     - 3.0
+     - -40
+     - bcs
+     - cold_bcs
+   * - ff_30_85_bcs
+     - ff
+     - 3.0
+     - 85
+     - bcs
+     - ff_30_85_bcs
+   * - ff_30_85_wcs
+     - ff
+     - 3.0
+     - 85
+     - wcs
+     - ff_30_85_wcs
+   * - ff_36_m40
+     - ff
+     - 3.6
+     - -40
+     - typical
+     - ff_36_m40
+   * - sf_30_m40
+     - sf
+     - 3.0
+     - -40
+     - typical
+     - sf_30_m40
+   * - sf_30_85
+     - sf
+     - 3.0
+     - 85
+     - typical
+     - sf_30_85
+   * - sf_36_m40
+     - sf
+     - 3.6
+     - -40
+     - typical
+     - sf_36_m40
+   * - sf_36_85
+     - sf
+     - 3.6
+     - 85
+     - typical
+     - sf_36_85
+   * - fs_30_m40
+     - fs
+     - 3.0
+     - -40
+     - typical
+     - fs_30_m40
+   * - fs_30_85
+     - fs
+     - 3.0
+     - 85
+     - typical
+     - fs_30_85
+   * - fs_36_m40
+     - fs
+     - 3.6
+     - -40
+     - typical
+     - fs_36_m40
+   * - fs_36_85
+     - fs
+     - 3.6
+     - 85
+     - typical
+     - fs_36_85
+
+.. list-table:: Figures at ss_cold to sf_30_85
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - cold_bcs
+     - ff_30_85_bcs
+     - ff_30_85_wcs
+     - ff_36_m40
+     - sf_30_m40
+     - sf_30_85
+   * - ``leak.gain_uv_per_na``
+     - at most 20
+     - 9.845
+     - 9.845
+     - 9.767
+     - 9.767
+     - 8.72
+     - failed
+     - 10.38
+   * - ``loop.pm_deg``
+     - at least 60
+     - 78.82
+     - 76.82
+     - 78.96
+     - 80.65
+     - 80.3
+     - failed
+     - 80.22
+   * - ``pulse.vfp_mv``
+     - at most 5
+     - 0.5359
+     - 0.6528
+     - 0.7011
+     - 0.5749
+     - 0.6146
+     - 0.6041
+     - 0.6131
+   * - ``pulse.vfp_large_mv``
+     - at most 5
+     - 0.6161
+     - 0.7576
+     - 0.8483
+     - 0.6879
+     - 0.7118
+     - 0.7015
+     - 0.7448
+   * - ``op.idd_ua``
+     - at most 2
+     - 0.694
+     - 0.694
+     - 0.6988
+     - 0.6988
+     - 0.7165
+     - failed
+     - 0.6966
+   * - ``op.offset_mv``
+     - -20 to 20
+     - 4.334
+     - 4.334
+     - -3.748
+     - -3.748
+     - 1.298
+     - failed
+     - -3.265
+   * - ``op.offset_mv``, 3sigma of 40 samples
+     - -20 to 20
+     - 15.67
+     - 15.67
+     - -12.25
+     - -12.25
+     - 12.56
+     - failed
+     - -11.82
+   * - ``op.v_amp``
+     - no limit
+     - 1.046
+     - 1.046
+     - 1.181
+     - 1.181
+     - 1.064
+     - failed
+     - 1.289
+   * - ``op.v_nl``
+     - no limit
+     - 0.3173
+     - 0.3173
+     - 0.5981
+     - 0.5981
+     - 0.4092
+     - failed
+     - 0.6236
+   * - ``op.v_lp``
+     - no limit
+     - 0.802
+     - 0.802
+     - 0.6114
+     - 0.6114
+     - 0.7073
+     - failed
+     - 0.6835
+   * - ``op.v_e``
+     - no limit
+     - 0.554
+     - 0.554
+     - 0.286
+     - 0.286
+     - 0.4614
+     - failed
+     - 0.3551
+   * - ``op.v_s``
+     - no limit
+     - 0.5399
+     - 0.5399
+     - 0.2653
+     - 0.2653
+     - 0.4473
+     - failed
+     - 0.3339
+   * - ``op.v_bal``
+     - no limit
+     - 1.379
+     - 1.379
+     - 0.8256
+     - 0.8256
+     - 1.167
+     - failed
+     - 0.9846
+   * - ``op.amp_balance_v``
+     - -0.5 to 0.5
+     - -0.3331
+     - -0.3331
+     - 0.3558
+     - 0.3558
+     - -0.1031
+     - failed
+     - 0.3042
+   * - ``op.lp_shift_v``
+     - 0.2 to 0.4
+     - 0.248
+     - 0.248
+     - 0.3253
+     - 0.3253
+     - 0.2459
+     - failed
+     - 0.3285
+   * - ``op.hr_tail_v``
+     - at least 0
+     - 0.6408
+     - 0.6408
+     - 0.827
+     - 0.827
+     - 1.186
+     - failed
+     - 0.8038
+   * - ``op.hr_pair_v``
+     - at least 0
+     - 0.9132
+     - 0.9132
+     - 0.5915
+     - 0.5915
+     - 0.9502
+     - failed
+     - 0.5074
+   * - ``op.hr_load_v``
+     - at least 0
+     - 0.2266
+     - 0.2266
+     - 0.6077
+     - 0.6077
+     - 0.3357
+     - failed
+     - 0.6469
+   * - ``op.hr_nl_sink_v``
+     - at least 0
+     - 0.1173
+     - 0.1173
+     - 0.3981
+     - 0.3981
+     - 0.2092
+     - failed
+     - 0.4236
+   * - ``op.hr_m1_v``
+     - at least 0
+     - 0.04804
+     - 0.04804
+     - 0.1253
+     - 0.1253
+     - 0.04592
+     - failed
+     - 0.1285
+   * - ``op.hr_m2_v``
+     - at least 0
+     - 1.998
+     - 1.998
+     - 2.189
+     - 2.189
+     - 2.693
+     - failed
+     - 2.116
+   * - ``op.hr_out_n_v``
+     - at least 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - failed
+     - 1
+   * - ``op.hr_out_p_v``
+     - at least 0
+     - 1.6
+     - 1.6
+     - 1.6
+     - 1.6
+     - 2.2
+     - failed
+     - 1.6
+   * - ``op.i_lp_pa``
+     - no limit
+     - 19.68
+     - 19.68
+     - 20.73
+     - 20.73
+     - 15.04
+     - failed
+     - 21.45
+   * - ``op.i_limit_pa``
+     - no limit
+     - 39.26
+     - 39.26
+     - 42.28
+     - 42.28
+     - 29.87
+     - failed
+     - 43.12
+   * - ``op.limit_ratio``
+     - at least 1.5
+     - 1.995
+     - 1.995
+     - 2.04
+     - 2.04
+     - 1.986
+     - failed
+     - 2.01
+   * - ``op.limit_ratio_ln``
+     - no limit
+     - 0.6905
+     - 0.6905
+     - 0.7127
+     - 0.7127
+     - 0.6863
+     - failed
+     - 0.6983
+   * - ``op.limit_ratio``, worst of 40 samples
+     - at least 1.5
+     - 1.649
+     - 1.649
+     - 1.804
+     - 1.804
+     - 1.638
+     - failed
+     - 1.782
+   * - ``op.limit_ratio_ln``, sigma of 40 samples
+     - at most 0.173
+     - 0.1148
+     - 0.1148
+     - 0.07015
+     - 0.07015
+     - 0.1161
+     - failed
+     - 0.07142
+   * - ``loop.sense_op_v``
+     - no limit
+     - 1.004
+     - 1.004
+     - 0.9962
+     - 0.9962
+     - 1.001
+     - failed
+     - 0.9967
+   * - ``loop.sense2_op_v``
+     - no limit
+     - 1.004
+     - 1.004
+     - 0.9962
+     - 0.9962
+     - 1.001
+     - failed
+     - 0.9967
+   * - ``loop.a_amp``
+     - no limit
+     - 76.27
+     - 76.27
+     - 95.45
+     - 95.45
+     - 79.14
+     - failed
+     - 93.19
+   * - ``loop.nl_gain``
+     - no limit
+     - 0.7807
+     - 0.7807
+     - 0.7926
+     - 0.7926
+     - 0.7964
+     - failed
+     - 0.7869
+   * - ``loop.lp_gain``
+     - no limit
+     - 0.985
+     - 0.985
+     - 0.9787
+     - 0.9787
+     - 0.9842
+     - failed
+     - 0.9826
+   * - ``loop.g0_us``
+     - no limit
+     - 1.746
+     - 1.746
+     - 1.395
+     - 1.395
+     - 1.864
+     - failed
+     - 1.348
+   * - ``loop.h0_mohm``
+     - no limit
+     - 3.162
+     - 3.162
+     - 3.162
+     - 3.162
+     - 3.162
+     - failed
+     - 3.162
+   * - ``loop.ugf_khz``
+     - no limit
+     - 17.22
+     - 20.93
+     - 13.63
+     - 11.21
+     - 16.48
+     - failed
+     - 11.95
+   * - ``loop.gain_db``
+     - no limit
+     - 50.21
+     - 50.21
+     - 50.28
+     - 50.28
+     - 51.26
+     - failed
+     - 49.75
+   * - ``loop.pm_check_deg``
+     - no limit
+     - 78.82
+     - 76.82
+     - 78.96
+     - 80.65
+     - 80.3
+     - failed
+     - 80.22
+   * - ``loop.ugf_check_khz``
+     - no limit
+     - 17.22
+     - 20.93
+     - 13.63
+     - 11.21
+     - 16.48
+     - failed
+     - 11.95
+   * - ``loop.gain_check_db``
+     - no limit
+     - 50.21
+     - 50.21
+     - 50.28
+     - 50.28
+     - 51.26
+     - failed
+     - 49.75
+   * - ``leak.idd_ua``
+     - no limit
+     - 0.694
+     - 0.694
+     - 0.6988
+     - 0.6988
+     - 0.7165
+     - failed
+     - 0.6966
+   * - ``leak.offset_mv``
+     - no limit
+     - 4.334
+     - 4.334
+     - -3.748
+     - -3.748
+     - 1.298
+     - failed
+     - -3.265
+   * - ``leak.gain_mv_per_na``
+     - at most 5
+     - 0.009845
+     - 0.009845
+     - 0.009767
+     - 0.009767
+     - 0.00872
+     - failed
+     - 0.01038
+   * - ``pulse.pulse_start_us``
+     - no limit
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20
+   * - ``pulse.window_end_us``
+     - no limit
+     - 520
+     - 520
+     - 520
+     - 520
+     - 520
+     - 520
+     - 520
+   * - ``pulse.shaper_peak_mv``
+     - no limit
+     - 19.96
+     - 19.96
+     - 19.96
+     - 19.96
+     - 19.96
+     - 19.96
+     - 19.96
+   * - ``pulse.recovery_us``
+     - at most 50
+     - 4.3
+     - 7.98
+     - 12.16
+     - 8.74
+     - 5.16
+     - 5.32
+     - 10.62
+   * - ``pulse.peak_mv``
+     - no limit
+     - 19.98
+     - 19.98
+     - 19.98
+     - 19.98
+     - 19.99
+     - 19.99
+     - 19.98
+   * - ``pulse.peak_ratio``
+     - 0.98 to 1.02
+     - 1.001
+     - 1.001
+     - 1.001
+     - 1.001
+     - 1.001
+     - 1.001
+     - 1.001
+   * - ``pulse.peak_large_mv``
+     - no limit
+     - 1001
+     - 1001
+     - 1001
+     - 1001
+     - 1001
+     - 1001
+     - 1001
+   * - ``pulse.nl_slew_v_per_us``
+     - at most 0.176
+     - 0.07615
+     - 0.09232
+     - 0.1092
+     - 0.08985
+     - 0.08245
+     - 0.08452
+     - 0.0995
+   * - ``startup.sense_op_v``
+     - no limit
+     - 1.004
+     - 1.004
+     - 0.9962
+     - 0.9962
+     - 1.001
+     - failed
+     - 0.9967
+   * - ``startup.settle_ms``
+     - at most 1
+     - 0.467
+     - 0.4141
+     - 0.2787
+     - 0.2865
+     - 0.4742
+     - failed
+     - 0.2717
+   * - ``startup.idd_peak_ua``
+     - no limit
+     - 5.059
+     - 5.089
+     - 6.315
+     - 6.329
+     - 5.922
+     - failed
+     - 6.496
+   * - ``startup.err_end_mv``
+     - no limit
+     - 0.0001423
+     - 0.0001315
+     - 1e-08
+     - 2.6e-07
+     - 0.0001731
+     - failed
+     - 4e-08
+   * - ``dcpoint.sense_drift_mv``
+     - at most 0.1
+     - 7.938e-08
+     - 1.371e-07
+     - 1.366e-07
+     - 1.552e-07
+     - 2.087e-07
+     - failed
+     - 1.548e-07
+   * - ``dcpoint.node_drift_mv``
+     - at most 1
+     - 1.29e-05
+     - 1.204e-05
+     - 0.007718
+     - 0.007718
+     - 0.004123
+     - failed
+     - 0.01199
+
+.. list-table:: Figures at sf_36_m40 to fs_36_85, and the worst of every crossing
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - sf_36_m40
+     - sf_36_85
+     - fs_30_m40
+     - fs_30_85
+     - fs_36_m40
+     - fs_36_85
+     - Worst
+   * - ``leak.gain_uv_per_na``
+     - at most 20
+     - failed
+     - 10.25
+     - 9.271
+     - 10.27
+     - 9.232
+     - 10.13
+     - 10.38 at sf_30_85, 2 failed
+   * - ``loop.pm_deg``
+     - at least 60
+     - failed
+     - 79.58
+     - 78.34
+     - 78.97
+     - 78.25
+     - 78.69
+     - 76.82 at cold_bcs, 2 failed
+   * - ``pulse.vfp_mv``
+     - at most 5
+     - failed
+     - 0.6335
+     - 0.5817
+     - 0.6198
+     - 0.5953
+     - 0.6339
+     - 0.7011 at ff_30_85_bcs, 1 failed
+   * - ``pulse.vfp_large_mv``
+     - at most 5
+     - failed
+     - 0.7673
+     - 0.6701
+     - 0.7183
+     - 0.6869
+     - 0.7333
+     - 0.8483 at ff_30_85_bcs, 1 failed
+   * - ``op.idd_ua``
+     - at most 2
+     - failed
+     - 0.709
+     - 0.6973
+     - 0.6971
+     - 0.7134
+     - 0.7092
+     - 0.7165 at ff_36_m40, 2 failed
+   * - ``op.offset_mv``
+     - -20 to 20
+     - failed
+     - -3.227
+     - 3.553
+     - -1.976
+     - 3.602
+     - -1.959
+     - 4.334 at ss_cold, 2 failed
+   * - ``op.offset_mv``, 3sigma of 40 samples
+     - -20 to 20
+     - failed
+     - -11.8
+     - 14.86
+     - -10.64
+     - 15.03
+     - -10.63
+     - 15.67 at ss_cold, 2 failed
+   * - ``op.v_amp``
+     - no limit
+     - failed
+     - 1.288
+     - 0.9419
+     - 1.062
+     - 0.9431
+     - 1.062
+     - 0.9419 at fs_30_m40 to 1.289 at sf_30_85, 2 failed
+   * - ``op.v_nl``
+     - no limit
+     - failed
+     - 0.6231
+     - 0.2925
+     - 0.4838
+     - 0.294
+     - 0.4847
+     - 0.2925 at fs_30_m40 to 0.6236 at sf_30_85, 2 failed
+   * - ``op.v_lp``
+     - no limit
+     - failed
+     - 0.6857
+     - 0.73
+     - 0.636
+     - 0.7321
+     - 0.638
+     - 0.6114 at ff_30_85_bcs to 0.802 at ss_cold, 2 failed
+   * - ``op.v_e``
+     - no limit
+     - failed
+     - 0.3559
+     - 0.4845
+     - 0.3095
+     - 0.485
+     - 0.3104
+     - 0.286 at ff_30_85_bcs to 0.554 at ss_cold, 2 failed
+   * - ``op.v_s``
+     - no limit
+     - failed
+     - 0.3348
+     - 0.4705
+     - 0.2883
+     - 0.471
+     - 0.2892
+     - 0.2653 at ff_30_85_bcs to 0.5399 at ss_cold, 2 failed
+   * - ``op.v_bal``
+     - no limit
+     - failed
+     - 0.9866
+     - 1.22
+     - 0.8796
+     - 1.221
+     - 0.8816
+     - 0.8256 at ff_30_85_bcs to 1.379 at ss_cold, 2 failed
+   * - ``op.amp_balance_v``
+     - -0.5 to 0.5
+     - failed
+     - 0.301
+     - -0.2779
+     - 0.1818
+     - -0.2783
+     - 0.1803
+     - 0.3558 at ff_30_85_bcs, 2 failed
+   * - ``op.lp_shift_v``
+     - 0.2 to 0.4
+     - failed
+     - 0.3298
+     - 0.2455
+     - 0.3264
+     - 0.2471
+     - 0.3276
+     - 0.2455 at fs_30_m40, 2 failed
+   * - ``op.hr_tail_v``
+     - at least 0
+     - failed
+     - 1.249
+     - 0.6639
+     - 0.7573
+     - 1.108
+     - 1.198
+     - 0.6408 at ss_cold, 2 failed
+   * - ``op.hr_pair_v``
+     - at least 0
+     - failed
+     - 0.6631
+     - 0.9942
+     - 0.7812
+     - 1.149
+     - 0.9402
+     - 0.5074 at sf_30_85, 2 failed
+   * - ``op.hr_load_v``
+     - at least 0
+     - failed
+     - 0.6447
+     - 0.1912
+     - 0.4647
+     - 0.1917
+     - 0.4643
+     - 0.1912 at fs_30_m40, 2 failed
+   * - ``op.hr_nl_sink_v``
+     - at least 0
+     - failed
+     - 0.4232
+     - 0.09251
+     - 0.2838
+     - 0.09399
+     - 0.2847
+     - 0.09251 at fs_30_m40, 2 failed
+   * - ``op.hr_m1_v``
+     - at least 0
+     - failed
+     - 0.1298
+     - 0.04553
+     - 0.1264
+     - 0.04707
+     - 0.1277
+     - 0.04553 at fs_30_m40, 2 failed
+   * - ``op.hr_m2_v``
+     - at least 0
+     - failed
+     - 2.714
+     - 2.07
+     - 2.164
+     - 2.668
+     - 2.762
+     - 1.998 at ss_cold, 2 failed
+   * - ``op.hr_out_n_v``
+     - at least 0
+     - failed
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1 at ss_cold, 2 failed
+   * - ``op.hr_out_p_v``
+     - at least 0
+     - failed
+     - 2.2
+     - 1.6
+     - 1.6
+     - 2.2
+     - 2.2
+     - 1.6 at ss_cold, 2 failed
+   * - ``op.i_lp_pa``
+     - no limit
+     - failed
+     - 22.64
+     - 17.89
+     - 22.71
+     - 18.27
+     - 23.28
+     - 15.04 at ff_36_m40 to 23.28 at fs_36_85, 2 failed
+   * - ``op.i_limit_pa``
+     - no limit
+     - failed
+     - 45.72
+     - 35.7
+     - 45.68
+     - 36.46
+     - 46.87
+     - 29.87 at ff_36_m40 to 46.87 at fs_36_85, 2 failed
+   * - ``op.limit_ratio``
+     - at least 1.5
+     - failed
+     - 2.019
+     - 1.996
+     - 2.011
+     - 1.996
+     - 2.014
+     - 1.986 at ff_36_m40, 2 failed
+   * - ``op.limit_ratio_ln``
+     - no limit
+     - failed
+     - 0.7029
+     - 0.691
+     - 0.6988
+     - 0.6909
+     - 0.6999
+     - 0.6863 at ff_36_m40 to 0.7127 at ff_30_85_bcs, 2 failed
+   * - ``op.limit_ratio``, worst of 40 samples
+     - at least 1.5
+     - failed
+     - 1.789
+     - 1.646
+     - 1.783
+     - 1.646
+     - 1.784
+     - 1.638 at ff_36_m40, 2 failed
+   * - ``op.limit_ratio_ln``, sigma of 40 samples
+     - at most 0.173
+     - failed
+     - 0.07044
+     - 0.1155
+     - 0.07156
+     - 0.1155
+     - 0.07145
+     - 0.1161 at ff_36_m40, 2 failed
+   * - ``loop.sense_op_v``
+     - no limit
+     - failed
+     - 0.9968
+     - 1.004
+     - 0.998
+     - 1.004
+     - 0.998
+     - 0.9962 at ff_30_85_bcs to 1.004 at ss_cold, 2 failed
+   * - ``loop.sense2_op_v``
+     - no limit
+     - failed
+     - 0.9968
+     - 1.004
+     - 0.998
+     - 1.004
+     - 0.998
+     - 0.9962 at ff_30_85_bcs to 1.004 at ss_cold, 2 failed
+   * - ``loop.a_amp``
+     - no limit
+     - failed
+     - 93.41
+     - 77.54
+     - 92.42
+     - 76.53
+     - 92.49
+     - 76.27 at ss_cold to 95.45 at ff_30_85_bcs, 2 failed
+   * - ``loop.nl_gain``
+     - no limit
+     - failed
+     - 0.787
+     - 0.7862
+     - 0.7827
+     - 0.7864
+     - 0.7829
+     - 0.7807 at ss_cold to 0.7964 at ff_36_m40, 2 failed
+   * - ``loop.lp_gain``
+     - no limit
+     - failed
+     - 0.9794
+     - 0.985
+     - 0.9835
+     - 0.985
+     - 0.9833
+     - 0.9787 at ff_30_85_bcs to 0.985 at ss_cold, 2 failed
+   * - ``loop.g0_us``
+     - no limit
+     - failed
+     - 1.366
+     - 1.812
+     - 1.381
+     - 1.842
+     - 1.399
+     - 1.348 at sf_30_85 to 1.864 at ff_36_m40, 2 failed
+   * - ``loop.h0_mohm``
+     - no limit
+     - failed
+     - 3.162
+     - 3.162
+     - 3.162
+     - 3.162
+     - 3.162
+     - 3.162 at every crossing, 2 failed
+   * - ``loop.ugf_khz``
+     - no limit
+     - failed
+     - 12.81
+     - 18.28
+     - 12.76
+     - 18.75
+     - 13.27
+     - 11.21 at ff_30_85_wcs to 20.93 at cold_bcs, 2 failed
+   * - ``loop.gain_db``
+     - no limit
+     - failed
+     - 49.86
+     - 50.73
+     - 49.85
+     - 50.76
+     - 49.97
+     - 49.75 at sf_30_85 to 51.26 at ff_36_m40, 2 failed
+   * - ``loop.pm_check_deg``
+     - no limit
+     - failed
+     - 79.58
+     - 78.34
+     - 78.97
+     - 78.25
+     - 78.69
+     - 76.82 at cold_bcs to 80.65 at ff_30_85_wcs, 2 failed
+   * - ``loop.ugf_check_khz``
+     - no limit
+     - failed
+     - 12.81
+     - 18.28
+     - 12.76
+     - 18.75
+     - 13.27
+     - 11.21 at ff_30_85_wcs to 20.93 at cold_bcs, 2 failed
+   * - ``loop.gain_check_db``
+     - no limit
+     - failed
+     - 49.86
+     - 50.73
+     - 49.85
+     - 50.76
+     - 49.97
+     - 49.75 at sf_30_85 to 51.26 at ff_36_m40, 2 failed
+   * - ``leak.idd_ua``
+     - no limit
+     - failed
+     - 0.709
+     - 0.6973
+     - 0.6971
+     - 0.7134
+     - 0.7092
+     - 0.694 at ss_cold to 0.7165 at ff_36_m40, 2 failed
+   * - ``leak.offset_mv``
+     - no limit
+     - failed
+     - -3.227
+     - 3.553
+     - -1.976
+     - 3.602
+     - -1.959
+     - -3.748 at ff_30_85_bcs to 4.334 at ss_cold, 2 failed
+   * - ``leak.gain_mv_per_na``
+     - at most 5
+     - failed
+     - 0.01025
+     - 0.009271
+     - 0.01027
+     - 0.009232
+     - 0.01013
+     - 0.01038 at sf_30_85, 2 failed
+   * - ``pulse.pulse_start_us``
+     - no limit
+     - failed
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20 at every crossing, 1 failed
+   * - ``pulse.window_end_us``
+     - no limit
+     - failed
+     - 520
+     - 520
+     - 520
+     - 520
+     - 520
+     - 520 at every crossing, 1 failed
+   * - ``pulse.shaper_peak_mv``
+     - no limit
+     - failed
+     - 19.96
+     - 19.96
+     - 19.96
+     - 19.96
+     - 19.96
+     - 19.96 at every crossing, 1 failed
+   * - ``pulse.recovery_us``
+     - at most 50
+     - failed
+     - 11.02
+     - 5.44
+     - 11.52
+     - 5.84
+     - 11.6
+     - 12.16 at ff_30_85_bcs, 1 failed
+   * - ``pulse.peak_mv``
+     - no limit
+     - failed
+     - 19.98
+     - 19.98
+     - 19.98
+     - 19.99
+     - 19.98
+     - 19.98 at sf_30_85 to 19.99 at ff_36_m40, 1 failed
+   * - ``pulse.peak_ratio``
+     - 0.98 to 1.02
+     - failed
+     - 1.001
+     - 1.001
+     - 1.001
+     - 1.001
+     - 1.001
+     - 1.001 at ff_36_m40, 1 failed
+   * - ``pulse.peak_large_mv``
+     - no limit
+     - failed
+     - 1001
+     - 1001
+     - 1001
+     - 1001
+     - 1001
+     - 1001 at every crossing, 1 failed
+   * - ``pulse.nl_slew_v_per_us``
+     - at most 0.176
+     - failed
+     - 0.0995
+     - 0.0814
+     - 0.09813
+     - 0.08143
+     - 0.09814
+     - 0.1092 at ff_30_85_bcs, 1 failed
+   * - ``startup.sense_op_v``
+     - no limit
+     - failed
+     - 0.9968
+     - 1.004
+     - 0.998
+     - 1.004
+     - 0.998
+     - 0.9962 at ff_30_85_bcs to 1.004 at ss_cold, 2 failed
+   * - ``startup.settle_ms``
+     - at most 1
+     - failed
+     - 0.3036
+     - 0.4333
+     - 0.2588
+     - 0.4724
+     - 0.2911
+     - 0.4742 at ff_36_m40, 2 failed
+   * - ``startup.idd_peak_ua``
+     - no limit
+     - failed
+     - 8.957
+     - 4.945
+     - 6.389
+     - 6.116
+     - 8.629
+     - 4.945 at fs_30_m40 to 8.957 at sf_36_85, 2 failed
+   * - ``startup.err_end_mv``
+     - no limit
+     - failed
+     - 7e-08
+     - 0.0001467
+     - 3e-07
+     - 0.0001591
+     - 6.6e-07
+     - 1e-08 at ff_30_85_bcs to 0.0001731 at ff_36_m40, 2 failed
+   * - ``dcpoint.sense_drift_mv``
+     - at most 0.1
+     - failed
+     - 3.277e-07
+     - 2.016e-07
+     - 4.008e-07
+     - 3.657e-07
+     - 5.249e-07
+     - 5.249e-07 at fs_36_85, 2 failed
+   * - ``dcpoint.node_drift_mv``
+     - at most 1
+     - failed
+     - 0.01754
+     - 4.943e-05
+     - 0.02234
+     - 0.002303
+     - 0.03469
+     - 0.03469 at fs_36_85, 2 failed
+
+.. list-table:: Operating-point SENSE less the end of power-up, largest over the benches
+   :header-rows: 1
+
+   * - Crossing
+     - Largest (mV)
+     - Bench
+     - Within 0.1 mV
+   * - ss_cold
+     - -0.000142
+     - leak
+     - yes
+   * - cold_bcs
+     - -0.000132
+     - leak
+     - yes
+   * - ff_30_85_bcs
+     - +7e-08
+     - loop
+     - yes
+   * - ff_30_85_wcs
+     - -2.94e-07
+     - leak
+     - yes
+   * - ff_36_m40
+     - -0.000173
+     - loop
+     - yes
+   * - sf_30_m40
+     - failed
+     - no end of power-up
+     - failed
+   * - sf_30_85
+     - +9e-08
+     - loop
+     - yes
+   * - sf_36_m40
+     - failed
+     - no end of power-up
+     - failed
+   * - sf_36_85
+     - +1.9e-07
+     - pulse
+     - yes
+   * - fs_30_m40
+     - -0.000147
+     - dcpoint
+     - yes
+   * - fs_30_85
+     - -3.6e-07
+     - loop
+     - yes
+   * - fs_36_m40
+     - -0.000159
+     - op
+     - yes
+   * - fs_36_85
+     - -7.11e-07
+     - op
+     - yes
+
+.. crossing table ends
+
 Mismatch
 --------
 
-The offset and limiter rows run 40 mismatch samples at tt, ss_cold and
-ff_hot with the kit's mismatch models. From the run of ``.ci/run`` on a clean
-clone at commit 7eaa686:
+The offset rows run 40 mismatch samples at tt, ss_cold and ff_hot with the
+kit's mismatch models, and the limiter rows at every corner. The table gives
+the three corners of the run of ``.ci/run`` on a clean clone at commit
+7eaa686, before the limiter rows ran at cold_bcs, ff_cold and sf_hot:
 
 .. list-table::
    :header-rows: 1
@@ -1832,6 +3312,164 @@ ln(limit_ratio) of 0.101 at ss_cold, and the samples give 0.115. Each of
 these predictions is compared with a hand calculation in
 ``tests/test_devices.py``. The limit stays above I_LP while ln(limit_ratio)
 stays above 0, which is 6.0 sigma of the samples at ss_cold.
+
+At the three other corners the limiter rows give the figures below, from
+``signoff run signoff/blh.toml`` at schematic level on the netlist of the
+commit that adds ff_cold and sf_hot. cold_bcs shares the transistors of
+ss_cold and gives the same samples. ff_cold gives the least limit_ratio and
+the largest spread of all six corners, where Kaolin predicts a sigma of 0.103.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cold_bcs
+     - ff_cold
+     - sf_hot
+     - Limit
+   * - least limit_ratio of 40 samples
+     - 1.65
+     - 1.63
+     - 1.77
+     - 1.5
+   * - sigma of ln(limit_ratio)
+     - 0.115
+     - 0.116
+     - 0.072
+     - 0.173
+
+Mismatch on the undershoot
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The project row vfp_large_mismatch runs the pulse bench with 40 fixed-seed
+mismatch samples, and every sample must keep vfp_large_mv under the 5 mV of the
+vfp_large row. It runs at one corner, the one of the configuration where the
+undershoot after the 1 V pulse is largest. Of the four corners that gives
+ff_hot.
+
+.. list-table:: vfp_large_mv at the four corners, without mismatch
+   :header-rows: 1
+
+   * - tt
+     - ss_cold
+     - ff_hot
+     - cold_bcs
+   * - 0.719 mV
+     - 0.616 mV
+     - 0.909 mV
+     - 0.758 mV
+
+Over the 40 samples at ff_hot the figures are these.
+
+.. list-table:: Pulse bench over 40 mismatch samples at ff_hot
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Limit
+   * - vfp_large_mv (mV)
+     - 0.907
+     - 0.0515
+     - 0.827
+     - 1.039
+     - at most 5
+   * - vfp_mv (mV)
+     - 0.751
+     - 0.0418
+     - 0.685
+     - 0.864
+     - at most 5
+   * - recovery_us (us)
+     - 12.7
+     - 0.73
+     - 10.8
+     - 14.1
+     - at most 50 (stretch)
+
+The worst sample lies 2.6 sigma above the mean, and the limit lies 79 sigma
+above it. On the schematic the row is far from binding. With the wiring of a
+laid-out node E the undershoot of the earlier point was about twice the
+schematic's in the runs of "Pulse response", and the margin would stay large.
+
+M0 and its replica set the limit current I_M0 = r I_LP, and Kaolin's charge
+takes (r - 1) I_LP t_dis from C2 while the limiter holds. The undershoot
+therefore moves with ln r by H(0) g0 r I_LP t_dis/C2. At ff_hot Kaolin's model
+gives 0.453 mV per unit of ln r, which matches a t_dis of 3.3 us by hand. The
+op bench's 40 samples at ff_hot give a sigma of ln r of 0.0671, from M0
+against its replica and M2 against its copies, and Kaolin's Pelgrom sum gives
+0.0618. M0 alone therefore predicts a sigma of vfp_large_mv of 0.030 mV. In a second simulation, stand-alone runs of copies of the ff_hot pulse and
+op decks with the replica's three devices 0.66 um wide or 11 um long moved ln r
+from 0.751 to 0.642 and 0.850, and vfp_large_mv to 0.854 and 0.962 mV. That is
+0.517 mV per unit of ln r, and Kaolin's slope is 0.88 of it. With the circuit's
+slope M0 predicts 0.035 mV. Both predictions lie under the 0.0515 mV of the
+samples, so M0 does not set the spread alone.
+
+signoff gives sample N the seed N in every bench. Both benches drew the same
+mismatch, since the baseline of each pulse sample less REF equals the op
+bench's offset_mv of the same sample within 2e-7 mV. Over the 40 pairs,
+vfp_large_mv correlates with ln r by 0.56, so ln r alone accounts for 31 % of
+the variance. A least-squares fit on the op bench's figures, the pulse bench's
+slew and the output transistor's gm, which stand-alone op runs of copies of
+the 40 sample decks printed, accounts for 97 % of it. Its slope on ln r, 0.506
+mV, agrees with the replica runs.
+
+.. list-table:: What moves vfp_large_mv over the 40 samples at ff_hot
+   :header-rows: 1
+
+   * - Quantity
+     - Sigma
+     - Fitted slope
+     - Kaolin's slope
+     - Share of the variance
+   * - ln r, M0 against its replica and M2 against its copies
+     - 0.067
+     - 0.506 mV
+     - 0.453 mV
+     - 43 %
+   * - ln g0, the output transistor's gm
+     - 0.030
+     - 0.848 mV
+     - 0.766 mV
+     - 25 %
+   * - ln I_LP
+     - 0.079
+     - 0.247 mV
+     - 0.226 mV
+     - 14 %
+   * - ln K, the bench's nl_slew_v_per_us
+     - 0.125
+     - 0.121 mV
+     - -0.052 mV
+     - 9 %
+   * - V_LP0 minus V_E0
+     - 7.5 mV
+     - 0.84 mV/V
+     - 1.48 mV/V
+     - 1.5 %
+
+M0 sets the largest share, about two fifths of the variance. The output
+transistor's gm comes next, since the undershoot is H(0) g0 times the drop of
+V_LP and g0 follows the current that the output source sets. I_LP, which
+scales the charge that M0's excess current takes, comes third. Kaolin's slopes
+agree with the fit for these three within 11 %. For K the signs disagree. In
+Kaolin a faster fall ends t_dis sooner and takes less charge, while in the
+samples a faster slew goes with a larger undershoot. The spread of K is real.
+In six samples from the slowest to the fastest, the bench's slew lies 5 to
+9 % under the steepest fall of V_NL over 0.5 us, and V_NL falls further where K
+is larger, by 250 mV at 0.075 V/us and by 373 mV at 0.141 V/us. No run
+isolates why the deeper fall outweighs the shorter t_dis.
+
+The figures come from ``signoff sim signoff/blh.toml pulse --schematic
+--corner ff_hot --samples 40 -j 2`` and ``signoff sim signoff/blh.toml op
+--schematic --corner ff_hot --samples 40 -j 2`` on the netlist of commit
+4549752. The four corners came from the same pulse command with ``--corner
+tt,ss_cold,ff_hot,cold_bcs`` and no samples. The 40 pulse samples took 9.5
+minutes with two jobs. The stand-alone runs are ngspice runs of copies of those
+decks with the kit's ``.spiceinit``. Neither they nor the script of the fit
+are committed.
 
 Review runs
 -----------
@@ -2099,13 +3737,13 @@ and the extracted C_E of the LP stage, and its figures come from
      - 20.0 pA
      - 17.1 pA
    * - C2
-     - 1.79 pF
+     - 1.83 pF
      - 7.97 pF
    * - A_AMP
      - 59.3
      - 100
    * - g0 at tt
-     - 1.66 uS
+     - 1.70 uS
      - 1.56 uS
    * - V_LP0 - V_E0
      - 0.28 V
@@ -2185,6 +3823,12 @@ supply_current limits. No further margin is kept, so a point on a bound is
 only as good as the model at that bound. The hand-sized circuit's undershoot
 lies inside the 0.5 mV band, so its recovery is the shaper pulse's own tail.
 
+The corners ff_cold and sf_hot, which the crossing study keeps, move the
+leakage gain's bound from ff_hot to sf_hot. There the engine needs 2.4 % more
+g0, so g0 at tt rises from 1.66 uS to 1.70 uS and C2 from 1.79 pF to 1.83 pF
+with it, while the other variables stay on their bounds. The first table gives
+the new point, and the second still holds the four corners of commit 08dd30a.
+
 The model's supply current and area are estimates. For the engine's point it
 gives 0.60 uA, where the op bench measures 0.702 uA at tt on the generated
 block, 17 % more. The model takes the output current from g0 as g0 n V_T,
@@ -2251,10 +3895,12 @@ sampler changed in a script that is not committed, gave these objectives.
      - 4.0 %
 
 Three of the four settings come within 5 % of scipy, but the default search
-ends short of the least-area point, which lies where several constraints meet.
-The test that asks for 5 % stays in ``tests/test_optimise.py`` as a listed
-miss, and the row kaolin:engine:optuna stands on the pending list. Use scipy,
-the default, for design work.
+ended short of the least-area point, which lies where several constraints meet.
+With the corners ff_cold and sf_hot of the crossing study in the
+specification, the test in ``tests/test_optimise.py`` gives an objective of
+4993.2 for scipy and 5203.7 for optuna, 4.2 % above, so it passes and the row
+kaolin:engine:optuna is off the pending list. The default search still ends
+above scipy, so use scipy, the default, for design work.
 
 The same run of ``make bench`` then timed the whole flow from the
 specification to a netlist, that is designing with scipy, sizing from the
@@ -2326,8 +3972,9 @@ rate benches run at schematic level at the four corners with no mismatch
 samples, the noise bench with one seed that every corner shares, and the noise
 bench reads M1's current from a device name that only the schematic holds.
 The stretch row ic_spread is missed at every corner. The Table II study ran at
-tt only, with two seeds. The loop, leak and pulse benches run only at the four
-corners of the configuration, with no mismatch samples. The crossing
+tt only, with two seeds. The loop and leak benches run only at the four
+corners of the configuration, with no mismatch samples, and the pulse bench
+runs its 40 mismatch samples at ff_hot only. The crossing
 study has not been run, and of its crossings only cold_bcs is kept as a
 corner. A run of ``.ci/run`` on a clean clone at commit 5ddb00e, with an empty
 HOME and pinned to two cores by ``taskset -c 0,1``, ended with exit status 0 in

@@ -372,12 +372,41 @@ def load_report(path):
     texts = [item.get("text") for item in items if item["name"] == "corners"]
     if len(texts) != 1 or not isinstance(texts[0], str):
         raise ReportError(path, "the spec check has no corners item")
-    corners = [name.strip() for name in texts[0].split(",")]
-    if not all(re.fullmatch(r"\w+", name) for name in corners):
-        raise ReportError(path, f"the corners item {texts[0]!r} is not a list of corner names")
+    corners = read_corners(path, texts[0])
     if not isinstance(data["inputs"], dict):
         raise ReportError(path, "the inputs section is not a mapping")
     return Report(path, data["version"], data["verdict"], figures, corners, items, data["inputs"])
+
+
+def read_corners(path, text):
+    """Return the corner names of the spec check's corners item.
+
+    Signoff names five corners at most and ends a longer list with "and N
+    more", so the rest are taken from the op bench's runs beside the report,
+    which every corner has, in name order.
+    """
+    match = re.fullmatch(r"(.*) and (\d+) more", text)
+    listed = match.group(1) if match else text
+    corners = [name.strip() for name in listed.split(",")]
+    if not all(re.fullmatch(r"\w+", name) for name in corners):
+        raise ReportError(path, f"the corners item {text!r} is not a list of corner names")
+    if not match:
+        return corners
+
+    # Take the corners that the item leaves out from the op bench's runs
+    op_folder = path.parent / "spec" / "op"
+    if not op_folder.is_dir():
+        raise ReportError(op_folder, f"no op bench runs beside the signoff report, which the corners item {text!r} needs")
+    runs = {folder.name for folder in op_folder.iterdir()
+            if folder.is_dir() and not re.fullmatch(r"\w+_sample_\d+", folder.name)}
+    missing = [name for name in corners if name not in runs]
+    if missing:
+        raise ReportError(op_folder, f"no op bench run of {', '.join(missing)}, which the corners item names")
+    others = sorted(runs - set(corners))
+    if len(others) != int(match.group(2)):
+        raise ReportError(op_folder, f"the corners item {text!r} leaves out {match.group(2)} corners, "
+                          f"but the op bench ran {len(others)} others: {', '.join(others) or 'none'}")
+    return corners + others
 
 
 def check_netlist(report, netlist):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from kaolin.spec import load_spec
+
 from conftest import kaolin, replace_once
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -113,7 +115,8 @@ def test_infeasible_spec_exits_2_and_lists_violations(project, tmp_path):
     assert result.returncode == 2
     assert "kaolin: error: no design point" in result.stderr
     violations = [line for line in result.stderr.splitlines() if line.startswith("kaolin:   leak_gain_loop at ")]
-    assert len(violations) == 4
+    corners = [line.split(" at ", 1)[1].split(" is ", 1)[0] for line in violations]
+    assert corners == [corner.name for corner in load_spec(project).corners]
     assert all(" uV/nA against 15 uV/nA, short by " in line for line in violations)
     assert result.stdout == ""
     assert not out.exists()

@@ -92,7 +92,7 @@ def refused(status, out, err, *words):
 
 # Printed figures
 
-@pytest.mark.parametrize("name", ["tt", "ss_cold", "ff_hot", "cold_bcs"])
+@pytest.mark.parametrize("name", ["tt", "ss_cold", "ff_hot", "cold_bcs", "ff_cold", "sf_hot"])
 def test_prints_the_sizes_file_prediction_at_each_corner(tmp_path, monkeypatch, capsys, name):
     set_corner(monkeypatch, name, write_netlist(tmp_path, signoff_form(rendered())))
     status, out, err = predict(capsys)
@@ -266,6 +266,19 @@ def test_refuses_the_other_mim_corner_at_cold_bcs(tmp_path, monkeypatch, capsys)
     set_corner(monkeypatch, "cold_bcs", write_netlist(tmp_path, signoff_form(rendered())), conditions)
     status, out, err = predict(capsys)
     refused(status, out, err, ".mim", "corner cold_bcs of the signoff run")
+
+
+@pytest.mark.parametrize("name, field, value, reason", [
+    ("sf_hot", "process", "fs", ".process"),
+    ("sf_hot", "temp", 84, ".temperature"),
+    ("ff_cold", "cap", "bcs", ".mim"),
+    ("ff_cold", "vdd", 3.59, ".supply"),
+])
+def test_refuses_another_crossing_at_a_kept_corner(tmp_path, monkeypatch, capsys, name, field, value, reason):
+    conditions = signoff_corners()[name] | {field: value}
+    set_corner(monkeypatch, name, write_netlist(tmp_path, signoff_form(rendered())), conditions)
+    status, out, err = predict(capsys)
+    refused(status, out, err, reason, f"corner {name} of the signoff run")
 
 
 # Sizes file

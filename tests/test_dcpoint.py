@@ -1,6 +1,8 @@
 """Operating point drift measurement tests"""
 
+import os
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from dcpoint import OP_FILE, TRAN_FILE, drift_figures, main, read_raw  # noqa: E402
+from kaolin import ngspice  # noqa: E402
 from kaolin.figures import FigureError, read_figures  # noqa: E402
 
 # Limits of the rows dc_point_sense and dc_point_nodes, in mV
@@ -195,3 +198,40 @@ def test_different_node_lists_fail(tmp_path):
     (folder / TRAN_FILE).write_text(raw_text(names, [[0.0, 1.0, 1.1], [4e-4, 1.0, 1.1]]))
     with pytest.raises(FigureError, match="different nodes"):
         drift_figures(folder)
+
+
+# Operating point at the failing crossing
+
+DCPOINT_CASES = ROOT / "tests" / "cases" / "dcpoint"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OPTIONS = tomllib.loads((ROOT / "signoff" / "blh.toml").read_text())["spice"]["options"]
+FIGURES = ["sense_op_v", "boost_lp_op_v", "sense_end_v", "boost_lp_end_v"]
+
+
+def run_sf_cold(tmp_path, cells, options=OPTIONS, seed=1, mismatch=False):
+    """Run the sf, 3.0 V, -40 C deck on a netlist and return its log."""
+    deck = (DCPOINT_CASES / "sf_cold.sp").read_text().format(
+        pdk=PDK_ROOT, suffix="_mismatch" if mismatch else "", seed=seed, options=options,
+        shaper=ROOT / "benches" / "shaper.spice", cells=cells)
+    print(f"dcpoint: ngspice at sf, 3.0 V, -40 C on {cells.name}, seed {seed}, {options}", flush=True)
+    return ngspice.run(tmp_path, deck, PDK_ROOT, name="sf_cold.sp")
+
+
+def test_operating_point_at_sf_cold_is_the_end_of_power_up(tmp_path):
+    figures = read_figures(run_sf_cold(tmp_path, ROOT / "cells" / "blh.spice"), FIGURES)
+    assert abs(figures["sense_op_v"] - figures["sense_end_v"]) * 1e3 < SENSE_LIMIT_MV
+    assert abs(figures["boost_lp_op_v"] - figures["boost_lp_end_v"]) * 1e3 < NODE_LIMIT_MV
+
+
+def test_boost_switches_on_the_supply_side_leave_their_node_to_the_solver(tmp_path):
+    figures = read_figures(run_sf_cold(tmp_path, DCPOINT_CASES / "blh_boost_on_supply.spice"), FIGURES)
+    assert abs(figures["sense_op_v"] - figures["sense_end_v"]) * 1e3 < SENSE_LIMIT_MV
+    assert abs(figures["boost_lp_op_v"] - figures["boost_lp_end_v"]) > 0.5
+
+
+def test_default_pivot_tolerance_fails_a_mismatch_sample_at_sf_cold(tmp_path):
+    cells = ROOT / "cells" / "blh.spice"
+    log = run_sf_cold(tmp_path / "default", cells, options="gmin=1e-15", seed=10, mismatch=True)
+    assert "operating point could not be simulated" in log
+    figures = read_figures(run_sf_cold(tmp_path / "configured", cells, seed=10, mismatch=True), FIGURES)
+    assert abs(figures["sense_op_v"] - figures["sense_end_v"]) * 1e3 < SENSE_LIMIT_MV

@@ -19,7 +19,7 @@ SPEC = ROOT / "specs" / "blh_sg13g2.yaml"
 TABLES = ROOT / "data" / "devices"
 POINT = ROOT / "tests" / "cases" / "devices" / "default.point.yaml"
 MEASURED = ROOT / "tests" / "cases" / "devices" / "measured.txt"
-CORNERS = ("tt", "ss_cold", "ff_hot", "cold_bcs")
+CORNERS = ("tt", "ss_cold", "ff_hot", "cold_bcs", "ff_cold", "sf_hot")
 
 
 @pytest.fixture(scope="module")

@@ -116,10 +116,6 @@ def test_optuna_designs_default_spec(default_spec, optuna_design):
     assert stats["trials"] == optimise.OPTUNA_TRIALS
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "optuna with 2000 trials and seed 1 reaches an objective of 5332.0 on the default specification, "
-    "7.7 % above the 4949.2 of scipy"
-))
 def test_optimisers_reach_the_same_objective(scipy_design, optuna_design):
     scipy_objective = scipy_design[2]["objective"]
     optuna_objective = optuna_design[2]["objective"]

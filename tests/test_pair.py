@@ -398,14 +398,20 @@ def test_main_with_broken_run_prints_nothing(cases, monkeypatch, capsys, name):
 
 # Kaolin's discharge of 2 t_dis
 
-CORNER_CASE = SOURCE_CASES / "corners.txt"
+CORNER_CASES = (SOURCE_CASES / "corners.txt", SOURCE_CASES / "kept_corners.txt")
 SIZES = ROOT / "cells" / "blh.sizes.json"
 RATIO_BOUNDS = (0.67, 1.5)
 
 
 def corner_figures():
     """Return the pair bench's figures of each corner from the recorded runs."""
-    return {row.pop("corner"): {name: float(value) for name, value in row.items()} for row in read_table(CORNER_CASE)}
+    figures = {}
+    for path in CORNER_CASES:
+        for row in read_table(path):
+            corner = row.pop("corner")
+            assert corner not in figures, f"{path}: corner {corner} is recorded twice"
+            figures[corner] = {name: float(value) for name, value in row.items()}
+    return figures
 
 
 def predicted_pair(corner):
@@ -413,7 +419,7 @@ def predicted_pair(corner):
     return json.loads(SIZES.read_text())["predicted"][corner]["vfp_pair_mv"]
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "cold_bcs"])
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "cold_bcs", "ff_cold", "sf_hot"])
 def test_kaolin_predicts_the_successive_pair(corner):
     measured = corner_figures()[corner]["vfp_successive_mv"]
     ratio = measured / predicted_pair(corner)
@@ -424,7 +430,7 @@ def test_kaolin_predicts_the_successive_pair(corner):
 WORST_MISS = pytest.mark.xfail(strict=True, reason="listed miss kaolin:engine:pair_worst: the late pair lies 1.53 times over Kaolin's 2 t_dis at ff_hot")
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_cold", pytest.param("ff_hot", marks=WORST_MISS), "cold_bcs"])
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", pytest.param("ff_hot", marks=WORST_MISS), "cold_bcs", "ff_cold", "sf_hot"])
 def test_kaolin_2_t_dis_holds_the_worst_pair(corner):
     measured = corner_figures()[corner]["vfp_mv"]
     ratio = measured / predicted_pair(corner)

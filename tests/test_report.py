@@ -486,6 +486,41 @@ def test_report_without_corners_item_is_refused(case, capsys):
     refused(case, capsys, "no corners item")
 
 
+def set_corners_item(case, text):
+    """Replace the text of the spec check's corners item."""
+    def change(data):
+        item = next(item for item in data["checks"]["spec"]["items"] if item["name"] == "corners")
+        item["text"] = text
+    edit_report(case, change)
+
+
+def test_shortened_corners_item_takes_the_rest_from_the_op_runs(case, capsys):
+    whole_status, _, whole = generate(case, capsys)
+    set_corners_item(case, "tt and 1 more")
+    status, _, text = generate(case, capsys)
+    assert whole_status == status == 0
+    assert text == whole
+    assert tables(text)[LIMITER][0] == ["Figure", "tt", "ss_cold"]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("tt and 2 more", "leaves out 2 corners, but the op bench ran 1 others: ss_cold"),
+    ("tt, ss_cold and 1 more", "leaves out 1 corners, but the op bench ran 0 others: none"),
+    ("tt, hot and 1 more", "no op bench run of hot"),
+    ("tt and some more", "is not a list of corner names"),
+    ("tt, and 1 more", "is not a list of corner names"),
+])
+def test_shortened_corners_item_that_the_op_runs_do_not_match_is_refused(case, capsys, text, words):
+    set_corners_item(case, text)
+    refused(case, capsys, words)
+
+
+def test_shortened_corners_item_without_op_runs_is_refused(case, capsys):
+    set_corners_item(case, "tt and 1 more")
+    shutil.rmtree(case["op"])
+    refused(case, capsys, "which the corners item 'tt and 1 more' needs")
+
+
 def test_report_figure_just_past_the_tolerance_is_refused(case, capsys):
     edit_report(case, lambda data: data["figures"].update({"spec.supply_current.schematic": 0.8 * (1 + 2e-6)}))
     refused(case, capsys, "spec.supply_current.schematic is 0.800002")

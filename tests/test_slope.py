@@ -232,11 +232,23 @@ def test_reads_the_default_specification():
     assert "tt" in [corner.name for corner in corners]
 
 
-@pytest.mark.parametrize("process", ["sf", "fs", "TT", "typical"])
-def test_process_other_than_tt_ss_ff_fails(tmp_path, process):
+@pytest.mark.parametrize("process", ["sf", "fs"])
+def test_reads_a_skewed_process(tmp_path, process):
+    path = spec_file(tmp_path, [("tt", "tt", "3.3 V", "27 C"), ("skewed", process, "3.0 V", "85 C")])
+    assert slope.read_corners(path)[1] == Corner("skewed", process, 3.0, 85.0)
+
+
+@pytest.mark.parametrize("process", ["snf", "TT", "typical"])
+def test_unknown_process_fails(tmp_path, process):
     path = spec_file(tmp_path, [("tt", "tt", "3.3 V", "27 C"), ("odd", process, "3.3 V", "27 C")])
-    with pytest.raises(SlopeError, match=rf"corners\[1\]\.process: '{process}' is not tt, ss or ff"):
+    with pytest.raises(SlopeError, match=rf"corners\[1\]\.process: '{process}' is not one of tt, ss, ff, sf, fs"):
         slope.read_corners(path)
+
+
+def test_skewed_deck_reads_its_own_section():
+    deck = slope.deck_text(Corner("sf_hot", "sf", 3.0, 85.0), PMOS, "/models")
+    assert ".lib /models/cornerMOShv.lib mos_sf\n" in deck
+    assert "Vs s 0 3\n" in deck
 
 
 @pytest.mark.parametrize("temperature", ["27", "27 K", "warm C", "nan C"])

@@ -106,11 +106,15 @@ def test_default_spec_loads_in_si():
 
 def test_default_corners():
     spec = load_spec(DEFAULT_SPEC)
-    assert [corner.name for corner in spec.corners] == ["tt", "ss_cold", "ff_hot", "cold_bcs"]
+    assert [corner.name for corner in spec.corners] == ["tt", "ss_cold", "ff_hot", "cold_bcs", "ff_cold", "sf_hot"]
     mims = {corner.name: corner.mim for corner in spec.corners}
-    assert mims == pytest.approx({"tt": 0.0, "ss_cold": 0.10, "ff_hot": -0.10, "cold_bcs": -0.10})
+    assert mims == pytest.approx({"tt": 0.0, "ss_cold": 0.10, "ff_hot": -0.10, "cold_bcs": -0.10, "ff_cold": 0.0, "sf_hot": 0.0})
     temperatures = {corner.name: corner.temperature for corner in spec.corners}
-    assert temperatures == pytest.approx({"tt": 27, "ss_cold": -40, "ff_hot": 85, "cold_bcs": -40})
+    assert temperatures == pytest.approx({"tt": 27, "ss_cold": -40, "ff_hot": 85, "cold_bcs": -40, "ff_cold": -40, "sf_hot": 85})
+    supplies = {corner.name: corner.supply for corner in spec.corners}
+    assert supplies == pytest.approx({"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6, "cold_bcs": 3.0, "ff_cold": 3.6, "sf_hot": 3.0})
+    processes = {corner.name: corner.process for corner in spec.corners}
+    assert processes == {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff", "cold_bcs": "ss", "ff_cold": "ff", "sf_hot": "sf"}
     assert spec.corners[0].thermal_voltage == pytest.approx(0.025865, rel=1e-4)
     assert spec.corners[1].thermal_voltage == pytest.approx(0.020091, rel=1e-4)
 

@@ -27,6 +27,7 @@ TITLE = tables.TITLE + "{spec}"
 # Device grid
 # The hv PCells allow 0.3 um to 10 um per finger and L from the minimum to 10 um.
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 POLARITY = {"nmos": 1, "pmos": -1}
 WIDTHS = (0.3, 1.0, 4.0)
 LENGTHS = {
@@ -98,7 +99,7 @@ def read_corners(path):
         cap = next((name for spread, name in CAP_CORNER.items() if abs(corner.mim - spread) < 1e-9), None)
         if cap is None:
             raise CharacteriseError(f"{path}: corner {corner.name}: MIM spread {corner.mim:+.0%} is not one of the kit's 0, +10 % and -10 %")
-        if corner.process not in ("tt", "ss", "ff"):
+        if corner.process not in PROCESSES:
             raise CharacteriseError(f"{path}: corner {corner.name}: process {corner.process} has no hv MOS section")
         corners.append(Corner(corner.name, corner.process, corner.temperature, cap))
     return corners
@@ -372,6 +373,46 @@ def fit_cmim(log, corner):
     return float(solution[0]), float(solution[1])
 
 
+def format_cmim(corners, fitted, kept, spec):
+    """Return the text of the capacitor table, one row a corner in the specification's order."""
+    lines = [TITLE.format(spec=spec), "# cap_cmim fitted over " + ", ".join(f"{w:g} x {l:g} um" for w, l in CMIM_SIZES)
+             + f" by AC at {CMIM_FREQUENCY:g} Hz", ",".join(tables.CMIM_HEADER)]
+    for corner in corners:
+        if corner.name in fitted:
+            area, perimeter = fitted[corner.name]
+            lines.append(f"{corner.name},{area:.6g},{perimeter:.6g}")
+        elif corner.name in kept:
+            lines.append(kept[corner.name])
+        else:
+            raise CharacteriseError(f"cmim: no capacitance of corner {corner.name}")
+    return "\n".join(lines) + "\n"
+
+
+def kept_cmim_rows(path, corners, chosen):
+    """Return the capacitor lines of the corners that a run leaves out, taken from the table in place."""
+    names = {corner.name for corner in chosen}
+    left_out = [corner.name for corner in corners if corner.name not in names]
+    if not left_out:
+        return {}
+    try:
+        rows = tables.read_csv(path, tables.CMIM_HEADER)
+    except tables.TableError as error:
+        raise CharacteriseError(f"{error}; run every corner to write it again") from None
+    lines = {}
+    for number, words in rows:
+        try:
+            tables.numbers(path, number, words[1:])
+        except tables.TableError as error:
+            raise CharacteriseError(str(error)) from None
+        if words[0] in lines:
+            raise CharacteriseError(f"{path}: line {number}: corner {words[0]} is given twice")
+        lines[words[0]] = ",".join(words)
+    missing = [name for name in left_out if name not in lines]
+    if missing:
+        raise CharacteriseError(f"{path}: no row of {', '.join(missing)}, which this run leaves out; run it too")
+    return {name: lines[name] for name in left_out}
+
+
 # Mismatch
 
 def mismatch_deck(device, shape, seed, pdk_root, mismatch=True):
@@ -439,16 +480,23 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def run_all(corners, arguments):
-    """Run every deck in parallel and write the tables."""
+def run_all(corners, arguments, chosen=None):
+    """Run every deck of the chosen corners in parallel and write the tables.
+
+    The capacitor table keeps one row for each corner of the specification,
+    in its order, and takes the rows of the corners left out from the table
+    in place.
+    """
     work = Path(arguments.work)
     output = Path(arguments.output)
     spec = shown(arguments.spec)
     pdk_root = arguments.pdk_root
+    chosen = corners if chosen is None else chosen
+    kept = kept_cmim_rows(output / "cmim.csv", corners, chosen)
 
     # List the decks
     jobs = {}
-    for corner in corners:
+    for corner in chosen:
         for device in MODELS:
             for vds in DRAIN:
                 jobs[("sweep", device, corner.name, vds)] = (f"{device}_{corner.name}_vds{vds:g}", sweep_deck(device, corner, vds, pdk_root))
@@ -479,7 +527,7 @@ def run_all(corners, arguments):
 
     # Write the device tables
     output.mkdir(parents=True, exist_ok=True)
-    for corner in corners:
+    for corner in chosen:
         for device in MODELS:
             rows = []
             worst = 0.0
@@ -493,14 +541,13 @@ def run_all(corners, arguments):
                   f"largest current error of interpolation on the dropped points {worst:.2%}", flush=True)
 
     # Write the capacitor table
-    lines = [TITLE.format(spec=spec), "# cap_cmim fitted over " + ", ".join(f"{w:g} x {l:g} um" for w, l in CMIM_SIZES)
-             + f" by AC at {CMIM_FREQUENCY:g} Hz", ",".join(tables.CMIM_HEADER)]
-    for corner in corners:
-        area, perimeter = fit_cmim((raws[("cmim", corner.name)] / "run.log").read_text(), corner)
+    fitted = {}
+    for corner in chosen:
+        fitted[corner.name] = fit_cmim((raws[("cmim", corner.name)] / "run.log").read_text(), corner)
+        area, perimeter = fitted[corner.name]
         print(f"cmim {corner.name} (cap_{corner.cap}): {area * 1e15:.4f} fF/um2, {perimeter * 1e18:.2f} aF/um", flush=True)
-        lines.append(f"{corner.name},{area:.6g},{perimeter:.6g}")
     path = output / "cmim.csv"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(format_cmim(corners, fitted, kept, spec))
     print(f"wrote {shown(path)}")
 
     if arguments.no_mismatch:
@@ -554,7 +601,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
                         help="ngspice runs at a time (default the core count, %(default)s)")
     parser.add_argument("--spec", default=SPEC, help="specification file (default %(default)s)")
-    parser.add_argument("--corners", nargs="+", help="corners to run (default all of the specification)")
+    parser.add_argument("--corners", nargs="+", help="corners to run (default all of the specification); cmim.csv keeps the rows of the others")
     parser.add_argument("--no-mismatch", action="store_true", help="skip the mismatch run and keep mismatch.csv")
     parser.add_argument("--output", default=HERE, help="table folder (default %(default)s)")
     parser.add_argument("--work", default=WORK, help="folder for the decks and logs (default %(default)s)")
@@ -566,12 +613,13 @@ def main(argv=None):
     started = time.monotonic()
     try:
         corners = read_corners(arguments.spec)
+        chosen = corners
         if arguments.corners:
             unknown = sorted(set(arguments.corners) - {corner.name for corner in corners})
             if unknown:
                 raise CharacteriseError(f"{arguments.spec}: no corner " + ", ".join(unknown))
-            corners = [corner for corner in corners if corner.name in arguments.corners]
-        run_all(corners, arguments)
+            chosen = [corner for corner in corners if corner.name in arguments.corners]
+        run_all(corners, arguments, chosen)
     except CharacteriseError as error:
         print(f"characterise.py: {error}", file=sys.stderr)
         return 1

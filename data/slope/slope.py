@@ -23,7 +23,7 @@ SPEC = ROOT / "specs" / "blh_sg13g2.yaml"
 OUTPUT = HERE / "slope.txt"
 WORK = ROOT / "build" / "slope"
 KIT = "ihp-sg13g2"
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -127,7 +127,7 @@ def read_corners(path):
             raise SlopeError(f"{path}: {key}.name: {name!r} is not a plain word")
         process = entry["process"]
         if process not in PROCESSES:
-            raise SlopeError(f"{path}: {key}.process: {process!r} is not tt, ss or ff")
+            raise SlopeError(f"{path}: {key}.process: {process!r} is not one of {', '.join(PROCESSES)}")
 
         corners.append(Corner(
             name=name,

@@ -60,13 +60,13 @@ XMTI V_TMR PB_LP VDD VDD sg13_hv_pmos w=3u l=1u ng=1
 XCT VSS V_TMR cap_cmim w=13u l=13u
 XINP PC V_TMR VDD VDD sg13_hv_pmos w=0.6u l=10u ng=1
 XINN PC V_TMR VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
-XSBL boost_lp V_TMR VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1
-XBL V_LP PB_LP boost_lp VDD sg13_hv_pmos w=0.6u l=2u ng=2
-XSBR boost_nr V_TMR VDD VDD sg13_hv_pmos w=0.6u l=10u ng=1
-XBRA N_R PB_LP boost_nr VDD sg13_hv_pmos w=0.6u l=2u ng=2
-XBRB N_R PB_LP boost_nr VDD sg13_hv_pmos w=0.6u l=2u ng=2
-XBRC N_R PB_LP boost_nr VDD sg13_hv_pmos w=0.6u l=2u ng=2
-XBRD N_R PB_LP boost_nr VDD sg13_hv_pmos w=0.6u l=2u ng=2
+XBL boost_lp PB_LP VDD VDD sg13_hv_pmos w=0.6u l=2u ng=2
+XSBL V_LP V_TMR boost_lp VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XBRA boost_nr PB_LP VDD VDD sg13_hv_pmos w=0.6u l=2u ng=2
+XBRB boost_nr PB_LP VDD VDD sg13_hv_pmos w=0.6u l=2u ng=2
+XBRC boost_nr PB_LP VDD VDD sg13_hv_pmos w=0.6u l=2u ng=2
+XBRD boost_nr PB_LP VDD VDD sg13_hv_pmos w=0.6u l=2u ng=2
+XSBR N_R V_TMR boost_nr VDD sg13_hv_pmos w=0.6u l=10u ng=1
 .ends startup
 
 * Bias

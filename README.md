@@ -124,9 +124,9 @@ Design point for specs/blh_sg13g2.yaml
   i_nl             10 nA
   c1              0.1 pF
   i_lp             20 pA
-  c2            1.789 pF
+  c2            1.833 pF
   a_amp          59.3
-  g0            1.659 uS
+  g0            1.699 uS
   shift          0.28 V
   c_e      the spec's budget
 
@@ -177,7 +177,7 @@ After `make signoff`, `make report` writes `doc/report.rst`, which sets each fig
 | `cells/` | The generated sizes file and netlist of the block | Yes |
 | `layout/` | Layout scripts for KLayout, now the low-pass stage | Yes |
 | `benches/` | Testbenches, their post scripts and the behavioural shaper | Yes |
-| `studies/` | Studies that you run outside CI, now the undershoot study | Yes |
+| `studies/` | Studies that you run outside CI: the undershoot, Table II and crossing studies | Yes |
 | `signoff/` | Sign-off configurations, limits and the pending list | Yes |
 | `tests/` | Python tests | Yes |
 | `tests/cases/` | Test decks and inputs written for the tests | Yes |
@@ -196,7 +196,7 @@ Each testbench is an ngspice deck in `benches/` that closes the loop through the
 | leak | `leak.sp` | DC at 0 and 5 nA of leakage | `gain_mv_per_na`, `gain_uv_per_na` |
 | loop | `loop.sp`, `loopgain.py` | AC, loop broken at FB by Tian's probe | `pm_deg`, `ugf_khz`, `gain_db`, the stage gains |
 | pulse | `pulse.sp`, `pulse.py` | one charge for a 20 mV peak, then one for 1 V | `vfp_mv`, `vfp_large_mv`, `recovery_us`, `peak_mv`, `peak_ratio`, `nl_slew_v_per_us` |
-| startup | `startup.sp`, `settle.py` | supply ramped from zero with empty capacitors | `settle_ms`, the peak supply current |
+| startup | `startup.sp`, `settle.py` | supply ramped from zero with empty capacitors | `settle_ms`, `idd_peak_ua`, and after the ramp `idd_start_ua`, `idd_start_us`, `start_charge_pc` |
 | dcpoint | `dcpoint.sp`, `dcpoint.py` | 400 us of transient from the operating point | `sense_drift_mv`, `node_drift_mv` |
 | pair | `pair.sp`, `pair.py` | one charge for a 20 mV peak, then two such charges at each of four spacings taken from it | `vfp_mv`, the undershoot of each pair, the spacings, `t_dis_us`, the ratios to the single pulse |
 | noise | `noise.sp`, `noise.py` | held gaussian current at the shaper input, sized for 10 mV rms at SENSE | `ic_sigma_pa`, `ic_peak_na`, `baseline_rms_mv`, `undershoot_mv`, `static_rms_mv`, `static_ratio`, the noise at SENSE by source |
@@ -227,6 +227,8 @@ The record settles for 600 tau_SH and is then measured for `window_count` shaper
 The rate bench applies 40 charges for a 200 mV peak at 100 kHz. The baseline of each pulse is SENSE at its start, and `shift_mv` is the mean baseline of the last 10 pulses less the operating point, as a magnitude, with its sign in `shift_signed_mv`. `rate.py` fails unless that mean lies within 0.02 mV of the mean of the 10 pulses before. Kaolin predicts the shift from (5) with the K_a that the specification records, fitted once at tt from this bench.
 
 The Table II study, `studies/table2.py`, runs the noise bench at tt on blocks that Kaolin sizes with A_AMP fixed at 40 and at 100, and on the present block, each with the limiter and with M1's drain on V_S as in the fault m0_shorted. It writes `studies/table2.txt`. Run it with `.venv/bin/python studies/table2.py --jobs 3`, outside CI, since its twelve records of 2 ms took 22 minutes with three jobs.
+
+The crossing study, `studies/crossings.py`, runs the op, loop, leak, pulse, startup, dcpoint, pair, rate and noise benches once at each of thirteen crossings of process, supply, temperature and passives that the specification allows, and checks that each bench's operating point lies within 0.1 mV of the end of the startup bench's power-up on SENSE. It writes `studies/crossings.txt` and the crossing tables of the design notes. Run it with `.venv/bin/python studies/crossings.py --jobs 4`, outside CI, after a change of the block. A crossing that misses a row or gives the worst value of a binding row becomes a corner of `signoff/blh.toml` and of the specification.
 
 The undershoot study, `studies/undershoot.py`, runs the pulse bench's decks at every corner as they are, with 2 fF more on node E and with the limiter taken out of the discharge. It writes the cases in `tests/cases/undershoot/`, against which `tests/test_undershoot.py` holds each term of Kaolin's undershoot and recovery model. Run it with `.venv/bin/python studies/undershoot.py --jobs 2` after a change of the model or the block, and commit the cases.
 
