@@ -41,6 +41,7 @@ RECORD = "study.json"
 
 DC_BENCHES = ("op", "loop", "leak", "pulse", "startup", "dcpoint")
 BENCHES = DC_BENCHES + ("pair", "rate", "noise")
+SAMPLED_BENCHES = ("op",)
 BINDING = ("leak.gain_uv_per_na", "loop.pm_deg", "pulse.vfp_mv", "pulse.vfp_large_mv", "op.idd_ua", "op.offset_mv")
 
 # DC point check
@@ -253,9 +254,15 @@ def run_folder(bench, corner):
 
 
 def signoff_command(bench, corner):
-    """Return the signoff sim command of one bench at one corner, one ngspice run at a time."""
-    return ["signoff", "sim", GENERATED.relative_to(ROOT).as_posix(), bench, "--schematic", "--corner", corner,
-            "--out", run_folder(bench, corner).relative_to(ROOT).as_posix(), "-j", "1"]
+    """Return the signoff sim command of one bench at one corner, one ngspice run at a time.
+
+    Only the op bench runs its mismatch samples. signoff sim runs a bench's
+    samples at every corner it is given, and the pulse bench's 40 samples would
+    cost about 17 minutes a crossing.
+    """
+    command = ["signoff", "sim", GENERATED.relative_to(ROOT).as_posix(), bench, "--schematic", "--corner", corner,
+               "--out", run_folder(bench, corner).relative_to(ROOT).as_posix(), "-j", "1"]
+    return command if bench in SAMPLED_BENCHES else command + ["--samples", "0"]
 
 
 def run_bench(bench, corner, command, commit):
@@ -429,7 +436,7 @@ def table_rows(runs, crossings, specs):
     crossing name to a number or None where that crossing gave none.
     """
     limits = figure_limits(specs)
-    sampled = [row for row in sampled_rows(specs) if row.figure.split(".")[0] in BENCHES]
+    sampled = [row for row in sampled_rows(specs) if row.figure.split(".")[0] in SAMPLED_BENCHES]
     figures = []
     for bench in BENCHES:
         for crossing in crossings:

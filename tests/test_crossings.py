@@ -363,3 +363,14 @@ def test_study_stops_when_the_design_notes_lack_a_marker(study, capsys):
     status, _, err = run_study(capsys)
     assert status == 1
     assert "once each" in err
+
+
+# Mismatch samples
+
+def test_only_the_op_bench_runs_its_samples():
+    for bench in crossings.BENCHES:
+        command = crossings.signoff_command(bench, "ss_cold")
+        print(bench, " ".join(command))
+        assert ("--samples" in command) == (bench != "op")
+        if bench != "op":
+            assert command[command.index("--samples") + 1] == "0"
