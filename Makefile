@@ -13,7 +13,7 @@ NETLIST := build/netlist/blh.spice
 TABLES := $(wildcard data/devices/*.csv)
 JOBS ?= $(shell $(BASE_PYTHON) -c "import os; print(os.cpu_count() or 1)")
 CONFIGS := signoff/blh.toml signoff/oscillator.toml
-LAYOUTS := lpstage
+LAYOUTS := lpstage erramp bias outstage
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
 # Keep numpy to one thread, so that parallel jobs share the cores evenly
@@ -22,7 +22,7 @@ OPENBLAS_NUM_THREADS := 1
 
 export PDK_ROOT KLAYOUT_PATH OMP_NUM_THREADS OPENBLAS_NUM_THREADS
 
-.PHONY: all venv design sizes netlist views tables gds test pytest signoff pending report bench clean help
+.PHONY: all venv design sizes netlist views tables gds check-rings test pytest signoff pending report bench clean help
 
 all: design sizes netlist gds
 
@@ -36,8 +36,9 @@ help:
 	@echo "make tables   rerun the device characterisation into data/devices, JOBS=$(JOBS)"
 	@echo "make gds      draw the layouts from cells/blh.sizes.json with KLayout and the SG13_dev PCells"
 	@echo "make pytest   run the Python tests"
+	@echo "make check-rings  check the guard ring of every MOS in the drawn cells of signoff/blh.toml"
 	@echo "make signoff  run signoff on $(CONFIGS), whole"
-	@echo "make test     pytest, then signoff, then print signoff/pending"
+	@echo "make test     pytest, then check-rings, then signoff, then print signoff/pending"
 	@echo "make report   write doc/report.rst from the last signoff run of signoff/blh.toml"
 	@echo "make bench    compare the scipy and optuna optimisers on $(SPEC)"
 	@echo "make clean    remove build/"
@@ -87,6 +88,10 @@ build/gds/%.gds: layout/%.py layout/draw.py cells/blh.sizes.json kaolin/netlist.
 pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -v tests
 
+# Check the guard rings, which no signoff check sees, since extraction has no substrate.
+check-rings: $(GDS)
+	$(PYTHON) layout/rings.py --config signoff/blh.toml
+
 # Run every configuration whole and fail when any of them fails.
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
@@ -98,7 +103,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest check-rings signoff pending
 
 report: $(VENV)/installed
 	$(PYTHON) -m kaolin.report

@@ -1854,7 +1854,8 @@ Planted faults
 Each fault is a patch in ``tests/faults/`` with a ``[[fault]]`` entry in
 ``signoff/blh.toml``. Sign-off applies the patch to a copy of the project, runs
 the fault's build step there, and runs the named row alone. The fault is caught
-when that row fails.
+when that row fails. A fault that names a command instead of a row is caught
+when the command fails and prints the fault's message.
 
 .. list-table:: Faults
    :header-rows: 1
@@ -1876,6 +1877,13 @@ when that row fails.
      - widens the NL sink tenfold in ``cells/blh.sizes.json`` and leaves C1
      - nl_slew
      - 0.91 to 1.10 V/us, worst at cold_bcs
+   * - guard_ring_removed
+     - leaves the ptap ring of the nMOS block and the ntap ring of M1 out of
+       ``layout/lpstage.py``, and keeps M1's N-well
+     - ``make check-rings``, with "lies in no closed ptap ring"
+     - FAIL lines for the seven nMOS of the block and for M1, in
+       ``signoff run signoff/blh.toml --only faults`` on commit 0ff2394 with
+       the check added
 
 Sign-off judges only the named row, but the fault runs print every figure of
 their bench. Without the limiter the 20 mV pulse gives 5.1 to 8.7 mV, over
@@ -2568,6 +2576,221 @@ minutes with two jobs. The stand-alone runs are ngspice runs of copies of those
 decks with the kit's ``.spiceinit``. Neither they nor the script of the fit
 are committed.
 
+Offset shares
+~~~~~~~~~~~~~
+
+The row offset_3sigma takes the op bench's offset over 40 mismatch samples at
+tt, ss_cold and ff_hot. To see which devices carry that spread, run the offset
+share study from the project's root:
+
+.. code-block:: console
+
+   $ .venv/bin/python studies/offsets.py
+
+It runs the same samples with the kit's mismatch on one group of devices at a
+time and writes ``studies/offsets.txt``. It takes about 13 minutes with its
+default of two jobs, one ngspice each. ``--samples N`` runs N samples of each
+group in place of the row's 40 and writes ``studies/offsets_N.txt``, and
+``--no-run`` reads the runs in ``build/offsets`` again.
+
+For each group the script writes a copy of ``cells/blh.spice`` and of the
+configuration under ``build/offsets/groups``. In the copy every MOS device
+outside the group carries mm_ok=0, which turns its mismatch off in the kit's
+models, and the configuration differs from ``signoff/blh.toml`` only in that
+netlist. ngspice draws no random number for a device with mm_ok=0, so on its
+own every later device would take another device's draws. The script
+therefore puts beside each such device a copy with all four terminals on its
+bulk node, which draws the device's numbers and carries no current. Each group
+then sees the mismatch of the row's own samples.
+
+.. csv-table:: Groups
+   :header: "Group", "Devices"
+
+   "pair", "XMP1, XMP2"
+   "load", "XMN1, XMN2 and the load diode XMX"
+   "load_diode", "XMX alone, not counted in the sum of the shares"
+   "tail", "XMT"
+   "nl", "XMF, XMI"
+   "lp", "every MOS device of lpstage"
+   "output", "XMO, XMOP"
+   "bias", "every MOS device of bias"
+   "startup", "every MOS device of startup"
+   "all", "every MOS device, as the row runs"
+   "none", "no MOS device"
+
+The study stops with status 1 unless its runs pass three checks. The first 40
+samples of all must give the row's mean plus and minus three sigma as a run of
+``signoff/blh.toml`` gives it. Every group must give the nominal offset, and
+none must repeat it in every sample, within 0.1 uV. In each sample the groups'
+shifts from the nominal must add up to that of all within 10 % of its sigma.
+A missing or garbled value of any sample also stops it.
+
+The table gives the sigma of op.offset_mv and each group's share of the
+variance of all, sigma squared over that of all, in the row's 40 samples.
+
+.. csv-table:: Offset sigma (mV) and share of the variance over the row's 40 samples
+   :header: "Group", "tt", "Share", "ss_cold", "Share", "ff_hot", "Share"
+
+   "pair", "1.127", "12.0 %", "1.126", "10.2 %", "1.127", "13.6 %"
+   "load", "2.914", "80.3 %", "3.214", "82.8 %", "2.707", "78.3 %"
+   "load_diode", "0.018", "0.003 %", "0.022", "0.004 %", "0.015", "0.002 %"
+   "tail", "0.014", "0.002 %", "0.041", "0.01 %", "0.0005", "0 %"
+   "nl", "0.074", "0.05 %", "0.085", "0.06 %", "0.066", "0.05 %"
+   "lp", "0.189", "0.34 %", "0.217", "0.38 %", "0.168", "0.30 %"
+   "output", "0.062", "0.04 %", "0.070", "0.04 %", "0.057", "0.03 %"
+   "bias", "0.064", "0.04 %", "0.089", "0.06 %", "0.072", "0.06 %"
+   "startup", "0", "0 %", "0", "0 %", "0.0004", "0 %"
+   "all", "3.251", "", "3.532", "", "3.059", ""
+   "sum of the shares", "", "92.8 %", "", "93.5 %", "", "92.3 %"
+
+The mirror load dominates with 78 to 83 % of the variance, and the input pair
+comes next with 10 to 14 %. Every other group together carries less than
+0.6 %, and the load diode XMX alone carries almost nothing, as its first-order
+share of zero predicts. The groups' shifts add up to the offset of all within
+0.04 to 0.07 mV rms in each sample, so the block adds them linearly. The shares
+still sum to only 92 to 94 %, because a sum of variances leaves out the
+covariances of the groups' draws. In these 40 samples the shifts of the pair
+and of the load correlate by 0.07 to 0.08. At ss_cold twice their covariance,
+2 x 0.077 x 1.126 mV x 3.214 mV, is 4.5 % of the variance of all.
+
+The nominal offset, with no mismatch, is -0.13, 4.34 and -3.67 mV at tt,
+ss_cold and ff_hot. The mean of the row's samples lies 0.66 to 0.74 mV above
+it at each corner, and the load group alone carries the same shift. Over 200
+samples the shift falls to 0.31 to 0.33 mV, about 1.3 standard errors of that
+mean, so the runs do not tell a systematic part of the load's shift from the
+draw.
+
+Kaolin's Pelgrom sum counts the pair and the mirror devices XMN1 and XMN2. The
+table sets it beside the samples. With 200 samples the pair lies within 4 % of
+Kaolin's figure, and the load lies 13 to 15 % above it. The 40 samples of the
+row give a pair 16 % below Kaolin's figure, which is within the spread of a
+sigma taken from 40 samples.
+
+.. csv-table:: Offset sigma (mV) of Kaolin's Pelgrom sum and of the samples
+   :header: "Corner", "Pair, Kaolin", "Pair, 40", "Pair, 200", "Load, Kaolin", "Load, 40", "Load, 200", "Sum, Kaolin", "All, 40", "All, 200"
+
+   "tt", "1.343", "1.127", "1.287", "2.683", "2.914", "3.098", "3.001", "3.251", "3.449"
+   "ss_cold", "1.342", "1.126", "1.286", "3.029", "3.214", "3.424", "3.313", "3.532", "3.753"
+   "ff_hot", "1.344", "1.127", "1.287", "2.505", "2.707", "2.873", "2.842", "3.059", "3.240"
+
+Over 200 samples the shares are 12 to 16 % for the pair, 79 to 83 % for the
+load and 0.4 to 0.5 % for every other group together, and they sum to 95 %.
+
+The figures come from ``.venv/bin/python studies/offsets.py --jobs 2`` and
+``.venv/bin/python studies/offsets.py --jobs 2 --samples 200`` on the netlist
+of commit 0ff2394, at schematic level. The first took 13 minutes and the
+second 52 minutes. Neither ran on the extracted netlist.
+
+Offset margin
+~~~~~~~~~~~~~
+
+The shares above put the offset in the pair and the mirror load, so Kaolin
+sizes those two. It sizes them for a sigma of at most ``sizing.offset_sigma``
+(3 mV), and smaller where needed so that, at every corner, the systematic
+offset plus three times the Pelgrom sigma, the sigma taken 1.2 times larger,
+stays within ``sizing.offset_bound``. Each sizing pass scales the sigma by the
+room that the worst corner leaves, so the bound binds at one corner, ss_cold at
+present. The allowance of 1.2 covers the sample sigma of 40 samples, which
+lies up to 18 % above the true sigma at 95 % confidence, and the load's
+Pelgrom part, which lies 13 to 15 % under the samples.
+
+The issue that added this rule asked for a 3-sigma offset of at most 10 mV at
+every corner. The table gives each bound that was tried. The 10 mV row is a
+whole ``signoff run signoff/blh.toml`` at schematic level. The other rows are
+copies of the tree with the bound edited in ``specs/blh_sg13g2.yaml``, then
+``make sizes netlist views``, and ``signoff sim signoff/blh.toml BENCH
+--schematic --corner C --samples 0 -j 1`` for the loop bench at cold_bcs and
+the pulse and rate benches at tt, ff_hot and sf_hot (the 16 mV copy at tt and
+sf_hot, and the 14 to 15 mV copies at cold_bcs too). The ratios are the bench
+over Kaolin's prediction, the worst of the corners run, against the ratio
+goals' 0.67 to 1.5. The last row is the point before the rule, sized for a
+sigma of 3 mV at tt. The figures are from copies that are not committed, and
+the table is their only record.
+
+.. list-table:: Offset bounds tried
+   :header-rows: 1
+
+   * - Bound (mV)
+     - Pair W/L (um), fingers
+     - Load W/L (um), fingers
+     - Kaolin's 3-sigma at ss_cold (mV)
+     - Phase margin at cold_bcs (deg)
+     - Recovery ratio
+     - Rate shift ratio
+   * - 10
+     - 14.32/4, 4
+     - 109.48/1, 28
+     - 8.92
+     - 59.0
+     - 2.89
+     - 3.11
+   * - 11
+     - 15.76/4, 4
+     - 67.5/1, 18
+     - 9.80
+     - 65.6
+     - 1.75
+     - 2.11
+   * - 12
+     - 12.8/4, 4
+     - 59.04/1, 16
+     - 10.60
+     - 68.4
+     - 1.64
+     - 1.89
+   * - 13
+     - 10.32/4, 4
+     - 51.66/1, 14
+     - 11.48
+     - 70.9
+     - 1.54
+     - 1.71
+   * - 14
+     - 8.52/4, 4
+     - 46.2/1, 12
+     - 12.34
+     - 72.9
+     - 1.46
+     - 1.58
+   * - 15
+     - 7.16/4, 2
+     - 42.6/1, 12
+     - 13.23
+     - 74.6
+     - 1.40
+     - 1.49
+   * - 16, kept
+     - 6.06/4, 2
+     - 38.9/1, 10
+     - 14.09
+     - 76.0
+     - 1.34
+     - 1.42
+   * - before, 3 mV sigma
+     - 5.48/4, 2
+     - 37/1, 10
+     - 14.67
+     - 76.8
+     - 1.31
+     - 1.38
+
+At 10 mV the loads grow to 109 um each at 1 um, the length that sets the
+amplifier's gain, so their drain capacitance on V_AMP grows threefold. The
+amplifier's output pole then falls towards the loop's unity-gain frequency, and
+the loop bench gives 59.0 deg at cold_bcs and 59.9 deg at ff_hot, under the 60
+deg of the phase margin row. From 11 mV up the phase margin holds, but the
+benches' recovery and rate shift rise with V_AMP's capacitance while Kaolin's
+do not. Its loop and pulse model takes that capacitance as the specification's
+fixed 50 fF (``amplifier.load``), and (5), which gives the rate shift, has no
+term for it. Below 16 mV the rate shift at sf_hot leaves its ratio goal.
+
+The specification therefore keeps the bound at 16 mV. The whole sign-off run
+on that point gives 14.97 mV at ss_cold, mean plus 3 sigma of 40 samples,
+against Kaolin's 14.09 mV, and every other row and goal as before. The miss
+stands on the pending list as kaolin:margin:offset. A bound nearer 11 mV needs
+Kaolin to take V_AMP's capacitance from the sized devices, and a rate shift
+that follows it.
+
 Review runs
 -----------
 
@@ -2750,6 +2973,297 @@ The layout was also drawn and passed DRC, LVS and extraction from the
 hand-sized netlist's sizes and from a test case with one 34 um C2 unit, a
 stack of three in M2, a stack of two in M0 and a 1 um wide M1, each in a copy
 of the tree with the netlist rendered from the same sizes.
+
+Error amplifier layout
+----------------------
+
+``layout/erramp.py`` draws the subcircuit ``erramp`` from the sizes in
+``cells/blh.sizes.json``, and ``make gds`` writes ``build/gds/erramp.gds``.
+Every matched device is drawn as single-finger units of its finger width, all
+in the same orientation, with the source on the left. lvs merges the units of
+each device back into the schematic's instance, and drops the dummies, whose
+gate, source and drain are all tied to the ring around them.
+
+The input pair XMP1 (A) and XMP2 (B) and the tail XMT share one N-well inside a
+VDD ntap ring. The mirror loads XMN1 (A) and XMN2 (B) and the load diode XMX
+sit below in a VSS ptap ring. ``make gds`` prints the order of every row, and
+at the present point it draws the rows below, top to bottom. D is a dummy.
+
+.. list-table:: Rows of the error amplifier
+   :header-rows: 1
+
+   * - Row
+     - Fingers
+     - Why
+   * - pair
+     - D A B B A D
+     - Two fingers each give one ABBA row. Both devices share one centroid, so
+       a gradient across the row cancels to first order.
+   * - loads, row 1
+     - D A B B A A B B A A B D
+     - Ten fingers each would make one row of 22 units, about twice the
+       pair's width, so the loads fold into two rows.
+   * - loads, row 2
+     - D B A A B B A A B B A D
+     - The second row swaps A and B. Each row of ten is ABBA cut short and
+       leans towards A on the left, and the swapped row leans the other way,
+       so the two rows together are a cross-coupled array with one centroid.
+   * - load diode
+     - D X X X X X X X X D
+     - XMX carries the common-mode current only, and its row has dummies so
+       that its end fingers see the same neighbours as the others.
+
+A dummy closes each end of every row, so that the outer fingers see the same
+neighbour at the same spacing as the inner ones. The script picks the fewest
+rows of loads that are no wider than the pair's row, and allows only counts
+that keep one centroid, that is an even count of rows, or rows whose length is
+a multiple of four.
+
+Each row has its gates on top and its drain and source tracks below, on
+Metal3, reached by the Metal1 stripes. The tail sits below the pair with its
+drain on the pair's centre line, so the tail current reaches every source of
+the pair along the one tail track from the middle. SENSE and REF run on Metal3
+from the left edge to the same end above the pair, so both routes have the
+same length, the same metal and one via for each finger. V_AMP and V_DIODE
+join the two rings on Metal2 risers placed symmetrically, V_AMP at the left
+edge of the rings and V_DIODE at the right, and V_X has its own riser beside
+V_AMP.
+
+.. list-table:: Ports of erramp
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Edge
+   * - SENSE, REF, PB, V_AMP
+     - Metal3
+     - left
+   * - VDD
+     - Metal1
+     - the pMOS ring
+   * - VSS
+     - Metal1
+     - the nMOS ring
+
+The table below comes from ``signoff run signoff/blh.toml --only drc,lvs,pex``
+and ``signoff extract signoff/blh.toml erramp`` on the sizes of the commit that
+adds this section. The wiring of a net is the sum of the extracted
+capacitances on it. SENSE and REF differ by 0.6 fF, since the SENSE track runs
+nearer the ring. Each input couples to the drain of its own side, SENSE to
+V_AMP by 0.31 fF and REF to V_DIODE by 0.27 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or figure
+     - Result
+   * - drc
+     - no violation (density and antenna rules not run)
+   * - lvs
+     - match, with the eight dummies dropped
+   * - pex
+     - passes
+   * - erramp.area_um2
+     - 1756
+   * - wiring on SENSE and REF
+     - 10.1 fF and 9.5 fF
+   * - wiring on V_AMP
+     - 24.3 fF
+
+Bias and output stage layout
+----------------------------
+
+``layout/bias.py`` and ``layout/outstage.py`` draw the subcircuits ``bias``
+and ``outstage`` of the netlist with the same PCells and helpers as the LP
+stage, and ``make gds`` writes ``build/gds/bias.gds`` and
+``build/gds/outstage.gds``. Each script takes every width, length and finger
+count from the device's role in ``cells/blh.sizes.json``, so a new design point
+redraws both cells. Each refuses a role drawn as a stack or as copies, which it
+cannot draw.
+
+In the bias, the four nMOS sit in one row in a VSS ptap ring, with the tops of
+their Activ level, so that one Metal2 track joins every gate to IBIAS. The
+mirror pair XMB0 and XMB1 sets PB, and with it the amplifier's tail and the
+output source, so it is drawn as one-finger units in the same orientation,
+in an order that is symmetric about the middle of the row, so the two devices
+share one centroid. At the present point the order is ABABBABA, where A is a
+finger of XMB0. lvs merges the units into XMB0 and XMB1. The script requires
+the same finger width and length for the two devices. When both finger counts
+are odd, the innermost pair of places holds one unit of each, and the
+centroids then differ by a fraction of a finger pitch.
+
+The four pMOS of the bias sit in one N-well inside a VDD ntap ring above the
+nMOS row. Each pMOS diode stands over the nMOS that feeds it, and one upright
+Metal2 wire joins the drains of the two. XMPS2 sits beside XMPS and shares its
+gate track. PB and PB_LP run on up over their
+diodes to the top edge, IBIAS leaves at the left edge and V_S at the right
+edge. The bias uses Metal1 and Metal2 only.
+
+In the output stage, XMO sits in a VSS ptap ring with its gate track (V_LP)
+below it. XMOP sits in its own N-well inside a VDD ntap ring above it, with its
+gate track (PB) above it. The drains of both face the gap between the rings,
+and V_LP and PB leave at the left edge on Metal2. FB runs on Metal3, which no
+other net of the cell uses. A Metal3 wire joins the two drain tracks and runs
+out to the right edge in the gap between the rings, so FB crosses only the VSS
+and VDD rings. Keep FB on Metal3 when you route it in the top cell.
+
+Both cells use rings 1 um wide, as the LP stage does, and one ThickGateOx
+rectangle 1 um beyond the rings, which is also the outline of the cell. Every
+port is labelled on metal in the top cell.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Metal
+     - Edge
+   * - bias
+     - IBIAS
+     - Metal2
+     - left
+   * - bias
+     - PB, PB_LP
+     - Metal2
+     - top
+   * - bias
+     - V_S
+     - Metal2
+     - right
+   * - outstage
+     - V_LP, PB
+     - Metal2
+     - left
+   * - outstage
+     - FB
+     - Metal3
+     - right
+   * - both
+     - VSS, VDD
+     - Metal1
+     - on the rings
+
+The table below comes from ``signoff run signoff/blh.toml --only drc,lvs,pex``
+on the tree of commit 0ff2394 with this change. The area is the cell's
+bounding box, 72.98 by 15.33 um for the bias and 11.93 by 14.19 um for the
+output stage, and the floorplan spacings in the scripts give the same sides by
+hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or figure
+     - bias
+     - outstage
+   * - drc
+     - no violation (density and antenna rules not run)
+     - no violation (density and antenna rules not run)
+   * - lvs
+     - match
+     - match
+   * - pex
+     - passes
+     - passes
+   * - area_um2
+     - 1119
+     - 169
+
+Both cells were also drawn and passed DRC, LVS and extraction from a copy of
+the sizes with 3 fingers in XMB0 and 5 in XMB1, 2 fingers in XMB2, XMP0, XMPS2
+and XMO, 3 fingers in XMPL, and XMOP 4 um wide in 3 fingers, in a copy of the
+tree with the netlist rendered from the same sizes. That copy is not
+committed. XMOP's fingers are then 1.335 um wide, an odd multiple of 5 nm, so
+the centre of its Activ lies off the kit's grid. ``draw.Mos`` therefore starts
+the source and drain stripes on the grid, and the scripts round each ring's
+inner box out to 10 nm, so that the ring's contacts stay on the grid.
+
+Guard-ring check
+----------------
+
+Every MOS of a drawn cell sits in a closed guard ring of its own kind, a ptap
+ring around nMOS and an ntap ring in the same N-well around pMOS. Sign-off
+extracts no substrate, so neither LVS nor the extracted netlist shows a ring
+that is missing, broken or too narrow. ``layout/rings.py`` checks the rings on
+the GDS itself.
+
+You run the check with ``make check-rings``, which draws the layouts first.
+``make test`` runs it after pytest and before signoff. The check reads each
+``[[cell]]`` of ``signoff/blh.toml`` that names a layout, flattens the cell of
+that name in its GDS, and sorts the active area as the table below shows.
+
+.. list-table:: Shapes that the check sorts
+   :header-rows: 1
+
+   * - Shape
+     - Layers in the flattened cell
+   * - MOS
+     - Activ under GatPoly
+   * - nMOS
+     - a MOS outside NWell and free of pSD
+   * - pMOS
+     - a MOS inside NWell and under pSD
+   * - ptap
+     - Activ free of GatPoly, under pSD and outside NWell
+   * - ntap
+     - Activ free of GatPoly, inside NWell and free of pSD
+
+An nMOS passes when it lies in a hole of a ptap shape, and a pMOS when it
+lies in a hole of an ntap shape that touches its own N-well. That shape must
+be at least as wide everywhere as the rings that the layout scripts draw,
+which is RING in ``layout/draw.py`` (1.0 um). Since the check intersects
+the layers, a ring whose pSD or NWell leaves part of its Activ uncovered is
+open or narrow there too.
+
+The check prints each ring that holds a MOS, with its cell, kind, box, least
+width and count of MOS, and it ends with PASS or FAIL. This is its output for
+the LP stage of commit 0ff2394.
+
+.. code-block:: text
+
+   rings: least ring width 1 um, from RING in layout/draw.py
+   rings: lpstage: reading build/gds/lpstage.gds
+   lpstage: ptap ring (3.6, -2.55; 54.6, 5.92) um, 1 um wide, around 7 MOS
+   lpstage: ntap ring (13.8, 7.24; 18.48, 11.29) um, 1 um wide, around 1 MOS
+   lpstage: ntap ring (3.6, 14.53; 74.58, 20.81) um, 1 um wide, around 6 MOS
+   rings: PASS, 14 MOS in closed rings in lpstage
+
+Each fault is one line that begins with FAIL and names the cell and the MOS
+by its kind and box, and the check then exits with 1.
+
+.. list-table:: Faults that the check prints
+   :header-rows: 1
+
+   * - The line says
+     - Meaning
+   * - lies in no closed ptap ring: the nearest ptap ring is broken at BOX,
+       a gap of G um
+     - The ring is open. BOX is the piece that closes it, found by closing the
+       taps by the least amount that encloses the MOS.
+   * - lies in no closed ptap ring: the nearest ptap, BOX, does not close
+       around it
+     - No gap of up to 20 um closes a ring around the MOS, so the check names
+       the tap nearest to it.
+   * - lies in no closed ptap ring, and the cell has no ptap
+     - The cell holds no tap of that kind.
+   * - lies in a ptap ring BOX only W um wide at BOX
+     - The ring is closed but narrower than RING at that place.
+   * - lies in an ntap ring BOX, not a ptap ring
+     - The ring is of the wrong kind.
+   * - lies in an ntap ring whose NWell is not the NWell of the device
+     - The pMOS sits in an N-well of its own, apart from the ring's.
+   * - is neither nMOS nor pMOS
+     - The MOS straddles the NWell edge, lies partly under pSD, or has the
+       implant of the other kind.
+
+A missing GDS, a cell missing from it, a file that KLayout cannot read and a
+cell without a MOS each give a FAIL line of their own. A configuration that is
+missing, is not valid TOML or names no drawn cell stops the check with exit
+code 2. No case counts as a pass.
+
+The check looks at Activ, GatPoly, pSD and NWell only. It does not check the
+contacts and metal on a ring, that the ring is tied to VSS or to the well's
+supply, or how far a MOS lies from its ring, and a MOS inside a larger ring
+passes however far away that ring is.
 
 Sizing engine
 -------------
@@ -3055,8 +3569,13 @@ What was not run
 ----------------
 
 The rows above are met at schematic level only. The whole BLH has no layout
-yet, so no row is met after extraction. Only the LP stage is laid out, and it
-is checked by DRC, LVS and extraction. The extracted LP stage was simulated
+yet, so no row is met after extraction. The LP stage, the error amplifier, the
+bias and the output stage are laid out, each checked by DRC, LVS, extraction
+and the guard-ring check, and the NL stage, the start-up circuit and the top
+cell are not. The offset share study ran at schematic level on the netlist
+before the offset bound, and the bounds of Offset margin other than 10 and 16
+mV ran only the loop bench at cold_bcs and the pulse and rate benches at some
+corners. The extracted LP stage was simulated
 only in copies of the tt and ff_hot pulse decks of the earlier point, outside
 sign-off, and the present point's extracted LP stage was not simulated. The
 accuracy, hand-comparison and separate-bias runs of the leak, loop and pulse

@@ -95,7 +95,7 @@ TIMER_EDGE = 13.0
 SPLIT_SHARES = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 
 # Iterations of the sizing and the level solution
-SIZING_PASSES = 3
+SIZING_PASSES = 4
 LEVEL_PASSES = 4
 BALANCE_STEPS = 20
 LOAD_DIODE_WIDEST = 400.0
@@ -261,12 +261,14 @@ def size(spec, point, data):
     nodes = starting_nodes(spec, point, reference)
     cold_nodes = starting_nodes(spec, point, coldest)
     load_diode = Device("nmos", 8.0, LOAD_DIODE_LENGTH, ng=2)
+    sigma = spec.sizing["offset_sigma"]
     for _ in range(SIZING_PASSES):
-        devices = size_devices(spec, point, data, reference, nodes, coldest, cold_nodes, load_diode)
+        devices = size_devices(spec, point, data, reference, nodes, coldest, cold_nodes, load_diode, sigma)
         sizing = Sizing(spec.path, point, devices, {})
         load_diode = centre_balance(spec, data, sizing)
         nodes = predict_levels(spec, data, sizing, reference)[1]
         cold_nodes = predict_levels(spec, data, sizing, coldest)[1]
+        sigma = min(sigma * offset_scale(spec, data, sizing), spec.sizing["offset_sigma"])
 
     # Draw the capacitors
     per_area, per_perimeter = data.cmim(reference.name)
@@ -279,8 +281,13 @@ def size(spec, point, data):
     return sizing
 
 
-def size_devices(spec, point, data, corner, nodes, coldest, cold_nodes, load_diode):
-    """Return every device sized at one corner's node voltages, with the load diode of the last pass."""
+def size_devices(spec, point, data, corner, nodes, coldest, cold_nodes, load_diode, sigma):
+    """Return every device sized at one corner's node voltages, with the load diode of the last pass.
+
+    The pair and the load meet an offset sigma at this corner, at most the
+    specification's offset_sigma, which offset_scale lowers for the next pass
+    where a corner's offset would pass offset_bound.
+    """
     devices = {role: Device(*values[:3], ng=values[3]) for role, values in FIXED.items()}
     devices["boost_limit"].copies = BOOST_LIMIT_COPIES
     devices["load_diode"] = load_diode.copy()
@@ -301,7 +308,7 @@ def size_devices(spec, point, data, corner, nodes, coldest, cold_nodes, load_dio
     # Size the sources of the amplifier and the NL stage
     devices["tail"] = mirror(circuit, "tail", "pmos", v_sg_pb, spec.amp_tail, vds=vdd - nodes["v_tail"])
     devices["nl_sink"] = mirror(circuit, "nl_sink", "nmos", v_bias, point.i_nl, vds=nodes["v_nl"])
-    size_amplifier(circuit, spec, point, nodes)
+    size_amplifier(circuit, spec, point, nodes, sigma)
 
     # Size the LP stage and its bias
     size_limiter(Circuit(data, coldest, devices), spec, point, cold_nodes)
@@ -341,36 +348,35 @@ def size_output(circuit, spec, point):
     return i_out
 
 
-def size_amplifier(circuit, spec, point, nodes):
-    """Choose the pair and load lengths nearest the point's gain, and their areas by the Pelgrom sum."""
+def size_amplifier(circuit, spec, point, nodes, sigma):
+    """Choose the pair and load lengths nearest the point's gain, and their areas by the Pelgrom sum for an offset sigma."""
     choices = []
     for pair_length in AMPLIFIER_LENGTHS:
         for load_length in AMPLIFIER_LENGTHS:
-            pair, load, gain = least_offset_area(circuit, spec, nodes, pair_length, load_length)
+            pair, load, gain = least_offset_area(circuit, nodes, pair_length, load_length, spec.amp_tail, sigma)
             choices.append((round(abs(math.log(gain / point.a_amp)), 3), pair.area + load.area, pair, load))
     _, _, circuit.devices["input_pair"], circuit.devices["mirror_load"] = min(choices, key=lambda choice: choice[:2])
 
 
-def least_offset_area(circuit, spec, nodes, pair_length, load_length, shares=SPLIT_SHARES):
-    """Return the pair and load of least total area whose Pelgrom sum meets the offset target, and their gain."""
-    splits = [offset_split(circuit, spec, nodes, pair_length, load_length, share) for share in shares]
+def least_offset_area(circuit, nodes, pair_length, load_length, tail, sigma, shares=SPLIT_SHARES):
+    """Return the pair and load of least total area whose Pelgrom sum meets an offset sigma, and their gain."""
+    splits = [offset_split(circuit, nodes, pair_length, load_length, tail, sigma, share) for share in shares]
     return min(splits, key=lambda split: split[0].area + split[1].area)
 
 
-def offset_split(circuit, spec, nodes, pair_length, load_length, share):
+def offset_split(circuit, nodes, pair_length, load_length, tail, sigma, share):
     """Return the pair and load that give the pair a share of the offset variance and the load the rest, and their gain."""
     devices = circuit.devices
     data = circuit.data
-    sigma = spec.sizing["offset_sigma"]
     devices["input_pair"] = Device("pmos", 4.0, pair_length, ng=2)
     devices["mirror_load"] = Device("nmos", 8.0, load_length, ng=2)
     for _ in range(LEVEL_PASSES):
-        pair, load, gain = amplifier_points(circuit, spec.amp_tail, nodes)
+        pair, load, gain = amplifier_points(circuit, tail, nodes)
         pair_area = 2 * referred(data.mismatch("pmos"), pair.gm_id, pair.gm_id) ** 2 / (share * sigma**2)
         load_area = 2 * referred(data.mismatch("nmos"), load.gm_id, pair.gm_id) ** 2 / ((1 - share) * sigma**2)
         set_width(devices["input_pair"], pair_area / pair_length, even=True)
         set_width(devices["mirror_load"], load_area / load_length, even=True)
-    pair, load, gain = amplifier_points(circuit, spec.amp_tail, nodes)
+    pair, load, gain = amplifier_points(circuit, tail, nodes)
     return devices["input_pair"].copy(), devices["mirror_load"].copy(), gain
 
 
@@ -379,6 +385,38 @@ def amplifier_points(circuit, tail, nodes):
     pair = circuit.bias("input_pair", tail / 2, vds=nodes["v_tail"] - nodes["v_amp"], vsb=nodes["vdd"] - nodes["v_tail"])
     load = circuit.bias("mirror_load", tail / 2, vds=nodes["v_amp"] - nodes["v_x"], vsb=nodes["v_x"])
     return pair, load, pair.gm_id / (pair.gds_id + load.gds_id)
+
+
+def offset_sigma(circuit, spec, nodes):
+    """Return the Pelgrom sum of the pair's and the load's mismatch at the input, in V."""
+    devices = circuit.devices
+    data = circuit.data
+    pair, load, _ = amplifier_points(circuit, spec.amp_tail, nodes)
+    pair_part = referred(data.mismatch("pmos"), pair.gm_id, pair.gm_id) ** 2 * 2 / devices["input_pair"].area
+    load_part = referred(data.mismatch("nmos"), load.gm_id, pair.gm_id) ** 2 * 2 / devices["mirror_load"].area
+    return math.sqrt(pair_part + load_part)
+
+
+def offset_scale(spec, data, sizing):
+    """Return the factor on the offset sigma that brings the worst corner to the offset bound.
+
+    Each corner's systematic offset and its sigma times the allowance, three
+    times over, must stay within offset_bound. The sigma is proportional to
+    the target that the pair and load are sized for, so the factor is the
+    least over the corners of the room that the systematic offset leaves over
+    the room that the sigma takes.
+    """
+    bound = spec.sizing["offset_bound"]
+    allowance = spec.sizing["offset_allowance"]
+    factors = []
+    for corner in spec.corners:
+        figures, nodes = predict_levels(spec, data, sizing, corner)
+        systematic = abs(figures["offset_mv"]) * 1e-3
+        if systematic >= bound:
+            raise SizingError("offset", corner.name, f"the systematic offset of {systematic * 1e3:.2f} mV leaves no room under the bound of {bound * 1e3:g} mV")
+        sigma = offset_sigma(Circuit(data, corner, sizing.devices), spec, nodes)
+        factors.append((bound - systematic) / (3 * allowance * sigma))
+    return min(factors)
 
 
 def referred(mismatch, gm_id, gm_id_input):
@@ -674,11 +712,7 @@ def predict_corner(spec, data, sizing, corner):
     figures["c_miller_ff"] = c_miller * 1e15
 
     # Add the Pelgrom sums of the offset and of ln(I_M0/I_LP)
-    devices = sizing.devices
-    pair, load, _ = amplifier_points(circuit, spec.amp_tail, nodes)
-    pair_part = referred(data.mismatch("pmos"), pair.gm_id, pair.gm_id) ** 2 * 2 / devices["input_pair"].area
-    load_part = referred(data.mismatch("nmos"), load.gm_id, pair.gm_id) ** 2 * 2 / devices["mirror_load"].area
-    figures["offset_sigma_mv"] = math.sqrt(pair_part + load_part) * 1e3
+    figures["offset_sigma_mv"] = offset_sigma(circuit, spec, nodes) * 1e3
     figures["limit_ratio_ln_sigma"] = math.sqrt(sum(limiter_parts(circuit, nodes)))
 
     # Put the realised gain, currents, capacitors and shift into the engine's loop and pulse model

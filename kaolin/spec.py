@@ -64,6 +64,8 @@ MARGIN_UNITS = {
 }
 SIZING_UNITS = {
     "offset_sigma": "V",
+    "offset_bound": "V",
+    "offset_allowance": None,
     "limit_sigmas": None,
     "v_lp": "V",
 }

@@ -1,5 +1,7 @@
 # Layout drawing helpers
 
+import math
+
 import klayout.db as db
 
 LIBRARY = "SG13_dev"
@@ -27,6 +29,9 @@ LAYERS = {
 PIN = 2
 LABEL = 25
 
+# Drawing grid of the kit, in um
+GRID = 0.005
+
 # Conductors from the bottom up. Each entry of CUTS gives the cut that reaches
 # a conductor from the one below as (cut, size, space, enclosure below,
 # enclosure above), with each enclosure as (side, end). The end enclosure holds
@@ -42,7 +47,9 @@ CUTS = {
     "TopMetal1": ("TopVia1", 0.42, 0.42, (0.10, 0.10), (0.42, 0.42)),
 }
 
-# Guard ring enclosures by pSD, and by NWell in ThickGateOx
+# Guard ring width of every cell, which layout/rings.py checks, and its
+# enclosures by pSD, and by NWell in ThickGateOx
+RING = 1.0
 PSD_OVER_ACTIV = 0.03
 NWELL_OVER_NTAP = 0.62
 
@@ -236,13 +243,43 @@ class Mos:
         return (p1 + p2) / 2
 
     def stripe_to(self, stripe, y, via=True):
-        """Run a source or drain stripe on Metal1 to the height y, with a Via1 there when via is set."""
+        """Run a source or drain stripe on Metal1 to the height y, with a Via1 there when via is set.
+
+        The stripe starts at the middle of the Activ, rounded to the grid, since
+        a finger whose width is an odd multiple of 5 nm puts the middle half a
+        grid step off.
+        """
         cx = self.x(stripe)
         half = self.STRIPE_WIDTH / 2
-        inside = self.activ.center().y
+        inside = round(round(self.activ.center().y / GRID) * GRID, 6)
         reach = self.LANDING / 2 if via else 0.0
         end = y + reach if y > inside else y - reach
         rect(self.top, "Metal1", db.DBox(cx - half, min(inside, end), cx + half, max(inside, end)))
         if via:
             via_stack(self.top, "Metal1", "Metal2", db.DBox(cx - half, y - reach, cx + half, y + reach))
         return cx
+
+
+def evens(mos):
+    """The indices of a Mos's even stripes, the first, third and so on."""
+    return range(0, len(mos.stripes), 2)
+
+
+def odds(mos):
+    """The indices of a Mos's odd stripes, the second, fourth and so on."""
+    return range(1, len(mos.stripes), 2)
+
+
+def on_grid(box, step=2 * GRID):
+    """box grown outwards to multiples of step.
+
+    guard_ring and via_stack centre their cuts in a box, so a box whose width or
+    height is an odd multiple of 5 nm puts the cuts half a grid step off.
+    """
+    def down(value):
+        return round(math.floor(round(value / step, 6)) * step, 6)
+
+    def up(value):
+        return round(math.ceil(round(value / step, 6)) * step, 6)
+
+    return db.DBox(down(box.left), down(box.bottom), up(box.right), up(box.top))

@@ -26,7 +26,7 @@ ONE_COPY = ("lp_source", "limiter", "limiter_replica")
 MIM_LEAST = 5.0
 
 # Floorplan spacings in um
-RING = 1.0
+RING = draw.RING
 SIDE = 1.4
 RISER = 0.75
 GAP = 1.5
@@ -74,14 +74,6 @@ def stack(cell, devices, x, y, lower_stripes, upper_stripes):
             upper.stripe_to(stripe, middle)
         track(cell, middle, lower.x(0) - STRIPE_HALF, lower.x(-1) + STRIPE_HALF)
     return gates
-
-
-def evens(mos):
-    return range(0, len(mos.stripes), 2)
-
-
-def odds(mos):
-    return range(1, len(mos.stripes), 2)
 
 
 def load(path):
@@ -145,8 +137,8 @@ def main(output, sizes_path):
     # Place M0 and its replica side by side, each from its source up
     print("lpstage: nMOS block")
     x_replica = X0 + m0[0].width + GAP
-    m0_gates = stack(top, m0[::-1], X0, 0.0, odds, evens)
-    mr_gates = stack(top, mr[::-1], x_replica, 0.0, odds, evens)
+    m0_gates = stack(top, m0[::-1], X0, 0.0, draw.odds, draw.evens)
+    mr_gates = stack(top, mr[::-1], x_replica, 0.0, draw.odds, draw.evens)
     x_nmos_end = x_replica + mr[0].width
     e_track = m0_gates[-1] + PITCH
     upper_track = mr_gates[-1] + PITCH
@@ -161,18 +153,18 @@ def main(output, sizes_path):
         track(top, gate, x_gap, x_n_r)
     draw.strap(top, "Metal2", (x_gap, min(m0_gates + mr_gates)), (x_gap, max(m0_gates + mr_gates)), TRACK)
     draw.strap(top, "Metal2", (x_n_r, mr_gates[0]), (x_n_r, upper_track), TRACK)
-    for stripe in odds(mr[0]):
+    for stripe in draw.odds(mr[0]):
         mr[0].stripe_to(stripe, upper_track)
     track(top, upper_track, mr[0].x(1), x_n_r)
 
     # Join the drains of M0 to node E
-    drains = [m0[0].stripe_to(stripe, e_track) for stripe in odds(m0[0])]
+    drains = [m0[0].stripe_to(stripe, e_track) for stripe in draw.odds(m0[0])]
     track(top, e_track, drains[0], drains[-1])
     x_e = drains[0]
 
     # Take the lower sources to V_S
     for mos in (m0[-1], mr[-1]):
-        for stripe in evens(mos):
+        for stripe in draw.evens(mos):
             mos.stripe_to(stripe, v_s_track)
 
     # Place MS beside the replica as a diode, with its gate bar below it on the V_S track
@@ -229,7 +221,7 @@ def main(output, sizes_path):
     x_v_lp = X0 - 3.5
 
     # Start the copies clear of the V_LP track, which runs to the M1 well
-    v_lp_end = max([x_v_lp_drop] + [X0 + m2[0].x(stripe) - m2[0].activ.left for stripe in odds(m2[0])]) + STRIPE_HALF
+    v_lp_end = max([x_v_lp_drop] + [X0 + m2[0].x(stripe) - m2[0].activ.left for stripe in draw.odds(m2[0])]) + STRIPE_HALF
     x_copy = X0 + m2[0].width + GAP
     if copies:
         x_copy = max(x_copy, v_lp_end + TRACK_CLEAR + STRIPE_HALF - (copies[0][0].x(1) - copies[0][0].activ.left))
@@ -237,16 +229,16 @@ def main(output, sizes_path):
     for rows in copies:
         columns.append((x_copy, rows))
         x_copy += rows[0].width + GAP
-    gate_sets = [stack(top, rows, x, y_a, evens, odds) for x, rows in columns]
+    gate_sets = [stack(top, rows, x, y_a, draw.evens, draw.odds) for x, rows in columns]
     x_pmos_end = columns[-1][0] + columns[-1][1][0].width
     for x, rows in columns:
-        for stripe in odds(rows[0]):
+        for stripe in draw.odds(rows[0]):
             rows[0].stripe_to(stripe, out_track)
     pb_lp_track = max(gates[-1] for gates in gate_sets) + PITCH
     p_top = max(max(rows[-1].activ.top for _, rows in columns) + CLEAR, pb_lp_track + TRACK_CLEAR)
     p_inner = db.DBox(X0 - SIDE, out_track - TRACK_CLEAR, x_pmos_end + SIDE, p_top)
     for x, rows in columns:
-        for stripe in evens(rows[-1]):
+        for stripe in draw.evens(rows[-1]):
             rows[-1].stripe_to(stripe, p_inner.top, via=False)
     p_outer = draw.guard_ring(top, p_inner, RING, "ntap")
     draw.pin(top, "Metal1", db.DBox(p_outer.left + 2.0, p_inner.top, p_outer.left + 4.0, p_outer.top), "VDD")
@@ -265,7 +257,7 @@ def main(output, sizes_path):
     if x_n_r_drop - STRIPE_HALF < v_lp_end + TRACK_CLEAR:
         raise ValueError(f"the N_R drop at x {x_n_r_drop:.2f} um meets the V_LP track, which ends at {v_lp_end:.2f} um")
     if copies:
-        x_copies = sorted([rows[0].x(stripe) for _, rows in columns[1:] for stripe in odds(rows[0])] + [x_n_r_drop])
+        x_copies = sorted([rows[0].x(stripe) for _, rows in columns[1:] for stripe in draw.odds(rows[0])] + [x_n_r_drop])
         track(top, out_track, x_copies[0] - STRIPE_HALF, x_copies[-1] + STRIPE_HALF)
     else:
         track(top, out_track, x_n_r_drop - STRIPE_HALF, x_n_r_drop + STRIPE_HALF)

@@ -21,6 +21,9 @@ POINT = ROOT / "tests" / "cases" / "devices" / "default.point.yaml"
 MEASURED = ROOT / "tests" / "cases" / "devices" / "measured.txt"
 CORNERS = ("tt", "ss_cold", "ff_hot", "cold_bcs", "ff_cold", "sf_hot")
 
+# Offset sigma for the tests that size the amplifier alone, in V
+SIGMA = 2e-3
+
 
 @pytest.fixture(scope="module")
 def spec():
@@ -222,8 +225,59 @@ def test_offset_sigma_hand_calculation(sizing, data):
     assert sizing.predicted["tt"]["offset_sigma_mv"] == pytest.approx(hand, rel=0.10)
 
 
-def test_offset_sigma_meets_its_target(sizing, spec):
-    assert sizing.predicted["tt"]["offset_sigma_mv"] <= spec.sizing["offset_sigma"] * 1e3 * 1.05
+@pytest.mark.parametrize("corner", CORNERS)
+def test_offset_meets_its_bound_at_every_corner(sizing, spec, corner):
+    # The systematic offset plus three sigmas, the sigma taken larger by the allowance
+    figures = sizing.predicted[corner]
+    bound = spec.sizing["offset_bound"] * 1e3
+    total = abs(figures["offset_mv"]) + 3 * spec.sizing["offset_allowance"] * figures["offset_sigma_mv"]
+    print(f"{corner}: {abs(figures['offset_mv']):.2f} mV + 3 x {spec.sizing['offset_allowance']} x {figures['offset_sigma_mv']:.3f} mV = {total:.2f} mV")
+    assert total <= bound * 1.02
+
+
+def test_offset_bound_binds_at_one_corner(sizing, spec):
+    # The sizing spends the room at its worst corner rather than leaving the pair larger than needed
+    bound = spec.sizing["offset_bound"] * 1e3
+    worst = max(abs(figures["offset_mv"]) + 3 * spec.sizing["offset_allowance"] * figures["offset_sigma_mv"] for figures in sizing.predicted.values())
+    assert worst == pytest.approx(bound, rel=0.03)
+
+
+def fake_offsets(monkeypatch, values):
+    """Make each corner's systematic offset and sigma those given, in mV, by name."""
+    def levels(spec, data, sizing, corner):
+        return {"offset_mv": values[corner.name][0]}, {"corner": corner.name}
+
+    def sigma(circuit, spec, nodes):
+        return values[nodes["corner"]][1] * 1e-3
+
+    monkeypatch.setattr(devices, "predict_levels", levels)
+    monkeypatch.setattr(devices, "offset_sigma", sigma)
+    monkeypatch.setattr(devices, "Circuit", lambda data, corner, parts: None)
+
+
+class Unsized:
+    devices = {}
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_offset_scale_takes_the_worst_corner_in_either_order(spec, monkeypatch, order):
+    # At 10 mV with an allowance of 1.2, tt leaves 10 / 3.6 / 1 and ss_cold (10 - 4) / 3.6 / 2
+    corners = [corner for name in order for corner in spec.corners if corner.name == name]
+    fake_offsets(monkeypatch, {"tt": (0.0, 1.0), "ss_cold": (-4.0, 2.0)})
+    chosen = replace(spec, corners=corners, sizing={**spec.sizing, "offset_bound": 10e-3, "offset_allowance": 1.2})
+    scale = devices.offset_scale(chosen, None, Unsized)
+    print(f"corners {order}: scale {scale:.4f}")
+    assert scale == pytest.approx(6.0 / 3.6 / 2.0)
+
+
+def test_offset_scale_just_inside_and_past_the_bound(spec, monkeypatch):
+    tt = [corner for corner in spec.corners if corner.name == "tt"]
+    chosen = replace(spec, corners=tt, sizing={**spec.sizing, "offset_bound": 10e-3, "offset_allowance": 1.0})
+    fake_offsets(monkeypatch, {"tt": (9.9, 0.1)})
+    assert devices.offset_scale(chosen, None, Unsized) == pytest.approx(1 / 3)
+    fake_offsets(monkeypatch, {"tt": (10.01, 0.1)})
+    with pytest.raises(devices.SizingError, match="no room under the bound"):
+        devices.offset_scale(chosen, None, Unsized)
 
 
 def test_limiter_spread_meets_its_target_at_the_coldest_corner(sizing, spec):
@@ -277,12 +331,15 @@ def test_amplifier_lengths_give_the_nearest_gain(spec, point, data, a_amp):
     tt = next(corner for corner in spec.corners if corner.name == "tt")
     nodes = devices.predict_levels(spec, data, sizing, tt)[1]
     circuit = devices.Circuit(data, tt, {role: device.copy() for role, device in sizing.devices.items()})
+
+    # Take the sigma that the last pass sized for, which the Pelgrom sum at tt gives back
+    sigma = sizing.predicted["tt"]["offset_sigma_mv"] * 1e-3
     gains = []
     for pair_length in devices.AMPLIFIER_LENGTHS:
         for load_length in devices.AMPLIFIER_LENGTHS:
-            gains.append(devices.least_offset_area(circuit, spec, nodes, pair_length, load_length)[2])
+            gains.append(devices.least_offset_area(circuit, nodes, pair_length, load_length, spec.amp_tail, sigma)[2])
     chosen = sizing.devices["input_pair"].l, sizing.devices["mirror_load"].l
-    gain = devices.least_offset_area(circuit, spec, nodes, *chosen)[2]
+    gain = devices.least_offset_area(circuit, nodes, *chosen, spec.amp_tail, sigma)[2]
     print(f"a_amp {a_amp:g}: chosen gain {gain:.1f} of {', '.join(f'{value:.1f}' for value in sorted(gains))}")
     nearest = min(gains, key=lambda value: abs(math.log(value / a_amp)))
     assert abs(math.log(gain / a_amp)) <= abs(math.log(nearest / a_amp)) + 0.002
@@ -298,8 +355,8 @@ def tt_circuit(spec, sizing, data):
 @pytest.mark.parametrize("shares", [(0.3, 0.7), (0.7, 0.3)])
 def test_offset_split_of_least_area_is_taken_in_either_order(spec, tt_circuit, shares):
     circuit, nodes = tt_circuit
-    areas = [sum(device.area for device in devices.offset_split(circuit, spec, nodes, 4.0, 1.0, share)[:2]) for share in shares]
-    pair, load, _ = devices.least_offset_area(circuit, spec, nodes, 4.0, 1.0, shares)
+    areas = [sum(device.area for device in devices.offset_split(circuit, nodes, 4.0, 1.0, spec.amp_tail, SIGMA, share)[:2]) for share in shares]
+    pair, load, _ = devices.least_offset_area(circuit, nodes, 4.0, 1.0, spec.amp_tail, SIGMA, shares)
     print(f"areas {areas[0]:.1f} and {areas[1]:.1f} um2, chosen {pair.area + load.area:.1f} um2")
     assert abs(areas[0] - areas[1]) > 1.0
     assert pair.area + load.area == pytest.approx(min(areas))

@@ -89,6 +89,8 @@ def test_default_spec_loads_in_si():
     assert spec.ranges["c2"].high == pytest.approx(20e-12)
     assert spec.ranges["shift"].low == pytest.approx(0.28)
     assert spec.sizing["offset_sigma"] == pytest.approx(3e-3)
+    assert spec.sizing["offset_bound"] == pytest.approx(16e-3)
+    assert spec.sizing["offset_allowance"] == pytest.approx(1.2)
     assert spec.sizing["limit_sigmas"] == 5
     assert spec.sizing["v_lp"] == pytest.approx(0.7)
     assert spec.amp_tail == pytest.approx(200e-9)
@@ -205,6 +207,8 @@ def test_repeated_yaml_key_fails(project):
     "margins.leakage_ratio",
     "sizing",
     "sizing.offset_sigma",
+    "sizing.offset_bound",
+    "sizing.offset_allowance",
     "sizing.limit_sigmas",
     "sizing.v_lp",
     "corners",
@@ -296,6 +300,7 @@ def test_yaml_nan_fails(project):
     ("area.budget", 12000),
     ("margins.k_max", 0.15),
     ("sizing.offset_sigma", 0.003),
+    ("sizing.offset_bound", 0.01),
     ("corners[0].temperature", 27),
     ("corners[0].mim", 0),
 ])

@@ -39,7 +39,7 @@ make
 make test
 ```
 
-`make` creates the Python environment in `.venv` when it is missing, with the pinned packages of `requirements.txt`, the `kaolin` package and its optuna extra. It then runs Kaolin on the default specification, `specs/blh_sg13g2.yaml`, and writes the design point to `build/design/blh.point.json`. It sizes every device of that point from the device tables into `build/design/blh.sizes.json` and renders the netlist `build/netlist/blh.spice` from it. Last it draws every layout from the committed sizes file `cells/blh.sizes.json`. Until the whole block is drawn, that is the layout of the low-pass stage, `build/gds/lpstage.gds`. `make test` runs the Python tests, then the sign-off of every configuration, and then prints the open items in `signoff/pending`. A full sign-off takes a few minutes.
+`make` creates the Python environment in `.venv` when it is missing, with the pinned packages of `requirements.txt`, the `kaolin` package and its optuna extra. It then runs Kaolin on the default specification, `specs/blh_sg13g2.yaml`, and writes the design point to `build/design/blh.point.json`. It sizes every device of that point from the device tables into `build/design/blh.sizes.json` and renders the netlist `build/netlist/blh.spice` from it. Last it draws every layout from the committed sizes file `cells/blh.sizes.json`. Until the whole block is drawn, those are the stages drawn so far, the low-pass stage, the error amplifier, the bias and the output stage, in `build/gds/`. `make test` runs the Python tests, then the guard-ring check of the drawn cells, then the sign-off of every configuration, and then prints the open items in `signoff/pending`. A full sign-off takes a few minutes.
 
 `make` rebuilds `.venv` whenever `requirements.txt` or `pyproject.toml` changes. It uses `/usr/bin/python3` where that exists, and you can name another Python 3.12 or later with `make BASE_PYTHON=...`.
 
@@ -55,6 +55,7 @@ The other make targets are these.
 | `make tables` | Reruns the device characterisation into `data/devices`, `JOBS` ngspice runs at a time |
 | `make gds` | Draws the layouts from `cells/blh.sizes.json` with KLayout and the SG13_dev PCells |
 | `make pytest` | Runs the Python tests |
+| `make check-rings` | Checks that every MOS of the drawn cells lies in a closed guard ring of its kind |
 | `make signoff` | Runs the sign-off of every configuration |
 | `make pending` | Prints the open items |
 | `make report` | Writes `doc/report.rst` from the last sign-off run of `signoff/blh.toml` |
@@ -175,9 +176,9 @@ After `make signoff`, `make report` writes `doc/report.rst`, which sets each fig
 | `data/slope/` | Sub-threshold slope probe of the two thick-oxide devices | Yes |
 | `data/devices/` | Device tables of the PDK and the script that writes them | Yes |
 | `cells/` | The generated sizes file and netlist of the block | Yes |
-| `layout/` | Layout scripts for KLayout, now the low-pass stage | Yes |
+| `layout/` | Layout scripts for KLayout, now the low-pass stage, the error amplifier, the bias and the output stage, and the guard-ring check | Yes |
 | `benches/` | Testbenches, their post scripts and the behavioural shaper | Yes |
-| `studies/` | Studies that you run outside CI: the undershoot, Table II and crossing studies | Yes |
+| `studies/` | Studies that you run outside CI: the undershoot, Table II, crossing and offset share studies | Yes |
 | `signoff/` | Sign-off configurations, limits and the pending list | Yes |
 | `tests/` | Python tests | Yes |
 | `tests/cases/` | Test decks and inputs written for the tests | Yes |
@@ -229,6 +230,8 @@ The rate bench applies 40 charges for a 200 mV peak at 100 kHz. The baseline of 
 The Table II study, `studies/table2.py`, runs the noise bench at tt on blocks that Kaolin sizes with A_AMP fixed at 40 and at 100, and on the present block, each with the limiter and with M1's drain on V_S as in the fault m0_shorted. It writes `studies/table2.txt`. Run it with `.venv/bin/python studies/table2.py --jobs 3`, outside CI, since its twelve records of 2 ms took 22 minutes with three jobs.
 
 The crossing study, `studies/crossings.py`, runs the op, loop, leak, pulse, startup, dcpoint, pair, rate and noise benches once at each of thirteen crossings of process, supply, temperature and passives that the specification allows, and checks that each bench's operating point lies within 0.1 mV of the end of the startup bench's power-up on SENSE. It writes `studies/crossings.txt` and the crossing tables of the design notes. Run it with `.venv/bin/python studies/crossings.py --jobs 4`, outside CI, after a change of the block. A crossing that misses a row or gives the worst value of a binding row becomes a corner of `signoff/blh.toml` and of the specification.
+
+The offset share study, `studies/offsets.py`, runs the op bench's mismatch samples at tt, ss_cold and ff_hot with the kit's mismatch on one group of devices at a time, and writes each group's share of the offset variance to `studies/offsets.txt`. Run it with `.venv/bin/python studies/offsets.py --jobs 2`, outside CI, since it takes about 13 minutes.
 
 The undershoot study, `studies/undershoot.py`, runs the pulse bench's decks at every corner as they are, with 2 fF more on node E and with the limiter taken out of the discharge. It writes the cases in `tests/cases/undershoot/`, against which `tests/test_undershoot.py` holds each term of Kaolin's undershoot and recovery model. Run it with `.venv/bin/python studies/undershoot.py --jobs 2` after a change of the model or the block, and commit the cases.
 
