@@ -266,9 +266,10 @@ def size(spec, point, data):
         devices = size_devices(spec, point, data, reference, nodes, coldest, cold_nodes, load_diode, sigma)
         sizing = Sizing(spec.path, point, devices, {})
         load_diode = centre_balance(spec, data, sizing)
-        nodes = predict_levels(spec, data, sizing, reference)[1]
-        cold_nodes = predict_levels(spec, data, sizing, coldest)[1]
-        sigma = min(sigma * offset_scale(spec, data, sizing), spec.sizing["offset_sigma"])
+        levels = {corner.name: predict_levels(spec, data, sizing, corner) for corner in spec.corners}
+        nodes = levels[reference.name][1]
+        cold_nodes = levels[coldest.name][1]
+        sigma = min(sigma * offset_scale(spec, data, sizing, levels), spec.sizing["offset_sigma"])
 
     # Draw the capacitors
     per_area, per_perimeter = data.cmim(reference.name)
@@ -397,20 +398,21 @@ def offset_sigma(circuit, spec, nodes):
     return math.sqrt(pair_part + load_part)
 
 
-def offset_scale(spec, data, sizing):
+def offset_scale(spec, data, sizing, levels):
     """Return the factor on the offset sigma that brings the worst corner to the offset bound.
 
-    Each corner's systematic offset and its sigma times the allowance, three
-    times over, must stay within offset_bound. The sigma is proportional to
-    the target that the pair and load are sized for, so the factor is the
-    least over the corners of the room that the systematic offset leaves over
-    the room that the sigma takes.
+    levels holds predict_levels of the sizing at each corner, by name. Each
+    corner's systematic offset and its sigma times the allowance, three times
+    over, must stay within offset_bound. The sigma is proportional to the
+    target that the pair and load are sized for, so the factor is the least
+    over the corners of the room that the systematic offset leaves over the
+    room that the sigma takes.
     """
     bound = spec.sizing["offset_bound"]
     allowance = spec.sizing["offset_allowance"]
     factors = []
     for corner in spec.corners:
-        figures, nodes = predict_levels(spec, data, sizing, corner)
+        figures, nodes = levels[corner.name]
         systematic = abs(figures["offset_mv"]) * 1e-3
         if systematic >= bound:
             raise SizingError("offset", corner.name, f"the systematic offset of {systematic * 1e3:.2f} mV leaves no room under the bound of {bound * 1e3:g} mV")

@@ -13,7 +13,6 @@ import draw  # noqa: E402
 from kaolin import netlist  # noqa: E402
 
 DEFAULT_SIZES = os.path.join(ROOT, "cells", "blh.sizes.json")
-PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 
 # Roles of the mirror pair, diode first, and of the other devices
 MIRROR = ("bias_diode", "bias_master_n")
@@ -49,25 +48,11 @@ def load(path):
     """The sizes of the bias, checked for what this layout can draw."""
     sizes = netlist.load_sizes(path)
     devices = sizes["devices"]
-    for role in MIRROR + NMOS + PMOS:
-        if devices[role]["stack"] != 1 or devices[role]["copies"] != 1:
-            raise ValueError(f"{path}: the layout draws {role} as one device, not stack {devices[role]['stack']} and copies {devices[role]['copies']}")
-    diode, master = (unit(devices[role]) for role in MIRROR)
+    draw.one_device(path, devices, MIRROR + NMOS + PMOS)
+    diode, master = (draw.finger_parameters(devices[role]) for role in MIRROR)
     if diode != master:
         raise ValueError(f"{path}: the layout interleaves equal fingers of {' and '.join(MIRROR)}, not w {diode['w']} l {diode['l']} and w {master['w']} l {master['l']}")
     return sizes
-
-
-def unit(device):
-    """The kit parameters of one finger of a device."""
-    parameters = netlist.device_parameters(device)
-    finger = netlist.grid(device["w"] / device["ng"])
-    return {"w": netlist.microns(finger), "l": parameters["l"], "ng": "1"}
-
-
-def mos(top, device):
-    parameters = netlist.device_parameters(device)
-    return draw.Mos(top, PCELLS[device["type"]], parameters["w"], parameters["l"], parameters["ng"])
 
 
 def centroid(first, second):
@@ -110,10 +95,9 @@ def main(output, sizes_path):
     print("bias: reading the PCells")
     diode, master = (devices[role] for role in MIRROR)
     order = centroid(diode["ng"], master["ng"])
-    finger = unit(diode)
-    units = [draw.Mos(top, PCELLS["nmos"], finger["w"], finger["l"], finger["ng"]) for _ in order]
-    lp_bias_n, shift_feed_n = (mos(top, devices[role]) for role in NMOS)
-    master_p, lp_bias_p, shift_feed_p, shift_source = (mos(top, devices[role]) for role in PMOS)
+    units = [draw.sized_mos(top, diode, single=True) for _ in order]
+    lp_bias_n, shift_feed_n = (draw.sized_mos(top, devices[role]) for role in NMOS)
+    master_p, lp_bias_p, shift_feed_p, shift_source = (draw.sized_mos(top, devices[role]) for role in PMOS)
 
     # Stand each pMOS diode over the nMOS that feeds it
     columns = [(units, [master_p]), ([lp_bias_n], [lp_bias_p]), ([shift_feed_n], [shift_feed_p, shift_source])]

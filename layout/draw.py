@@ -4,7 +4,10 @@ import math
 
 import klayout.db as db
 
+from kaolin import netlist
+
 LIBRARY = "SG13_dev"
+PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 
 LAYERS = {
     "Activ": (1, 0),
@@ -70,6 +73,26 @@ def device(top, name, params):
     if pcell is None:
         raise RuntimeError(f"PCell {LIBRARY}.{name} is missing: set KLAYOUT_PATH to the kit's libs.tech/klayout")
     return pcell
+
+
+def one_device(path, devices, roles):
+    """Refuse a role of a sizes file that a layout draws as one device but that is stacked or copied."""
+    for role in roles:
+        if devices[role]["stack"] != 1 or devices[role]["copies"] != 1:
+            raise ValueError(f"{path}: the layout draws {role} as one device, not stack {devices[role]['stack']} and copies {devices[role]['copies']}")
+
+
+def finger_parameters(device):
+    """The kit parameters of one finger of a device of the sizes file."""
+    parameters = netlist.device_parameters(device)
+    finger = netlist.grid(device["w"] / device["ng"])
+    return {"w": netlist.microns(finger), "l": parameters["l"], "ng": "1"}
+
+
+def sized_mos(top, device, single=False):
+    """The kit MOS of a device of the sizes file, or of one of its fingers when single is set."""
+    parameters = finger_parameters(device) if single else netlist.device_parameters(device)
+    return Mos(top, PCELLS[device["type"]], parameters["w"], parameters["l"], parameters["ng"])
 
 
 def place(top, cell, x, y):

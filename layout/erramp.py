@@ -13,7 +13,6 @@ import draw  # noqa: E402
 from kaolin import netlist  # noqa: E402
 
 DEFAULT_SIZES = os.path.join(ROOT, "cells", "blh.sizes.json")
-PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 
 # Roles that this layout draws, each as single fingers
 ROLES = ("tail", "input_pair", "mirror_load", "load_diode")
@@ -36,9 +35,7 @@ def load(path):
     """The sizes of the error amplifier, checked for what this layout can draw."""
     sizes = netlist.load_sizes(path)
     devices = sizes["devices"]
-    for role in ROLES:
-        if devices[role]["stack"] != 1 or devices[role]["copies"] != 1:
-            raise ValueError(f"{path}: the layout draws {role} as one device, not stack {devices[role]['stack']} and copies {devices[role]['copies']}")
+    draw.one_device(path, devices, ROLES)
     for role in ("input_pair", "mirror_load"):
         if devices[role]["ng"] % 2:
             raise ValueError(f"{path}: the layout draws {role} in a common-centroid row, which needs an even finger count, not {devices[role]['ng']}")
@@ -81,11 +78,9 @@ class Row:
     """Single-finger devices side by side at one pitch, with a dummy finger at each end."""
 
     def __init__(self, top, device, labels):
-        parameters = netlist.device_parameters(device)
-        finger = netlist.grid(float(parameters["w"].rstrip("u")) / device["ng"])
         self.top = top
         self.labels = ["D"] + labels + ["D"]
-        self.units = [draw.Mos(top, PCELLS[device["type"]], netlist.microns(finger), parameters["l"], "1") for _ in self.labels]
+        self.units = [draw.sized_mos(top, device, single=True) for _ in self.labels]
         self.pitch = self.units[0].width + UNIT_GAP
         self.width = len(self.units) * self.pitch - UNIT_GAP
         self.height = self.units[0].height
@@ -196,7 +191,7 @@ def main(output, sizes_path):
     diode = Row(top, devices["load_diode"], ["X"] * devices["load_diode"]["ng"])
     for name, row in [("pair", pair)] + [(f"loads {index + 1}", row) for index, row in enumerate(loads)] + [("load diode", diode)]:
         print(f"erramp: {name}: {' '.join(row.labels)}")
-    tail = draw.Mos(top, PCELLS["pmos"], *netlist.device_parameters(devices["tail"]).values())
+    tail = draw.sized_mos(top, devices["tail"])
     widest = max([pair.width, diode.width, 2 * tail.width + UNIT_GAP] + [row.width for row in loads])
     centre = widest / 2 + SIDE
     inner_left, inner_right = 0.0, widest + 2 * SIDE

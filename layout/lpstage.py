@@ -14,7 +14,6 @@ import draw  # noqa: E402
 from kaolin import netlist  # noqa: E402
 
 DEFAULT_SIZES = os.path.join(ROOT, "cells", "blh.sizes.json")
-PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 
 # Roles that this layout draws as one device
 SINGLE = ("lp_follower", "shift_diode")
@@ -80,9 +79,7 @@ def load(path):
     """The sizes of the LP stage, checked for what this layout can draw."""
     sizes = netlist.load_sizes(path)
     devices = sizes["devices"]
-    for role in SINGLE:
-        if devices[role]["stack"] != 1 or devices[role]["copies"] != 1:
-            raise ValueError(f"{path}: the layout draws {role} as one device, not stack {devices[role]['stack']} and copies {devices[role]['copies']}")
+    draw.one_device(path, devices, SINGLE)
     for role in ONE_COPY:
         if devices[role]["copies"] != 1:
             raise ValueError(f"{path}: the layout draws {role} as one stack, not {devices[role]['copies']} copies")
@@ -96,8 +93,7 @@ def load(path):
 
 def column(top, device, count):
     """count equal kit devices for the rows of one stack."""
-    parameters = netlist.device_parameters(device)
-    return [draw.Mos(top, PCELLS[device["type"]], parameters["w"], parameters["l"], parameters["ng"]) for _ in range(count)]
+    return [draw.sized_mos(top, device) for _ in range(count)]
 
 
 def pin_on_track(cell, y, net):

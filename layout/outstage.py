@@ -13,7 +13,6 @@ import draw  # noqa: E402
 from kaolin import netlist  # noqa: E402
 
 DEFAULT_SIZES = os.path.join(ROOT, "cells", "blh.sizes.json")
-PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 ROLES = ("output_nmos", "output_pmos")
 
 # FB runs on this metal alone, from the drains to the right edge
@@ -43,15 +42,8 @@ def load(path):
     """The sizes of the output stage, checked for what this layout can draw."""
     sizes = netlist.load_sizes(path)
     devices = sizes["devices"]
-    for role in ROLES:
-        if devices[role]["stack"] != 1 or devices[role]["copies"] != 1:
-            raise ValueError(f"{path}: the layout draws {role} as one device, not stack {devices[role]['stack']} and copies {devices[role]['copies']}")
+    draw.one_device(path, devices, ROLES)
     return sizes
-
-
-def mos(top, device):
-    parameters = netlist.device_parameters(device)
-    return draw.Mos(top, PCELLS[device["type"]], parameters["w"], parameters["l"], parameters["ng"])
 
 
 def fb_via(cell, x, y):
@@ -66,7 +58,7 @@ def main(output, sizes_path):
     sizes = load(sizes_path)
     devices = sizes["devices"]
     print("outstage: reading the PCells")
-    xmo, xmop = (mos(top, devices[role]) for role in ROLES)
+    xmo, xmop = (draw.sized_mos(top, devices[role]) for role in ROLES)
 
     # Place XMO with its gate below and its drains above
     print("outstage: XMO")

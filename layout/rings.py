@@ -1,7 +1,6 @@
 # Guard-ring check
 
 import argparse
-import ast
 import sys
 import tomllib
 from pathlib import Path
@@ -10,6 +9,7 @@ import klayout.db as db
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
 import draw  # noqa: E402
 
 DEFAULT_CONFIG = HERE.parent / "signoff" / "blh.toml"

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import hashlib
 import json
 import math
 import re
@@ -23,6 +22,7 @@ import dcpoint as dcpoint_bench  # noqa: E402
 import pulse as pulse_bench  # noqa: E402
 import settle as startup_bench  # noqa: E402
 from kaolin.figures import FigureError, number, read_output  # noqa: E402
+from records import aligned, netlist_commit, origins  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "blh.toml"
 LIMITS = ROOT / "signoff" / "blh.limits.toml"
@@ -226,23 +226,6 @@ def worst(values, low, high):
 
 
 # Runs
-
-def git(repository, *arguments):
-    """Return the output of a git command in repository, or None where it fails."""
-    run = subprocess.run(["git", "-C", str(repository), *arguments], capture_output=True, text=True)
-    return run.stdout.strip() if run.returncode == 0 else None
-
-
-def netlist_commit(repository):
-    """Return the short HEAD commit of repository where it holds the netlist as it stands, else None."""
-    data = NETLIST.read_bytes()
-    blob = hashlib.sha1(b"blob %d\0" % len(data) + data).hexdigest()
-    relative = NETLIST.relative_to(ROOT).as_posix()
-    if git(repository, "rev-parse", f"HEAD:{relative}") == blob:
-        return git(repository, "rev-parse", "--short", "HEAD")
-    print(f"crossings: the HEAD of {repository} holds another {relative}, so the outputs name no commit", flush=True)
-    return None
-
 
 def shown(path):
     """Return a path from the project's root where it lies inside it."""
@@ -503,12 +486,6 @@ def worst_text(row, separator=" at "):
 
 # Outputs
 
-def aligned(lines):
-    """Return rows of words as lines of left-aligned columns."""
-    widths = [max(len(row[index]) for row in lines if index < len(row)) for index in range(max(map(len, lines)))]
-    return ["  ".join(word.ljust(width) for word, width in zip(row, widths)).rstrip() for row in lines]
-
-
 def passives_text(crossing):
     return crossing.passives or "typical"
 
@@ -517,13 +494,6 @@ def crossing_rows(planned):
     """Return the cells of each crossing for the tables: name, process, supply, temperature, passives, corner."""
     return [[crossing.name, crossing.process, f"{crossing.vdd:.1f}", f"{crossing.temp:g}", passives_text(crossing), corner]
             for crossing, corner, _ in planned]
-
-
-def origins(records, quote=""):
-    """Return each command that made the runs, with the commit of its netlist."""
-    made = sorted({(record["command"], record["commit"] or "") for record in records})
-    return [f"{quote}{command}{quote} on " + (f"the netlist of commit {commit}" if commit else "an uncommitted netlist")
-            for command, commit in made]
 
 
 def results_text(planned, rows, checks, failures, records):
@@ -664,7 +634,7 @@ def study(arguments):
         GENERATED.write_text(config_text(CONFIG.read_text(), planned))
         added = sum(new for _, _, new in planned)
         print(f"crossings: wrote {shown(GENERATED)} with {added} added corners", flush=True)
-        commit = netlist_commit(arguments.repository)
+        commit = netlist_commit(arguments.repository, NETLIST, ROOT, "crossings")
         command = run_command(arguments)
         start = time.monotonic()
         run_all(jobs, arguments.jobs, command, commit)

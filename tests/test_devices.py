@@ -243,16 +243,13 @@ def test_offset_bound_binds_at_one_corner(sizing, spec):
 
 
 def fake_offsets(monkeypatch, values):
-    """Make each corner's systematic offset and sigma those given, in mV, by name."""
-    def levels(spec, data, sizing, corner):
-        return {"offset_mv": values[corner.name][0]}, {"corner": corner.name}
-
+    """Return levels whose systematic offset and sigma at each corner are those given, in mV, by name."""
     def sigma(circuit, spec, nodes):
         return values[nodes["corner"]][1] * 1e-3
 
-    monkeypatch.setattr(devices, "predict_levels", levels)
     monkeypatch.setattr(devices, "offset_sigma", sigma)
     monkeypatch.setattr(devices, "Circuit", lambda data, corner, parts: None)
+    return {name: ({"offset_mv": offset}, {"corner": name}) for name, (offset, _) in values.items()}
 
 
 class Unsized:
@@ -263,9 +260,9 @@ class Unsized:
 def test_offset_scale_takes_the_worst_corner_in_either_order(spec, monkeypatch, order):
     # At 10 mV with an allowance of 1.2, tt leaves 10 / 3.6 / 1 and ss_cold (10 - 4) / 3.6 / 2
     corners = [corner for name in order for corner in spec.corners if corner.name == name]
-    fake_offsets(monkeypatch, {"tt": (0.0, 1.0), "ss_cold": (-4.0, 2.0)})
+    levels = fake_offsets(monkeypatch, {"tt": (0.0, 1.0), "ss_cold": (-4.0, 2.0)})
     chosen = replace(spec, corners=corners, sizing={**spec.sizing, "offset_bound": 10e-3, "offset_allowance": 1.2})
-    scale = devices.offset_scale(chosen, None, Unsized)
+    scale = devices.offset_scale(chosen, None, Unsized, levels)
     print(f"corners {order}: scale {scale:.4f}")
     assert scale == pytest.approx(6.0 / 3.6 / 2.0)
 
@@ -273,11 +270,11 @@ def test_offset_scale_takes_the_worst_corner_in_either_order(spec, monkeypatch, 
 def test_offset_scale_just_inside_and_past_the_bound(spec, monkeypatch):
     tt = [corner for corner in spec.corners if corner.name == "tt"]
     chosen = replace(spec, corners=tt, sizing={**spec.sizing, "offset_bound": 10e-3, "offset_allowance": 1.0})
-    fake_offsets(monkeypatch, {"tt": (9.9, 0.1)})
-    assert devices.offset_scale(chosen, None, Unsized) == pytest.approx(1 / 3)
-    fake_offsets(monkeypatch, {"tt": (10.01, 0.1)})
+    levels = fake_offsets(monkeypatch, {"tt": (9.9, 0.1)})
+    assert devices.offset_scale(chosen, None, Unsized, levels) == pytest.approx(1 / 3)
+    levels = fake_offsets(monkeypatch, {"tt": (10.01, 0.1)})
     with pytest.raises(devices.SizingError, match="no room under the bound"):
-        devices.offset_scale(chosen, None, Unsized)
+        devices.offset_scale(chosen, None, Unsized, levels)
 
 
 def test_limiter_spread_meets_its_target_at_the_coldest_corner(sizing, spec):
