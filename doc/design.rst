@@ -516,6 +516,13 @@ XSBR feed the boost sources, which raise I_LP and M0's limit. The replica's
 error then clears at the boosted rate. The boost fades as V_TMR reaches VDD,
 and in normal operation every start-up path is off.
 
+The pre-charge needs VDD to rise faster than V_TMR charges. After a slower
+supply ramp, such as one of several milliseconds, the timer follows VDD, PC
+never closes XSW and XSWR and the boost stays off, so the pre-charge fails to
+act. V_LP then charges from empty at I_LP alone, and the baseline settles as
+slowly as case S1 under "Second review" in the "Design review" describes. The
+startup bench and the row startup cover the 10 us ramp only.
+
 The startup bench, ``benches/startup.sp``, ramps VDD, REF and IBIAS from zero
 in 10 us with uic, and ``benches/settle.py`` reports the last time at which
 SENSE lies more than 2 mV from its operating point. From the run of

@@ -97,11 +97,11 @@ First review
    * - 9
      - At power-on C2 charges at I_LP alone for about a second.
      - medium
-     - A timed pre-charge switch ties V_LP to the output replica, and a
-       boost raises I_LP and M0's limit about tenfold until the loop has
-       settled.
+     - For a supply that rises faster than the timer, a timed pre-charge
+       switch ties V_LP to the output replica, and a boost raises I_LP and
+       M0's limit about tenfold until the loop has settled.
      - startup bench with uic at every corner, project row startup
-     - yes
+     - yes, for the 10 us ramp of the startup bench
    * - 10
      - The fault inl_tenfold planted in the YAML would be absorbed by the
        optimiser.
@@ -137,13 +137,14 @@ case below was checked with the shortest run that shows it.
      - A pre-charge device that must pass under 1.7 pA at V_LP0 leaves V_LP
        about 0.2 V low after 1 ms, so the baseline needs about 45 ms.
      - high
-     - The pre-charge is a switch that the power-on timer opens. After it
-       opens, boost sources raise I_LP and M0's limit about fourteenfold
-       and fade out as the timer node reaches VDD. A first version without
-       the boost left SENSE 20 mV high for 2 ms, because the replica's
-       error then clears at I_LP/C2.
+     - For a supply that rises faster than the timer, the pre-charge is a
+       switch that the power-on timer opens. After it opens, boost sources
+       raise I_LP and M0's limit about fourteenfold and fade out as the
+       timer node reaches VDD. A first version without the boost left SENSE
+       20 mV high for 2 ms, because the replica's error then clears at
+       I_LP/C2.
      - startup bench, project row startup (1 ms) at every corner
-     - yes
+     - yes, for the 10 us ramp of the startup bench
    * - S2
      - A threshold error of n V_T ln 2 at -40 C halves M0's limit, and 40
        samples rarely show the dead channel that follows.

@@ -14,7 +14,7 @@ The BLH sits in the feedback path of the shaper. It senses the shaper output, co
 | Non-linear stage | Follows the amplifier output and drives the low-pass stage |
 | Low-pass stage | Sets the slow loop pole, with a current limiter and a source shift |
 | Output transconductor | Returns the correction current on FB |
-| Start-up | Pre-charges the low-pass node at power-up and speeds up the loop until it has settled |
+| Start-up | Pre-charges the low-pass node and speeds up the loop at power-up, when VDD rises faster than the timer node |
 | Bias | Derives the stage currents from IBIAS |
 
 The ports of the `blh` subcircuit are these.
