@@ -137,12 +137,12 @@ case below was checked with the shortest run that shows it.
      - A pre-charge device that must pass under 1.7 pA at V_LP0 leaves V_LP
        about 0.2 V low after 1 ms, so the baseline needs about 45 ms.
      - high
-     - For a supply that rises faster than the timer, the pre-charge is a
-       switch that the power-on timer opens. After it opens, boost sources
-       raise I_LP and M0's limit about fourteenfold and fade out as the
-       timer node reaches VDD. A first version without the boost left SENSE
-       20 mV high for 2 ms, because the replica's error then clears at
-       I_LP/C2.
+     - The pre-charge is a switch that the power-on timer opens, and it
+       acts for a supply that rises faster than the timer. After it opens,
+       boost sources raise I_LP and M0's limit about fourteenfold and fade
+       out as the timer node reaches VDD. A first version without the boost
+       left SENSE 20 mV high for 2 ms, because the replica's error then
+       clears at I_LP/C2.
      - startup bench, project row startup (1 ms) at every corner
      - yes, for the 10 us ramp of the startup bench
    * - S2
